@@ -1,0 +1,67 @@
+# Eiscap build and test targets
+
+BUILD ?= build
+IVERILOG ?= iverilog
+VVP ?= vvp
+NGSPICE ?= ngspice
+IVERILOG_FLAGS = -g2012 -Wall
+
+LOGIC_RTL = rtl/sar_logic.sv
+COSIM_RTL = rtl/sar_cosim.sv $(LOGIC_RTL)
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/eiscap.toml
+CORNERS = tt slow_cold slow_hot fast_hot
+
+.PHONY: all test rtl cdac cdac-check convert sampler logic-reset cosim-smoke
+
+all: rtl cdac-check
+
+# Unit tests, the logic's reset test and the logic-only smoke deck
+test: cdac-check
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s logic-reset
+	$(MAKE) -s cosim-smoke
+
+# The DC set at the typical corner on transistors, with its codes
+convert: rtl
+	$(SIGNOFF) sim $(CONFIG) dc_set --corner tt
+
+# Sampler transfer linearity with the real preamp load, every corner
+sampler:
+	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) sampler --corner $$corner || exit 1; done
+
+# spice/cdac.spice is typed out by a script and committed beside it
+cdac:
+	$(PYTHON) scripts/gen_cdac.py
+
+cdac-check:
+	@mkdir -p $(BUILD)
+	@$(PYTHON) scripts/gen_cdac.py --output $(BUILD)/cdac.spice
+	@cmp -s $(BUILD)/cdac.spice spice/cdac.spice || { echo "spice/cdac.spice differs from scripts/gen_cdac.py, run make cdac" >&2; exit 1; }
+
+rtl: $(BUILD)/rtl/sar_cosim.vvp
+
+$(BUILD)/rtl/sar_cosim.vvp: $(COSIM_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s sar_cosim -o $@ $(COSIM_RTL)
+
+$(BUILD)/logic/reset_tb.vvp: $(LOGIC_RTL) tests/logic/reset_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s reset_tb -o $@ $(LOGIC_RTL) tests/logic/reset_tb.sv
+
+# Print only the judged lines, and fail when vvp fails or never reaches the end
+logic-reset: $(BUILD)/logic/reset_tb.vvp
+	@$(VVP) -n $< > $(BUILD)/logic/reset_tb.log 2>&1; status=$$?; \
+	if [ $$status -ne 0 ] || ! grep -q '^unknown_outputs = ' $(BUILD)/logic/reset_tb.log; then \
+		cat $(BUILD)/logic/reset_tb.log >&2; echo "reset test failed to run (vvp status $$status)" >&2; exit 1; \
+	fi; \
+	grep -E '^(unknown_outputs|frame_errors) = ' $(BUILD)/logic/reset_tb.log
+
+cosim-smoke: $(BUILD)/rtl/sar_cosim.vvp
+	@mkdir -p $(BUILD)/cosim_smoke
+	cp $< $(BUILD)/cosim_smoke/sar_cosim.vvp
+	@cd $(BUILD)/cosim_smoke && $(NGSPICE) -b $(CURDIR)/tests/logic/cosim_smoke.sp > cosim_smoke.log 2>&1; status=$$?; \
+	grep -E '^(frame [0-9]+ code|smoke_errors = )' cosim_smoke.log; \
+	if [ $$status -ne 0 ]; then echo "cosim smoke test failed, see $(BUILD)/cosim_smoke/cosim_smoke.log" >&2; exit 1; fi

@@ -1,0 +1,89 @@
+"""Deck writing and ngspice runs for the command benches."""
+
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .ngspice import read_figures
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# Converter timing, one frame is 16 cycles of a 16 MHz clock
+CLOCK_PERIOD = 62.5e-9
+FRAME_CYCLES = 16
+
+# Tolerances for the top-plate residue, which must resolve about 0.1 mV
+TRANSIENT_OPTIONS = ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner a command bench runs at, from the sign-off environment."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not environment.get(name)]
+        if missing:
+            raise BenchError("not run by signoff, missing " + ", ".join(missing))
+        self.header = Path(environment["SIGNOFF_HEADER"])
+        self.netlist = Path(environment["SIGNOFF_NETLIST"])
+        self.folder = Path(environment["SIGNOFF_DIR"])
+        self.name = environment.get("SIGNOFF_CORNER", "")
+        self.vdd = float(environment["SIGNOFF_VDD"])
+        self.vref = float(environment.get("SIGNOFF_VREF", "1.2"))
+        self.temp = float(environment.get("SIGNOFF_TEMP", "27"))
+
+    def includes(self, *extra):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / path}" for path in extra]
+        return "\n".join(lines)
+
+
+def copy_logic(folder):
+    """Put the compiled logic beside a deck, because d_cosim opens it from the working folder."""
+    source = ROOT / "build" / "rtl" / "sar_cosim.vvp"
+    if not source.exists():
+        raise BenchError(f"{source} is missing, run 'make rtl' first")
+    shutil.copy(source, Path(folder) / source.name)
+
+
+def run_deck(folder, name, text, timeout=1800):
+    """Run one deck in its own folder and return the figures it echoed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck} ran past {timeout} s") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().startswith("Error")]
+    if errors:
+        raise BenchError(f"ngspice reported {errors[0]!r} on {deck}, see {log}")
+    figures = "\n".join(line for line in result.stdout.splitlines() if line.startswith("figure "))
+    if not figures:
+        raise BenchError(f"{deck} printed no figures, see {log}")
+    return read_figures(figures.replace("figure ", ""))
+
+
+def run_decks(jobs, workers=None):
+    """Run (folder, name, text) jobs, one ngspice thread each, and keep their order."""
+    workers = workers or max(1, min(len(jobs), int(os.environ.get("EISCAP_WORKERS", "4"))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run_deck(*job), jobs))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,107 @@
+"""Transistor-level conversions of the whole macro in ngspice."""
+
+import csv
+from pathlib import Path
+
+from .bench import CLOCK_PERIOD, FRAME_CYCLES, ROOT, TRANSIENT_OPTIONS, BenchError, copy_logic, run_decks
+
+COMMON_MODE = 0.9
+TOP_LEVEL = ("spice/sar_logic.spice", "spice/eiscap.spice")
+
+# Frame timing: the clock rises at FIRST_EDGE + k * CLOCK_PERIOD and reset is released
+# in the low phase before the first of those edges, so the frame starts cleanly.
+FIRST_EDGE = 72.5e-9
+RESET_RELEASE = 50e-9
+
+
+def edge(cycle):
+    """Time of the rising edge that ends the given cycle of the first frame."""
+    return FIRST_EDGE + cycle * CLOCK_PERIOD
+
+
+def read_cases(path):
+    """Differential inputs of a case file, with comment lines starting with '#'."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise BenchError(f"{path} holds no inputs")
+    try:
+        return [(float(row["input_v"]), row["point"]) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path}: unreadable row ({error})") from None
+
+
+def conversion_deck(corner, vin, trim_p, trim_n, title="one conversion", frames=1, measures=()):
+    """Frames after reset with a DC differential input, reading DOUT and the residue of the last."""
+    vdd = corner.vdd
+    last = (frames - 1) * FRAME_CYCLES
+    t_dout = edge(last + 13) + 0.75 * CLOCK_PERIOD
+    t_residue = edge(last + 14) - 2e-9
+    stop = edge(last + 14)
+    lines = [f"eiscap {title}", corner.includes(*TOP_LEVEL), TRANSIENT_OPTIONS]
+
+    lines.append("* supplies and reference through their source impedances")
+    lines += [f"Vdd vdd_source 0 {vdd}", "Rdd vdd_source vdd 1",
+              f"Vref vref_source 0 {corner.vref}", "Rref vref_source vref 20"]
+
+    lines.append("* inputs, clock and static pins")
+    lines += [f"Vinp vinp_source 0 {COMMON_MODE + vin / 2:.9f}", "Rinp vinp_source vinp 100",
+              f"Vinn vinn_source 0 {COMMON_MODE - vin / 2:.9f}", "Rinn vinn_source vinn 100"]
+    high = CLOCK_PERIOD / 2 - 1e-9
+    lines += [f"Vclk clk_source 0 pulse(0 {vdd} {FIRST_EDGE - CLOCK_PERIOD:.4g} 1n 1n {high:.4g} {CLOCK_PERIOD:.4g})",
+              "Rclk clk_source clk 50"]
+    lines += [f"Vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 1e-9:.4g} {vdd})",
+              "Rrst rst_source rst_n 1k"]
+    pins = []
+    for side, code in (("p", trim_p), ("n", trim_n)):
+        for bit in range(3, -1, -1):
+            level = vdd if code >> bit & 1 else 0
+            lines += [f"Vtrim{side}{bit} trim{side}{bit}_source 0 {level}",
+                      f"Rtrim{side}{bit} trim{side}{bit}_source trim{side}{bit} 1k"]
+            pins.append(f"trim{side}{bit}")
+
+    outputs = [f"dout{bit}" for bit in range(9, -1, -1)] + ["drdy"]
+    lines.append("Xadc vinp vinn vref clk rst_n " + " ".join(pins) + " " + " ".join(outputs) + " vdd 0 eiscap")
+    lines += [f"Cload_{name} {name} 0 5f" for name in outputs]
+
+    lines += [".control", "set num_threads=1", "set numdgt=10",
+              "save " + " ".join(outputs) + " xadc.topp xadc.topn",
+              f"tran 0.2n {stop:.6g}"]
+    for name in outputs:
+        lines.append(f"meas tran {name}_level find v({name}) at={t_dout:.6g}")
+    lines += [f"meas tran topp_held find v(xadc.topp) at={t_residue:.6g}",
+              f"meas tran topn_held find v(xadc.topn) at={t_residue:.6g}",
+              "let residue = topp_held - topn_held"]
+    lines += list(measures)
+    for name in outputs:
+        lines.append(f"echo \"figure {name} = $&{name}_level\"")
+    lines += ["echo \"figure residue = $&residue\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def decode(figures, vdd):
+    """Output code and residue of one conversion, or an error if DRDY never rose."""
+    if figures["drdy"] < vdd / 2:
+        raise BenchError("DRDY was low when DOUT was read")
+    code = 0
+    for bit in range(10):
+        level = figures[f"dout{bit}"]
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise BenchError(f"DOUT{bit} at {level:.3f} V is not a logic level")
+        code |= (level > vdd / 2) << bit
+    return code, figures["residue"]
+
+
+def convert(corner, inputs, trim_p, trim_n, folder):
+    """Convert each differential input in its own ngspice run and return (code, residue) pairs."""
+    jobs = []
+    for index, vin in enumerate(inputs):
+        run_folder = Path(folder) / f"conversion_{index}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        copy_logic(run_folder)
+        jobs.append((run_folder, "conversion", conversion_deck(corner, vin, trim_p, trim_n, f"input {vin:+.6f} V")))
+    return [decode(figures, corner.vdd) for figures in run_decks(jobs)]
+
+
+def case_path(name):
+    return ROOT / "tests" / "cases" / name

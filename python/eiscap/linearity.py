@@ -1,0 +1,166 @@
+"""End-point linearity and segment gain error of the converter and its blocks."""
+
+import math
+from typing import NamedTuple
+
+import numpy
+
+CODE_MAX = 1023
+
+# The MSB segment's unit step is 32 codes, so D = 480 sits one MSB unit below D = 512
+MSB_UNIT_CODES = 32
+SEGMENT_CODES = (511, 512, 480)
+
+
+class EndpointError(NamedTuple):
+    errors: numpy.ndarray
+    worst: float
+
+
+def _real_array(values, name):
+    try:
+        array = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not a list of numbers ({error})") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name}: expected a flat list, got shape {array.shape}")
+    if not numpy.all(numpy.isfinite(array)):
+        bad = int(numpy.flatnonzero(~numpy.isfinite(array))[0])
+        raise ValueError(f"{name}: entry {bad} is not finite ({array[bad]})")
+    return array
+
+
+def _code_array(values, name):
+    array = _real_array(values, name)
+    fractional = numpy.flatnonzero(array != numpy.round(array))
+    if fractional.size:
+        bad = int(fractional[0])
+        raise ValueError(f"{name}: entry {bad} is not an integer code ({array[bad]})")
+    outside = numpy.flatnonzero((array < 0) | (array > CODE_MAX))
+    if outside.size:
+        bad = int(outside[0])
+        raise ValueError(f"{name}: entry {bad} is outside 0..{CODE_MAX} ({array[bad]:g})")
+    return array
+
+
+def _check_pairs(inputs, outputs):
+    if inputs.size != outputs.size:
+        raise ValueError(f"{inputs.size} inputs but {outputs.size} outputs")
+    if inputs.size < 3:
+        raise ValueError(f"an end-point fit needs at least 3 points, got {inputs.size}")
+
+
+def endpoint_line(inputs, outputs):
+    """Slope and intercept of the line through the outputs at the smallest and largest input."""
+    inputs = _real_array(inputs, "inputs")
+    outputs = _real_array(outputs, "outputs")
+    _check_pairs(inputs, outputs)
+
+    low = float(inputs.min())
+    high = float(inputs.max())
+    if numpy.count_nonzero(inputs == low) > 1 or numpy.count_nonzero(inputs == high) > 1:
+        raise ValueError("the smallest or largest input occurs more than once, so the end points are ambiguous")
+
+    low_index = int(numpy.argmin(inputs))
+    high_index = int(numpy.argmax(inputs))
+    rise = outputs[high_index] - outputs[low_index]
+    if rise <= 0:
+        raise ValueError(
+            f"the output does not rise between the end points ({outputs[low_index]:g} at {low:g}, "
+            f"{outputs[high_index]:g} at {high:g})"
+        )
+    slope = rise / (high - low)
+    intercept = outputs[low_index] - slope * low
+    return float(slope), float(intercept)
+
+
+def endpoint_error(inputs, codes):
+    """Code error in LSB of every point against the end-point line, and the worst magnitude."""
+    codes = _code_array(codes, "codes")
+    slope, intercept = endpoint_line(inputs, codes)
+    errors = codes - (slope * numpy.asarray(inputs, dtype=float) + intercept)
+    return EndpointError(errors, float(numpy.max(numpy.abs(errors))))
+
+
+def inl_endpoint(inputs, outputs, lsb):
+    """Worst deviation of a block's transfer from its end-point line, in units of lsb.
+
+    The outputs and lsb are in the same unit at the block's output. For the sampler we pass
+    the converter's LSB (2.4 V / 1024 at the input) times the sampler's end-point gain, so
+    the result is in converter LSB referred to the input.
+    """
+    lsb = float(lsb)
+    if not math.isfinite(lsb) or lsb <= 0:
+        raise ValueError(f"lsb must be a positive number, got {lsb}")
+    outputs = _real_array(outputs, "outputs")
+    slope, intercept = endpoint_line(inputs, outputs)
+    deviation = outputs - (slope * numpy.asarray(inputs, dtype=float) + intercept)
+    return float(numpy.max(numpy.abs(deviation)) / lsb)
+
+
+def _read_conversion(index, conversion, code_kind):
+    try:
+        vin, code, residue = conversion
+    except (TypeError, ValueError):
+        raise ValueError(f"conversion {index}: expected (input, code, residue), got {conversion!r}") from None
+    try:
+        vin = float(vin)
+        code_value = float(code)
+        residue = float(residue)
+    except (TypeError, ValueError):
+        raise ValueError(f"conversion {index}: not numbers: {conversion!r}") from None
+    if not (math.isfinite(vin) and math.isfinite(residue) and math.isfinite(code_value)):
+        raise ValueError(f"conversion {index}: not finite: {conversion!r}")
+    if code_value != round(code_value) or not 0 <= code_value <= CODE_MAX:
+        raise ValueError(f"conversion {index}: code {code!r} is not an integer in 0..{CODE_MAX}")
+    dac_code = int(code_value) if code_kind == "dac" else CODE_MAX - int(code_value)
+    return vin, dac_code, residue
+
+
+def segment_error(conversions, code_kind="dac"):
+    """Segment gain error at mid-scale in LSB: the width of output code 512 less one LSB.
+
+    Every conversion is (differential input, code, residue), where the residue is
+    TOPP - TOPN after the last decision. The code is the SAR's DAC code D when code_kind
+    is "dac", or the output code DOUT = 1023 - D when it is "dout". The residue is
+    a * vin + s(D). We fit the common gain a from conversions that share a code, then
+    take s(D) = residue - a * vin. Output code 512 (D = 511) spans s(511) to s(512), and
+    the reference LSB is (s(512) - s(480)) / 32, one MSB unit, so the result does not
+    depend on the LSB segment it measures.
+    """
+    if code_kind not in ("dac", "dout"):
+        raise ValueError(f"code_kind must be 'dac' or 'dout', got {code_kind!r}")
+    try:
+        conversions = list(conversions)
+    except TypeError:
+        raise ValueError("conversions must be a list of (input, code, residue)") from None
+
+    groups = {}
+    for index, conversion in enumerate(conversions):
+        vin, dac_code, residue = _read_conversion(index, conversion, code_kind)
+        groups.setdefault(dac_code, []).append((vin, residue))
+
+    # common input gain from codes seen at more than one input
+    covariance = 0.0
+    spread = 0.0
+    for points in groups.values():
+        vins = numpy.array([p[0] for p in points])
+        residues = numpy.array([p[1] for p in points])
+        covariance += float(numpy.sum((vins - vins.mean()) * (residues - residues.mean())))
+        spread += float(numpy.sum((vins - vins.mean()) ** 2))
+    if spread == 0:
+        raise ValueError("the input gain needs two conversions that end on the same code at different inputs")
+    gain = covariance / spread
+    if not gain > 0:
+        raise ValueError(f"the residue does not rise with the input (gain {gain:g}), check the sign of the residue")
+
+    missing = [code for code in SEGMENT_CODES if code not in groups]
+    if missing:
+        names = ", ".join(f"D = {code} (DOUT {CODE_MAX - code})" for code in missing)
+        raise ValueError(f"segment error needs conversions ending on {names}")
+
+    step = {code: float(numpy.mean([r - gain * v for v, r in groups[code]])) for code in SEGMENT_CODES}
+    lsb = (step[512] - step[480]) / MSB_UNIT_CODES
+    if not lsb > 0:
+        raise ValueError("the DAC step from D = 480 to 512 is not positive, check the codes and residues")
+    return (step[512] - step[511]) / lsb - 1.0

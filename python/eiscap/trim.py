@@ -1,0 +1,70 @@
+"""CDAC step weights from an AC block simulation, and the nominal trim codes they give."""
+
+from itertools import product
+
+from .bench import run_deck
+
+BITS = 10
+TRIM_CODES = 16
+
+
+def weights_deck(corner, side):
+    """AC deck that drives VREF with 1 V and reads TOP for each bit and trim code alone.
+
+    The LSB top plate is reset to RAIL in the real frame, so RAIL gets its own quiet
+    source here. TOP is held at the common mode through 1 Tohm.
+    """
+    rail = 0.0 if side == "p" else corner.vref
+    lines = [f"cdac step weights, {side} side", corner.includes(),
+             f"Vdd vdd 0 {corner.vdd}", f"Vref vref 0 dc {corner.vref} ac 1", f"Vrail rail 0 {rail}",
+             "Vsample sample 0 0", "Vin vin 0 0.9", "Rtop top topdc 1e12", "Vtop topdc 0 0.9"]
+    lines += [f"Vd{bit} d{bit} 0 0" for bit in range(BITS)]
+    lines += [f"Vt{bit} t{bit} 0 0" for bit in range(4)]
+    lines.append("Xdac top vin " + " ".join(f"d{bit}" for bit in range(BITS - 1, -1, -1))
+                 + " sample t3 t2 t1 t0 rail vref vdd 0 cdac")
+    lines += [".control", "set num_threads=1", "set numdgt=10"]
+    for trim in range(TRIM_CODES):
+        for bit in range(4):
+            lines.append(f"alter vt{bit} dc = {corner.vdd if trim >> bit & 1 else 0}")
+        for bit in range(BITS):
+            lines.append(f"alter vd{bit} dc = {corner.vdd}")
+            lines.append("ac lin 1 1meg 1meg")
+            lines.append(f"let w_{trim}_{bit} = vm(top)")
+            lines.append(f"echo \"figure w_{trim}_{bit} = $&w_{trim}_{bit}\"")
+            lines.append("destroy")
+            lines.append(f"alter vd{bit} dc = 0")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def side_weights(corner, side, folder):
+    figures = run_deck(folder, f"weights_{side}", weights_deck(corner, side), timeout=600)
+    return [[figures[f"w_{trim}_{bit}"] for bit in range(BITS)] for trim in range(TRIM_CODES)]
+
+
+def midscale_step(weights):
+    """DAC step from D = 511 to D = 512 and the reference LSB, in volts at TOP.
+
+    The reference is bit 8 over 256, one capacitor of the MSB array, so it does not
+    depend on the LSB segment that the trim moves.
+    """
+    step = weights[9] - sum(weights[:9])
+    return step, weights[8] / 256
+
+
+def segment_error(weights_p, weights_n):
+    """Differential segment gain error in LSB, the width of code 512 less one LSB."""
+    step_p, lsb_p = midscale_step(weights_p)
+    step_n, lsb_n = midscale_step(weights_n)
+    return (step_p + step_n) / (lsb_p + lsb_n) - 1
+
+
+def nominal_trim(weights_p, weights_n):
+    """Trim codes (P, N) with the smallest differential segment error, and that error.
+
+    The two codes stay within one step of each other, which still resolves the
+    differential error to about 0.11 LSB and keeps both sides near their own zero.
+    """
+    pairs = [codes for codes in product(range(TRIM_CODES), repeat=2) if abs(codes[0] - codes[1]) <= 1]
+    best = min(pairs, key=lambda codes: abs(segment_error(weights_p[codes[0]], weights_n[codes[1]])))
+    return best, segment_error(weights_p[best[0]], weights_n[best[1]])
