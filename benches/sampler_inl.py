@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sampler transfer linearity and on-resistance at one corner, with the CDAC and preamp as load."""
+"""Sampler transfer linearity inside the macro, and the switch on-resistance, at one corner."""
 
 import os
 import re
@@ -12,21 +12,16 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from eiscap import endpoint_line, inl_endpoint, read_table  # noqa: E402
+from eiscap import converter, endpoint_line, inl_endpoint, read_table  # noqa: E402
+from eiscap.bench import SPICEINIT, BenchError, Corner, copy_logic, run_decks  # noqa: E402
 
 FULL_SCALE = 2.4
 CODES = 1024
 COMMON_MODE = 0.9
 INPUTS = numpy.linspace(-1.2, 1.2, 17)
 
-# one sample a period: track, hold, read, then step the input for the next one
-START = 20e-9
-TRACK = 250e-9
-PERIOD = 300e-9
-READ_DELAY = 20e-9
-INPUT_LEAD = 20e-9
-EDGE = 100e-12
-INPUT_EDGE = 1e-9
+# after Cx has joined its bits and before LATCH first rises
+HELD_READ = converter.edge(3) + 25e-9
 
 RON_SWEEP = (0.3, 1.5, 0.01)
 RON_PROBE = 1e-3
@@ -39,49 +34,14 @@ def fail(message):
     sys.exit(1)
 
 
-def input_waveform(sign):
-    # each side steps while the previous sample is held and already read
-    points = [(0.0, COMMON_MODE + sign * INPUTS[0] / 2)]
-    for index in range(1, len(INPUTS)):
-        change = START + index * PERIOD - INPUT_LEAD
-        points.append((change, COMMON_MODE + sign * INPUTS[index - 1] / 2))
-        points.append((change + INPUT_EDGE, COMMON_MODE + sign * INPUTS[index] / 2))
-    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
-
-
-def write_deck(folder, header, netlist):
-    stop = START + len(INPUTS) * PERIOD
+def ron_deck(header, netlist):
     low, high, step = RON_SWEEP
-    deck = f"""* Eiscap sampler transfer and on-resistance
+    return f"""* Eiscap sampler on-resistance
 .include {header}
 .include {netlist}
-.options reltol=1e-4
 
-* supply
-VSUPPLY supply 0 {{vdd}}
-RSUPPLY supply VDD 1
-
-* stepped differential input from 100 ohm a side
-VINPS inp 0 PWL({input_waveform(+1)})
-RINP inp VINP 100
-VINNS inn 0 PWL({input_waveform(-1)})
-RINN inn VINN 100
-
-* sample clock from the logic, 0 to vdd through 50 ohm
-VSAMPLES sample 0 PULSE(0 {{vdd}} {START:.6e} {EDGE:.3e} {EDGE:.3e} {TRACK - EDGE:.6e} {PERIOD:.6e})
-RSAMPLE sample SAMPLE 50
-
-XDUT VINP VINN TOPP TOPN SAMPLE VDD 0 sampler
-
-* CDAC side as one MIM plus the estimated TOP wire
-XCDACP TOPP 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCDACN TOPN 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-CWIREP TOPP 0 10f
-CWIREN TOPN 0 10f
-
-XPREAMP TOPP TOPN PREP PREN VDD 0 preamp
-
-* on-resistance, both sides held on with 1 mV across the switch
+* both sides held on with 1 mV across each switch
+VSUPPLY VDD 0 {{vdd}}
 VRON ron_in 0 {COMMON_MODE}
 RRONSAMPLE VDD ron_sample 1k
 XRON ron_in ron_in ron_topp ron_topn ron_sample VDD 0 sampler
@@ -92,19 +52,34 @@ VPROBEN ron_topn ron_in {RON_PROBE}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vprobep) i(vproben) v(topp) v(topn)
 dc vron {low} {high} {step}
 wrdata ron.txt i(vprobep) i(vproben)
-tran 50p {stop:.6e}
-wrdata held.txt v(topp) v(topn)
 quit
 .endc
 
 .end
 """
-    path = folder / "sampler_inl.sp"
-    path.write_text(deck)
-    return path
+
+
+def held_deck(corner, vin):
+    """One frame up to just before the first decision, reading the held top plates.
+
+    The read comes after Cx has joined its bits, so the top plates carry the whole
+    sampled charge with the CDAC, Cx and preamp loads of the real macro.
+    """
+    measures = [f"meas tran topp_sampled find v(xadc.topp) at={HELD_READ:.6e}",
+                f"meas tran topn_sampled find v(xadc.topn) at={HELD_READ:.6e}",
+                "let held = topp_sampled - topn_sampled",
+                'echo "figure held = $&held"']
+    deck = converter.conversion_deck(corner, vin, 8, 8, f"held input {vin:+.4f} V", measures=measures)
+    kept = []
+    for line in deck.splitlines():
+        if line.startswith("tran "):
+            line = f"tran 0.2n {HELD_READ + 5e-9:.6e}"
+        elif "_level find" in line or "_held find" in line or "residue" in line or line.startswith('echo "figure d'):
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
 def run(folder, deck):
@@ -142,17 +117,6 @@ def on_resistance(table):
     return float(numpy.max(RON_PROBE / currents))
 
 
-def held_voltages(table):
-    time = table.get("time")
-    if time is None:
-        fail("held.txt has no time column")
-    reads = START + numpy.arange(len(INPUTS)) * PERIOD + TRACK + READ_DELAY
-    if time[-1] < reads[-1]:
-        fail(f"the transient stopped at {time[-1]:.3e} s, before the last read")
-    differential = table["v(topp)"] - table["v(topn)"]
-    return numpy.interp(reads, time, differential)
-
-
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -164,16 +128,24 @@ def main():
         if not path.exists():
             fail(f"{path} does not exist")
 
-    # ngspice needs the kit's compatibility mode in the run folder
-    spiceinit = folder / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
 
-    deck = write_deck(folder, header, netlist)
+    deck = folder / "sampler_ron.sp"
+    deck.write_text(ron_deck(header, netlist))
     run(folder, deck)
-
     ron = on_resistance(read(folder, "ron.txt"))
-    held = held_voltages(read(folder, "held.txt"))
+
+    corner = Corner()
+    jobs = []
+    for index, vin in enumerate(INPUTS):
+        run_folder = folder / f"held_{index}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        copy_logic(run_folder)
+        jobs.append((run_folder, "held", held_deck(corner, vin)))
+    try:
+        held = numpy.array([figures["held"] for figures in run_decks(jobs)])
+    except BenchError as error:
+        fail(str(error))
     try:
         gain, _ = endpoint_line(INPUTS, held)
         inl = inl_endpoint(INPUTS, held, FULL_SCALE / CODES * gain)

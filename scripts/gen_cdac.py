@@ -12,8 +12,9 @@ MSB_UNITS = {9: 32, 8: 16, 7: 8, 6: 4, 5: 2}
 LSB_UNITS = {4: 32, 3: 16, 2: 8, 1: 4, 0: 2}
 TRIM_UNITS = {3: 8, 2: 4, 1: 2, 0: 1}
 
-# Cx units taken from bits 9 and 8, whose trial states are opposite on each side
-CX_UNITS = {9: 2, 8: 2}
+# Cx units taken from bits 9 and 8, whose trial states are opposite on each side.
+# 12 units cover the sampler and preamp load on TOP (about 80 fF) at cap low.
+CX_UNITS = {9: 6, 8: 6}
 
 # Driver widths in um (PMOS, NMOS) by plate load
 DRIVER = {9: (2.0, 1.0), 8: (1.0, 0.5)}
@@ -116,10 +117,11 @@ def build():
         out.append(mos(f"Sx{bit}n", plate, "xs", "VIN", "VSS", "nfet_01v8_lvt", 0.42, 0.15,
                        "low Vt so mid-rail VIN still passes at ss, 1.62 V"))
         out.append(mos(f"Sx{bit}p", plate, "xsb", "VIN", "VDD", "pfet_01v8_lvt", 0.84, 0.35))
-        out.append(mos(f"Tx{bit}pe", f"xp{bit}", "xs", "VREF", "VREF", "pfet_01v8", 0.84, 0.15))
-        out.append(mos(f"Tx{bit}p", plate, f"db{bit}", f"xp{bit}", "VREF", "pfet_01v8", 0.84, 0.15))
-        out.append(mos(f"Tx{bit}n", plate, f"db{bit}", f"xn{bit}", "VSS", "nfet_01v8", 0.42, 0.15))
-        out.append(mos(f"Tx{bit}ne", f"xn{bit}", "xsb", "VSS", "VSS", "nfet_01v8", 0.42, 0.15))
+        out.append(mos(f"Tx{bit}pe", f"xp{bit}", "xs", "VREF", "VREF", "pfet_01v8", 2.0, 0.15,
+                       "stacked pair, as strong as the bit 8 driver"))
+        out.append(mos(f"Tx{bit}p", plate, f"db{bit}", f"xp{bit}", "VREF", "pfet_01v8", 2.0, 0.15))
+        out.append(mos(f"Tx{bit}n", plate, f"db{bit}", f"xn{bit}", "VSS", "nfet_01v8", 1.0, 0.15))
+        out.append(mos(f"Tx{bit}ne", f"xn{bit}", "xsb", "VSS", "VSS", "nfet_01v8", 1.0, 0.15))
 
     out.append("")
     out.append("* estimated wire loads, removed once the layout is extracted")

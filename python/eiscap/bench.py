@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parents[2]
 CLOCK_PERIOD = 62.5e-9
 FRAME_CYCLES = 16
 
+# The kit's models expect ngspice's HSPICE compatibility mode, which is read from the run folder
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 # Tolerances for the top-plate residue, which must resolve about 0.1 mV
 TRANSIENT_OPTIONS = ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear"
 
@@ -59,6 +62,7 @@ def run_deck(folder, name, text, timeout=1800):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,

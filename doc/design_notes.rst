@@ -1,0 +1,73 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and the fix that
+went into the design. Figures come from schematic simulations at tt unless a corner
+is named. They were one-off runs, not part of CI.
+
+Cx never left VIN
+-----------------
+
+The first AC step weights of the DAC showed bit 9 at 29.8 units and bit 8 at 13.9,
+so the Cx units did not follow their bits. The delay chain that times Cx used nodes
+named ``d1`` to ``d3``. SPICE names are case-insensitive, so these were the DAC's own
+bit inputs ``D1`` to ``D3``. The chain nodes are now ``delay1`` to ``delay3``.
+
+Bridge capacitor too large
+--------------------------
+
+With the bridge at 3.1 um x 3.1 um (the plain bridge equation with the expected LTOP
+parasitic), the per-side segment error was -2.1 LSB at trim code 8 and crossed zero
+near code 13. The equation leaves out the 0.1 fF couplings from each bottom plate to
+TOP, which shrink the mid-scale MSB step by about 0.5 LSB. The bridge is now
+2.98 um x 2.98 um, and the error crosses zero near code 8. For the same reason the
+nominal trim code is found from the CDAC's AC step weights (the bridge network solved
+with its parasitics) rather than from the bridge equation alone.
+
+Full scale lost to the sampler
+------------------------------
+
+The first sampler met the plan's 1 kohm at ss, 1.62 V, -40 C with 22 um NMOS and
+30 um PMOS switches and half-size dummies. They put about 110 fF on each top plate,
+and with only 4 units of Cx the converter's LSB was 2.02 mV instead of 2.34 mV, so
+±1.195 V read 1023 and 0. The sampler is now half that size (see below), which leaves
+about 57 fF, and Cx is 12 units, enough for the extra load at cap low.
+
+Sampler charge injection bowed the transfer curve
+-------------------------------------------------
+
+With the 22/30 um sampler the DC set was 5.9 LSB from the end-point line at ±0.6 V.
+Runs with an ideal switch (1.2 LSB) and with the real devices held off (0.65 LSB)
+showed that the bow came from the switches turning off, not from their junctions.
+The channel charge of both devices rises with VIN and the PMOS (30/0.35 um, about
+90 fF of gate) dominates. Three changes together brought the held top-plate voltage
+within 0.9 mV of its end-point line at tt and 2.3 mV at slow_hot:
+
+* switches of 11/0.15 um (NMOS) and 15/0.35 um (PMOS), about 1.5 kohm at mid-rail at
+  ss, 1.62 V, -40 C, which still settles the 250 ns of tracking to well past 10 bits;
+* minimum-width final gate drivers, so the gates turn off in about a nanosecond and
+  most of the channel charge drains back to the input;
+* half-size dummies, which absorb what still reaches the top plate.
+
+This trades the plan's 1 kohm budget for linearity, so the tracking distortion near
+Nyquist has to be checked when the model takes the sampler's dynamic transfer.
+
+Latch decision memory
+---------------------
+
+The first latch drove a NAND SR latch straight from the StrongARM outputs. The input
+capacitance of a NAND depends on the state it holds, so the two outputs were loaded
+unequally and a 1 mV input repeated the previous decision at tt. An inverter on each
+output now isolates the SR latch, which is NOR-based as a result.
+
+Logic through d_cosim
+---------------------
+
+* A falling-edge enable ANDed with the inverted clock gave a clock-to-output-wide
+  LATCH pulse in cycle 14, seen as 11 pulses a frame. The enable is now registered on
+  the rising edge, while the inverted clock is low.
+* An ``adc_bridge`` with a band between ``in_low`` and ``in_high`` gives X on each
+  clock edge, and both 0 to X and X to 1 are rising edges in Verilog. Codes came out
+  wrong (768 for 640). The bridges now use one threshold at vdd/2.
+* A single 33-bit output vector hung ngspice, because the Icarus bridge carries at
+  most 32 bits a port. The wrapper has two output vectors.
