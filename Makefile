@@ -14,22 +14,30 @@ SIGNOFF ?= signoff
 CONFIG = signoff/eiscap.toml
 CORNERS = tt slow_cold slow_hot fast_hot
 
-.PHONY: all test rtl cdac cdac-check convert sampler logic-reset cosim-smoke
+.PHONY: all setup test rtl cdac cdac-check convert sampler logic-reset cosim-smoke
 
-all: rtl cdac-check
+all: setup rtl cdac-check
+
+# The Python packages the benches and tests import
+setup: $(BUILD)/python-setup.stamp
+
+$(BUILD)/python-setup.stamp: pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@touch $@
 
 # Unit tests, the logic's reset test and the logic-only smoke deck
-test: cdac-check
+test: setup cdac-check
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s logic-reset
 	$(MAKE) -s cosim-smoke
 
 # The DC set at the typical corner on transistors, with its codes
-convert: rtl
+convert: setup rtl
 	$(SIGNOFF) sim $(CONFIG) dc_set --corner tt
 
 # Sampler transfer linearity with the real preamp load, every corner
-sampler:
+sampler: setup rtl
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) sampler --corner $$corner || exit 1; done
 
 # spice/cdac.spice is typed out by a script and committed beside it

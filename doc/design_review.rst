@@ -29,8 +29,8 @@ the row names the part that will bring it, and that part stands in
      - At slow_hot, gain 4 and the 12 fF latch input as the only load, the preamp
        alone gives about 470 uV, over the 450 uV row.
      - major
-     - A MIM capacitor on each preamp output (6 um x 6 um), gain 4.7 and bandwidth
-       74 MHz at slow_hot.
+     - A MIM capacitor on each preamp output (6 um x 6 um). The ``comparator_noise``
+       bench of the sign-off run gives a gain of 4.7 and 74 MHz at slow_hot (schematic).
      - ``comparator_noise`` at slow_hot and ``comparator_speed`` with the added load.
        The planted fault that drops the capacitors fails the noise row.
    * - R3
@@ -44,17 +44,20 @@ the row names the part that will bring it, and that part stands in
      - The TOP parasitic samples the input but is never driven, so at fast_hot full
        scale ends near ±1.11 V and +1.15 V reads 1023.
      - major
-     - Part of the MSB array (Cx) sits on VIN while tracking and joins its bit after
-       the top plate is released. Cx is taken in equal parts from bits 9 and 8 (see S1).
+     - Part of the MSB array (Cx, 12 units) sits on VIN while tracking and joins its
+       bit after the top plate is released. Cx is taken in equal parts from bits 9 and 8
+       (see S1) and covers about 80 fF on TOP at cap low.
      - The ±(full scale - 2 LSB) points of ``dc_set`` at every corner (row dc_corners).
    * - R5
      - The two channel charges of a CMOS gate both rise with VIN and do not cancel.
        A gate sized for 500 ohm gives 1.3 to 1.8 LSB of INL at tt.
      - major
-     - The gate is no wider than 1 kohm at the worst corner needs, with half-size
-       dummies on the TOP side.
-     - The ``sampler`` bench (``make sampler``) at the four corners, results in
-       ``doc/sampler.rst``.
+     - Half-size dummies on the TOP side. The 1 kohm budget at the worst corner needed
+       17/23 um switches whose injection cost 4.3 LSB of DC error at tt, so the
+       switches are 11/15 um (1.5 kohm at slow_cold) with slow turn-off edges.
+     - The ``sampler`` bench (``make sampler``) at the four corners, in
+       ``doc/sampler.rst``. It still shows 1.4 to 4.3 LSB of held INL, against the
+       0.3 LSB budget, so this finding is not closed. The DC rows are met.
    * - R6
      - 24 conversions at 40 s each, four corners and a planted fault would run about
        60 min against the 30 min aim.
@@ -62,8 +65,8 @@ the row names the part that will bring it, and that part stands in
      - The converter benches are split into ``dc_set`` (8 conversions) and
        ``midscale`` (6), each conversion in its own ngspice run, and the faults aim at
        the comparator and logic benches.
-     - One conversion was timed (``doc/timing.rst``), and every landing's CI run time
-       is recorded by CI.
+     - One conversion took 13.2 s of CPU and the whole sign-off 2 min 44 s on 8 cores
+       (``doc/timing.rst``).
    * - R7
      - Extra coupling between TOP and LTOP moves the mid-scale width by -1.43 LSB/fF,
        and an interleaved array would couple about 6 fF.

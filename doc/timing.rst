@@ -1,0 +1,22 @@
+Simulation time
+===============
+
+One transistor-level conversion is one frame after reset (0.95 us), run by
+``python/eiscap/converter.py`` with these options:
+
+.. code-block:: none
+
+   .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
+   tran 0.2n 0.9475u
+
+At these tolerances the top-plate residue resolves well below 0.1 mV, which the
+segment-error measurement needs. One such run of the tt deck of ``dc_set`` took
+13.2 s of CPU and 200 MB on this machine (ngspice 45, one thread, measured once with
+``/usr/bin/time`` on the deck that ``signoff run`` left in
+``build/signoff/eiscap/spec/dc_set/tt/conversion_0``). That is under the 40 s the plan
+allowed, so the conversion counts of the plan are kept: eight for ``dc_set`` and six
+for ``midscale``.
+
+The benches run their conversions in parallel, four at a time by default
+(``EISCAP_WORKERS``), each ngspice on one thread in its own folder. The whole
+``signoff run signoff/eiscap.toml`` took 2 min 44 s of wall time on 8 cores.
