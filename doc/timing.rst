@@ -2,9 +2,7 @@ Simulation time
 ===============
 
 One transistor-level conversion is one frame after reset (0.95 us), run by
-``python/eiscap/converter.py`` with these options:
-
-.. code-block:: none
+``python/eiscap/converter.py`` with these options::
 
    .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
    tran 0.2n 0.9475u
