@@ -16,9 +16,7 @@ def main():
     cases = converter.read_cases(converter.case_path("dc_set.csv"))
     inputs = [vin for vin, _ in cases]
 
-    weights_p = trim.side_weights(corner, "p", corner.folder / "weights")
-    weights_n = trim.side_weights(corner, "n", corner.folder / "weights")
-    (trim_p, trim_n), predicted = trim.nominal_trim(weights_p, weights_n)
+    (trim_p, trim_n), predicted = trim.corner_trim(corner, corner.folder / "weights")
 
     results = converter.convert(corner, inputs, trim_p, trim_n, corner.folder)
     codes = [code for code, _ in results]

@@ -35,9 +35,7 @@ def code_centres(first):
 
 def main():
     corner = Corner()
-    weights_p = trim.side_weights(corner, "p", corner.folder / "weights")
-    weights_n = trim.side_weights(corner, "n", corner.folder / "weights")
-    (trim_p, trim_n), predicted = trim.nominal_trim(weights_p, weights_n)
+    (trim_p, trim_n), predicted = trim.corner_trim(corner, corner.folder / "weights")
 
     def run(inputs, folder):
         results = converter.convert(corner, inputs, trim_p, trim_n, corner.folder / folder)

@@ -73,11 +73,11 @@ All figures are from the schematic, run with ``signoff sim`` at each corner. Pas
 
 The specification holds ``noise_uv`` to 450 uV at slow_hot and ``resolve_ns`` to 12 ns at slow_cold and slow_hot. The overload case takes 14.4 ns at slow_cold and 17.2 ns at slow_hot.
 
-Crossings run once outside CI (schematic, ``signoff sim`` with extra corners): ff at 1.62 V and 125 C with low passives gave 3.77 ns and 336 uV, with a preamplifier gain of 3.92, just under the plan's 4. ss at -40 C and ss at 125 C with low passives, and ff at 1.98 V and -40 C with high passives, stayed within 4.8 ns and 310 uV.
+Crossings run once outside CI (schematic, ``signoff sim`` with extra corners): ff at 1.62 V and 125 C with low passives gave 3.77 ns and 336 uV, with a preamplifier gain of 3.92, just under the design target of 4. ss at -40 C and ss at 125 C with low passives, and ff at 1.98 V and -40 C with high passives, stayed within 4.8 ns and 310 uV.
 
 Not yet done
 ------------
 
 * The cells carry junction areas but no estimated wire loads.
-* The preamplifier's inversion charge per device (at most 0.4 fC in the plan) has not been extracted. The model's total gate charge is 1.5 to 1.7 fC, which includes overlap and depletion charge.
+* The preamplifier's inversion charge per device (budget at most 0.4 fC) has not been extracted. The model's total gate charge is 1.5 to 1.7 fC, which includes overlap and depletion charge.
 * No mismatch run has been made, so the comparator offset is not yet known.

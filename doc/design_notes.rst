@@ -27,7 +27,7 @@ with its parasitics) rather than from the bridge equation alone.
 Full scale lost to the sampler
 ------------------------------
 
-The first sampler met the plan's 1 kohm at ss, 1.62 V, -40 C with 22 um NMOS and
+The first sampler met the 1 kohm budget at ss, 1.62 V, -40 C with 22 um NMOS and
 30 um PMOS switches and half-size dummies. They put about 110 fF on each top plate,
 and with only 4 units of Cx the converter's LSB was 2.02 mV instead of 2.34 mV, so
 ±1.195 V read 1023 and 0. The sampler is now half that size (see below), which leaves
@@ -49,7 +49,7 @@ within 0.9 mV of its end-point line at tt and 2.3 mV at slow_hot:
   most of the channel charge drains back to the input;
 * half-size dummies, which absorb what still reaches the top plate.
 
-This trades the plan's 1 kohm budget for linearity, so the tracking distortion near
+This trades the 1 kohm budget for linearity, so the tracking distortion near
 Nyquist has to be checked when the model takes the sampler's dynamic transfer.
 
 Latch decision memory

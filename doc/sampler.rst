@@ -6,7 +6,7 @@ from VINP to TOPP and from VINN to TOPN, with half-size dummies on the top-plate
 SAMPLE drives two inverter chains, two stages and a pass gate for GN and three stages
 for GP, so both gates move together. The input is held when SAMPLE falls.
 
-We sized it for linearity first. The plan asked for at most 1 kohm from 0.3 to 1.5 V
+We sized it for linearity first. The design budget was at most 1 kohm from 0.3 to 1.5 V
 at every corner, which at ss, 1.62 V, -40 C and mid-rail takes 17/0.15 um NMOS and
 23/0.35 um PMOS switches. Their channel charge bent the converter's transfer by several
 LSB (see ``doc/design_notes.rst``). The switches are now 11/0.15 um and 15/0.35 um,
@@ -50,13 +50,13 @@ Results from ``make sampler`` on the schematic, this commit:
      - 0.840
      - 358
 
-The plan's budget is 0.3 LSB of end-point INL at every corner, so the sampler misses
+The design budget is 0.3 LSB of end-point INL at every corner, so the sampler misses
 it everywhere, and by most at slow_hot. The deviation is largest near ±0.9 V, where
 one device of each gate is close to cut-off. None of the eight DC inputs lands there,
 which is why the DC rows are met (``dc_set``: 0.71 LSB at tt, 2.86 LSB at the worst
 corner). The INL and SNDR rows of the model will see the full bow, so the sampler has
 to improve before those rows can be met. The on-resistance is 1.52 kohm at slow_cold,
-over the plan's 1 kohm. Tracking still settles in 250 ns, and the tracking distortion
+over the 1 kohm budget. Tracking still settles in 250 ns, and the tracking distortion
 near Nyquist has not been simulated yet.
 
 Variants tried

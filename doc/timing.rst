@@ -11,8 +11,8 @@ At these tolerances the top-plate residue resolves well below 0.1 mV, which the
 segment-error measurement needs. One such run of the tt deck of ``dc_set`` took
 13.2 s of CPU and 200 MB on this machine (ngspice 45, one thread, measured once with
 ``/usr/bin/time`` on the deck that ``signoff run`` left in
-``build/signoff/eiscap/spec/dc_set/tt/conversion_0``). That is under the 40 s the plan
-allowed, so the conversion counts of the plan are kept: eight for ``dc_set`` and six
+``build/signoff/eiscap/spec/dc_set/tt/conversion_0``). That is under the 40 s budgeted
+for it, so the planned conversion counts are kept: eight for ``dc_set`` and six
 for ``midscale``.
 
 The benches run their conversions in parallel, four at a time by default

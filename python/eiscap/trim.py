@@ -68,3 +68,10 @@ def nominal_trim(weights_p, weights_n):
     pairs = [codes for codes in product(range(TRIM_CODES), repeat=2) if abs(codes[0] - codes[1]) <= 1]
     best = min(pairs, key=lambda codes: abs(segment_error(weights_p[codes[0]], weights_n[codes[1]])))
     return best, segment_error(weights_p[best[0]], weights_n[best[1]])
+
+
+def corner_trim(corner, folder):
+    """Nominal trim codes at a corner from both sides' step weights, and the error they leave."""
+    weights_p = side_weights(corner, "p", folder)
+    weights_n = side_weights(corner, "n", folder)
+    return nominal_trim(weights_p, weights_n)
