@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Sampler transfer linearity inside the macro, and the switch on-resistance, at one corner."""
 
-import os
 import re
 import subprocess
 import sys
@@ -119,11 +118,10 @@ def on_resistance(table):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except KeyError as missing:
-        fail(f"{missing} is not set, run this through signoff")
+        corner = Corner()
+    except BenchError as error:
+        fail(str(error))
+    header, netlist, folder = corner.header.resolve(), corner.netlist.resolve(), corner.folder.resolve()
     for path in (header, netlist):
         if not path.exists():
             fail(f"{path} does not exist")
@@ -135,7 +133,6 @@ def main():
     run(folder, deck)
     ron = on_resistance(read(folder, "ron.txt"))
 
-    corner = Corner()
     jobs = []
     for index, vin in enumerate(INPUTS):
         run_folder = folder / f"held_{index}"
