@@ -70,15 +70,8 @@ def held_deck(corner, vin):
                 f"meas tran topn_sampled find v(xadc.topn) at={HELD_READ:.6e}",
                 "let held = topp_sampled - topn_sampled",
                 'echo "figure held = $&held"']
-    deck = converter.conversion_deck(corner, vin, 8, 8, f"held input {vin:+.4f} V", measures=measures)
-    kept = []
-    for line in deck.splitlines():
-        if line.startswith("tran "):
-            line = f"tran 0.2n {HELD_READ + 5e-9:.6e}"
-        elif "_level find" in line or "_held find" in line or "residue" in line or line.startswith('echo "figure d'):
-            continue
-        kept.append(line)
-    return "\n".join(kept) + "\n"
+    return converter.conversion_deck(corner, vin, 8, 8, f"held input {vin:+.4f} V", measures=measures,
+                                     stop=HELD_READ + 5e-9)
 
 
 def run(folder, deck):

@@ -31,13 +31,19 @@ def read_cases(path):
         raise BenchError(f"{path}: unreadable row ({error})") from None
 
 
-def conversion_deck(corner, vin, trim_p, trim_n, title="one conversion", frames=1, measures=()):
-    """Frames after reset with a DC differential input, reading DOUT and the residue of the last."""
+def conversion_deck(corner, vin, trim_p, trim_n, title="one conversion", frames=1, measures=(), stop=None):
+    """Frames after reset with a DC differential input, reading DOUT and the residue of the last.
+
+    With an earlier stop the deck ends inside the frame, runs only the given measures and
+    reads neither DOUT nor the residue.
+    """
     vdd = corner.vdd
     last = (frames - 1) * FRAME_CYCLES
     t_dout = edge(last + 13) + 0.75 * CLOCK_PERIOD
     t_residue = edge(last + 14) - 2e-9
-    stop = edge(last + 14)
+    readout = stop is None
+    if readout:
+        stop = edge(last + 14)
     lines = [f"eiscap {title}", corner.includes(*TOP_LEVEL), TRANSIENT_OPTIONS]
 
     lines.append("* supplies and reference through their source impedances")
@@ -67,15 +73,18 @@ def conversion_deck(corner, vin, trim_p, trim_n, title="one conversion", frames=
     lines += [".control", "set num_threads=1", "set numdgt=10",
               "save " + " ".join(outputs) + " xadc.topp xadc.topn",
               f"tran 0.2n {stop:.6g}"]
-    for name in outputs:
-        lines.append(f"meas tran {name}_level find v({name}) at={t_dout:.6g}")
-    lines += [f"meas tran topp_held find v(xadc.topp) at={t_residue:.6g}",
-              f"meas tran topn_held find v(xadc.topn) at={t_residue:.6g}",
-              "let residue = topp_held - topn_held"]
+    if readout:
+        for name in outputs:
+            lines.append(f"meas tran {name}_level find v({name}) at={t_dout:.6g}")
+        lines += [f"meas tran topp_held find v(xadc.topp) at={t_residue:.6g}",
+                  f"meas tran topn_held find v(xadc.topn) at={t_residue:.6g}",
+                  "let residue = topp_held - topn_held"]
     lines += list(measures)
-    for name in outputs:
-        lines.append(f"echo \"figure {name} = $&{name}_level\"")
-    lines += ["echo \"figure residue = $&residue\"", ".endc", ".end", ""]
+    if readout:
+        for name in outputs:
+            lines.append(f"echo \"figure {name} = $&{name}_level\"")
+        lines.append("echo \"figure residue = $&residue\"")
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
