@@ -40,14 +40,14 @@ convert: setup rtl
 sampler: setup rtl
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) sampler --corner $$corner || exit 1; done
 
-# spice/cdac.spice is typed out by a script and committed beside it
+# spice/cdac_array.spice is typed out by a script and committed beside it
 cdac:
 	$(PYTHON) scripts/gen_cdac.py
 
 cdac-check:
 	@mkdir -p $(BUILD)
-	@$(PYTHON) scripts/gen_cdac.py --output $(BUILD)/cdac.spice
-	@cmp -s $(BUILD)/cdac.spice spice/cdac.spice || { echo "spice/cdac.spice differs from scripts/gen_cdac.py, run make cdac" >&2; exit 1; }
+	@$(PYTHON) scripts/gen_cdac.py --output $(BUILD)/cdac_array.spice
+	@cmp -s $(BUILD)/cdac_array.spice spice/cdac_array.spice || { echo "spice/cdac_array.spice differs from scripts/gen_cdac.py, run make cdac" >&2; exit 1; }
 
 rtl: $(BUILD)/rtl/sar_cosim.vvp
 

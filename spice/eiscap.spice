@@ -1,5 +1,5 @@
 * Eiscap top level: sampler, two DAC sides, comparator and SAR logic
-* Benches include this file after the leaf cells and spice/sar_logic.spice.
+* Benches include this file after the leaf cells, spice/cdac.spice and spice/sar_logic.spice.
 
 .subckt eiscap VINP VINN VREF CLK RST_N
 + TRIMP3 TRIMP2 TRIMP1 TRIMP0 TRIMN3 TRIMN2 TRIMN1 TRIMN0

@@ -6,7 +6,7 @@ from pathlib import Path
 from .bench import CLOCK_PERIOD, FRAME_CYCLES, ROOT, TRANSIENT_OPTIONS, BenchError, copy_logic, run_decks
 
 COMMON_MODE = 0.9
-TOP_LEVEL = ("spice/sar_logic.spice", "spice/eiscap.spice")
+TOP_LEVEL = ("spice/cdac.spice", "spice/sar_logic.spice", "spice/eiscap.spice")
 
 # Frame timing: the clock rises at FIRST_EDGE + k * CLOCK_PERIOD and reset is released
 # in the low phase before the first of those edges, so the frame starts cleanly.

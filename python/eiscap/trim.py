@@ -15,7 +15,7 @@ def weights_deck(corner, side):
     source here. TOP is held at the common mode through 1 Tohm.
     """
     rail = 0.0 if side == "p" else corner.vref
-    lines = [f"cdac step weights, {side} side", corner.includes(),
+    lines = [f"cdac step weights, {side} side", corner.includes("spice/cdac.spice"),
              f"Vdd vdd 0 {corner.vdd}", f"Vref vref 0 dc {corner.vref} ac 1", f"Vrail rail 0 {rail}",
              "Vsample sample 0 0", "Vin vin 0 0.9", "Rtop top topdc 1e12", "Vtop topdc 0 0.9"]
     lines += [f"Vd{bit} d{bit} 0 0" for bit in range(BITS)]
