@@ -12,7 +12,7 @@ COSIM_RTL = rtl/sar_cosim.sv $(LOGIC_RTL)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/eiscap.toml
-CORNERS = tt slow_cold slow_hot fast_hot
+CORNERS = tt slow_cold slow_hot fast_hot fast_hot_low_supply
 
 .PHONY: all setup test rtl cdac cdac-check convert sampler logic-reset cosim-smoke
 
