@@ -14,7 +14,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/eiscap.toml
 CORNERS = tt slow_cold slow_hot fast_hot fast_hot_low_supply
 
-.PHONY: all setup test rtl cdac cdac-check convert sampler logic-reset cosim-smoke
+.PHONY: all setup test rtl cdac cdac-check layout convert sampler logic-reset cosim-smoke
 
 all: setup rtl cdac-check
 
@@ -48,6 +48,13 @@ cdac-check:
 	@mkdir -p $(BUILD)
 	@$(PYTHON) scripts/gen_cdac.py --output $(BUILD)/cdac_array.spice
 	@cmp -s $(BUILD)/cdac_array.spice spice/cdac_array.spice || { echo "spice/cdac_array.spice differs from scripts/gen_cdac.py, run make cdac" >&2; exit 1; }
+
+# Layout of cdac_array from the kit's generators, written to build/layout
+MAGIC ?= magic
+layout:
+	@mkdir -p $(BUILD)
+	@$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/layout/cdac_array.tcl > $(BUILD)/layout.log 2>&1; \
+	grep -q '^drc_count = 0$$' $(BUILD)/layout.log && test -s $(BUILD)/layout/cdac_array.gds || { cat $(BUILD)/layout.log >&2; echo "layout failed, see $(BUILD)/layout.log" >&2; exit 1; }
 
 rtl: $(BUILD)/rtl/sar_cosim.vvp
 

@@ -5,7 +5,7 @@ import argparse
 from pathlib import Path
 
 UNIT = "w=2 l=2"
-BRIDGE = "w=2.98 l=2.98"
+BRIDGE = "w=4.44 l=2"
 
 # Units of 2 um x 2 um per bit (Cu = 2 units)
 MSB_UNITS = {9: 32, 8: 16, 7: 8, 6: 4, 5: 2}
