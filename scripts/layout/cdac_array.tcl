@@ -8,30 +8,32 @@ file mkdir $out
 cd $out
 
 # Unit map of the MSB sub-array, top row first: digits are bits, X and Y the Cx units
-# of bits 9 and 8, and a dot an empty site. Every map is point-symmetric, so each
-# capacitor has its centroid at the centre of its sub-array.
+# of bits 9 and 8, and a dot an empty site. The map is point-symmetric, so each capacitor
+# has its centroid at the centre. Edge sites couple more to the TOP strips in extraction,
+# so the pairs were also dealt out to give every bit the same mean coupling per unit.
 set msb_map {
-    "998XY899"
-    "99765799"
-    "98X77Y89"
-    "99Y6.X89"
-    "98X.6Y99"
-    "98Y77X89"
-    "99756799"
-    "998YX899"
+    "X9Y68X99"
+    "895YY889"
+    "79996879"
+    "999X.779"
+    "977.X999"
+    "97869997"
+    "988YY598"
+    "99X86Y9X"
 }
 
-# LSB sub-array with the trim bank: a to d are trim units 3 to 0. The single unit of
-# trim bit 0 has no mirror, so it stands alone near the centre.
+# LSB sub-array: the same pattern with bits 4 to 0, then two columns of trim units (a to d
+# are trim bits 3 to 0). The trim units sit apart, so that no LSB plate track runs beside a
+# trim track, because a trim plate floats while its switch is off.
 set lsb_map {
-    "443a2b1344"
-    "4432ac0344"
-    "443ad1b244"
-    "4432.a3344"
-    "4433a.2344"
-    "442b1.a344"
-    "4430ca2344"
-    "4431b2a344"
+    "44314344aa"
+    "34033334bb"
+    "24441324aa"
+    "4444.224cc"
+    "422.4444aa"
+    "42314442bb"
+    "43333043aa"
+    "44431344d."
 }
 
 set net_of {9 B9 8 B8 7 B7 6 B6 5 B5 X X9 Y X8 4 B4 3 B3 2 B2 1 B1 0 B0 a t3 b t2 c t1 d t0 D VSS}
@@ -129,7 +131,9 @@ proc map_columns {map} {
     }
     return $result
 }
+# Dummy columns on VSS at both sides of the MSB sub-array, so its edge columns see the same
 set rows [llength $msb_map]
+lappend columns [list VSS [lrepeat $rows D]]
 foreach column [map_columns $msb_map] {
     lappend columns [list TOP $column]
 }
@@ -152,6 +156,11 @@ foreach entry $columns {
             }
         }
     }
+    # Each channel starts and ends with a VSS track, which takes the fringe of the TOP
+    # strips that the bottom-plate tracks would otherwise get, and keeps trim tracks apart.
+    if {[lindex $entry 0] ne "VSS"} {
+        set nets [list VSS {*}$nets VSS]
+    }
     lappend column_x $x
     lappend column_nets $nets
     # capm must stay 1.34 um from any metal3 of another net (capm.11)
@@ -160,7 +169,8 @@ foreach entry $columns {
 
 # Units, tabs and tracks
 set bus_extent {}
-set track_bottom {}
+set vss_tracks {}
+set lsb_vss_tracks {}
 for {set c 0} {$c < [llength $columns]} {incr c} {
     set xc [lindex $column_x $c]
     set plate [lindex $columns $c 0]
@@ -182,15 +192,40 @@ for {set c 0} {$c < [llength $columns]} {incr c} {
         }
     }
 
+    # VSS metal3 over the channel between rows, where no plate shields the tracks from
+    # the TOP strips. Wide plates need 0.4 um to other metal3 (met3.3d).
+    if {$plate eq "TOP"} {
+        set first [expr {$xc + $plate_x + 0.3}]
+        set last [expr {$first + ([llength $nets] - 1) * $track_pitch}]
+        for {set r -1} {$r < $rows - 1} {incr r} {
+            set y0 [expr {$r * $pitch_y + $plate_y + 0.05}]
+            set y1 [expr {($r + 1) * $pitch_y - $plate_y - 0.05}]
+            if {$r < 0} {
+                set y0 [expr {$bus_top + 0.4}]
+            }
+            rect metal3 [expr {$xc + $plate_x + 0.45}] $y0 [expr {$last + $track_w + 0.05}] $y1
+            foreach tx [list $first $last] {
+                via via2 [expr {$tx + $track_w / 2}] [expr {($y0 + $y1) / 2}]
+            }
+        }
+    }
+
     # Tracks run down to their bus; the dummy track runs on to the VSS rail
-    foreach net $nets {
-        set i [lsearch -exact $nets $net]
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        set net [lindex $nets $i]
         set tx [expr {$xc + $plate_x + 0.3 + $i * $track_pitch}]
-        set y_top [expr {[dict get $track_top $net] + 0.25}]
         if {$net eq "VSS"} {
-            set dummy_track $tx
+            if {$plate eq "LTOP"} {
+                lappend lsb_vss_tracks $tx
+            } else {
+                lappend vss_tracks $tx
+            }
+            if {$plate eq "VSS"} {
+                set dummy_track $tx
+            }
             continue
         }
+        set y_top [expr {[dict get $track_top $net] + 0.25}]
         set yb [expr {$bus_top - [dict get $bus_row $net] * $bus_pitch}]
         rect metal2 $tx [expr {$yb - $bus_w}] [expr {$tx + $track_w}] $y_top
         via via2 [expr {$tx + $track_w / 2}] [expr {$yb - $bus_w / 2}]
@@ -232,7 +267,7 @@ for {set c 0} {$c < [llength $columns]} {incr c} {
 # Bridge above the dummy column, mirrored so that its bottom-plate via3 faces the MSB
 # side. LTOP reaches its contact from above in a minimum-width line.
 place $bridge $dummy_x $bridge_y h
-set first_x [lindex $column_x 0]
+set first_x [lindex $column_x 1]
 set bridge_contact [expr {$dummy_x + 0.73}]
 pin TOP metal4 [expr {$first_x + $top_x0}] $bar_y0 [expr {$dummy_x - $bridge_w / 2 - 0.5}] $bar_y1
 pin LTOP metal4 [expr {$bridge_contact - 0.15}] $ltop_y0 [expr {$x_end + 1.0}] $ltop_y1
@@ -327,15 +362,26 @@ dict for {net extent} $bus_extent {
     }
 }
 
-# Rails: the dummy track ends on VSS
-set rail_x0 [expr {$dummy_track - 0.2}]
+# Rails, and every VSS track down to its rail
+set rail_x0 [expr {[tcl::mathfunc::min {*}$vss_tracks] - 0.2}]
 set rail_x1 [expr {$reset_mid + 4.2}]
 pin VSS metal1 $rail_x0 $vss_y0 $rail_x1 [expr {$vss_y0 + 0.4}]
 pin VDD metal3 $rail_x0 $vdd_y0 $rail_x1 [expr {$vdd_y0 + 0.4}]
 pin RAIL metal3 $rail_x0 $rail_y0 $rail_x1 [expr {$rail_y0 + 0.4}]
-set dummy_top [expr {$top_row_y + 0.25}]
-rect metal2 $dummy_track [expr {$vss_y0 + 0.2}] [expr {$dummy_track + $track_w}] $dummy_top
-via via1 [expr {$dummy_track + $track_w / 2}] [expr {$vss_y0 + 0.2}]
+set vss_top [expr {$top_row_y + $plate_y}]
+foreach tx $vss_tracks {
+    rect metal2 $tx [expr {$vss_y0 + 0.2}] [expr {$tx + $track_w}] $vss_top
+    via via1 [expr {$tx + $track_w / 2}] [expr {$vss_y0 + 0.2}]
+}
+
+# LSB VSS tracks stop on a metal1 bar above the switches, which the dummy track joins
+set bar_y [expr {$switch_y + 2.0}]
+rect metal1 [expr {$dummy_track - 0.2}] [expr {$bar_y - 0.2}] [expr {[tcl::mathfunc::max {*}$lsb_vss_tracks] + $track_w + 0.2}] [expr {$bar_y + 0.2}]
+via via1 [expr {$dummy_track + $track_w / 2}] $bar_y
+foreach tx $lsb_vss_tracks {
+    rect metal2 $tx $bar_y [expr {$tx + $track_w}] $vss_top
+    via via1 [expr {$tx + $track_w / 2}] $bar_y
+}
 
 # Ports in the schematic's order
 set order {TOP LTOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 X9 X8 TRIM3 TRIM2 TRIM1 TRIM0
