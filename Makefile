@@ -16,7 +16,7 @@ CORNERS = tt slow_cold slow_hot fast_hot fast_hot_low_supply
 
 .PHONY: all setup test rtl cdac cdac-check layout convert sampler logic-reset cosim-smoke
 
-all: setup rtl cdac-check
+all: setup rtl cdac-check layout
 
 # The Python packages the benches and tests import
 setup: $(BUILD)/python-setup.stamp
