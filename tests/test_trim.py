@@ -100,3 +100,22 @@ def test_read_cases_refuses_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(BenchError):
         converter.read_cases(path)
+
+
+# best trim over every pair
+def test_best_trim_reaches_codes_far_apart():
+    (code_p, code_n), error = trim.best_trim(table(2), table(13))
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert code_p + code_n == 15
+
+
+def test_best_trim_prefers_close_codes_among_equal_errors():
+    (code_p, code_n), error = trim.best_trim(table(7), table(8))
+    assert {code_p, code_n} == {7, 8}
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_best_trim_reports_what_the_range_cannot_reach():
+    (code_p, code_n), error = trim.best_trim(table(20), table(20))
+    assert (code_p, code_n) == (15, 15)
+    assert error == pytest.approx(31 * -0.014 * 5, abs=1e-9)

@@ -7,6 +7,9 @@ from .bench import run_deck
 BITS = 10
 TRIM_CODES = 16
 
+# Half the differential step of one trim code, about 0.21 LSB
+CLOSE_ENOUGH = 0.12
+
 
 def weights_deck(corner, side):
     """AC deck that drives VREF with 1 V and reads TOP for each bit and trim code alone.
@@ -70,8 +73,61 @@ def nominal_trim(weights_p, weights_n):
     return best, segment_error(weights_p[best[0]], weights_n[best[1]])
 
 
+def best_trim(weights_p, weights_n):
+    """Trim codes (P, N) for the smallest differential segment error over every pair, and that error.
+
+    Mismatch can move one side far from the other, so no pair is ruled out. Pairs within
+    CLOSE_ENOUGH of the best error count as equal, and of those the closest codes win,
+    which keeps both sides near their own zero.
+    """
+    pairs = list(product(range(TRIM_CODES), repeat=2))
+    errors = {codes: segment_error(weights_p[codes[0]], weights_n[codes[1]]) for codes in pairs}
+    least = min(abs(error) for error in errors.values())
+    candidates = [codes for codes in pairs if abs(errors[codes]) <= max(least, CLOSE_ENOUGH)]
+    best = min(candidates, key=lambda codes: (abs(codes[0] - codes[1]), abs(errors[codes])))
+    return best, errors[best]
+
+
 def corner_trim(corner, folder):
     """Nominal trim codes at a corner from both sides' step weights, and the error they leave."""
     weights_p = side_weights(corner, "p", folder)
     weights_n = side_weights(corner, "n", folder)
     return nominal_trim(weights_p, weights_n)
+
+
+def pair_weights_deck(corner):
+    """AC deck with both sides as two cdac instances, so each side draws its own mismatch.
+
+    Both sides take the same trim code and bit at each step, and TOPP and TOPN are read
+    apart, because the sides share only the AC-driven VREF.
+    """
+    lines = ["cdac step weights, both sides", corner.includes("spice/cdac.spice"),
+             f"Vdd vdd 0 {corner.vdd}", f"Vref vref 0 dc {corner.vref} ac 1", f"Vrail rail 0 {corner.vref}",
+             "Vsample sample 0 0", "Vin vin 0 0.9",
+             "Rtopp topp topdc 1e12", "Rtopn topn topdc 1e12", "Vtop topdc 0 0.9"]
+    lines += [f"Vd{bit} d{bit} 0 0" for bit in range(BITS)]
+    lines += [f"Vt{bit} t{bit} 0 0" for bit in range(4)]
+    codes = " ".join(f"d{bit}" for bit in range(BITS - 1, -1, -1))
+    lines.append(f"Xdacp topp vin {codes} sample t3 t2 t1 t0 0 vref vdd 0 cdac")
+    lines.append(f"Xdacn topn vin {codes} sample t3 t2 t1 t0 rail vref vdd 0 cdac")
+    lines += [".control", "set num_threads=1", "set numdgt=10"]
+    for trim in range(TRIM_CODES):
+        for bit in range(4):
+            lines.append(f"alter vt{bit} dc = {corner.vdd if trim >> bit & 1 else 0}")
+        for bit in range(BITS):
+            lines.append(f"alter vd{bit} dc = {corner.vdd}")
+            lines.append("ac lin 1 1meg 1meg")
+            for side in "pn":
+                lines.append(f"let w{side}_{trim}_{bit} = vm(top{side})")
+                lines.append(f"echo \"figure w{side}_{trim}_{bit} = $&w{side}_{trim}_{bit}\"")
+            lines.append("destroy")
+            lines.append(f"alter vd{bit} dc = 0")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pair_weights(corner, folder):
+    """Step weights of both sides from one deck, as (weights_p, weights_n) tables [trim][bit]."""
+    figures = run_deck(folder, "weights_pair", pair_weights_deck(corner), timeout=600)
+    return tuple([[figures[f"w{side}_{trim}_{bit}"] for bit in range(BITS)] for trim in range(TRIM_CODES)]
+                 for side in "pn")
