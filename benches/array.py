@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Wiring capacitance of the drawn cdac_array, from AC currents on its extracted netlist."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -11,12 +12,15 @@ from eiscap.bench import ROOT, BenchError, Corner, print_figures, run_decks  # n
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", default=ROOT / "spice/cdac_array.spice")
+    args = parser.parse_args()
     corner = Corner()
 
     # The schematic runs beside the extraction at the same corner, so the MIM model's own
     # capacitance is taken out by the same method.
     schematic = corner.folder / "cdac_array_schematic.spice"
-    schematic.write_text(array.renamed_schematic(ROOT / "spice/cdac_array.spice", "cdac_array_schematic"))
+    schematic.write_text(array.renamed_schematic(args.schematic, "cdac_array_schematic"))
     jobs = [(corner.folder / "extracted", "extracted",
              array.coupling_deck("cdac_array couplings, extracted", corner.includes(), corner.vdd)),
             (corner.folder / "schematic", "schematic",

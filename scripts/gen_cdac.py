@@ -5,7 +5,7 @@ import argparse
 from pathlib import Path
 
 UNIT = "w=2 l=2"
-BRIDGE = "w=4.44 l=2"
+BRIDGE = "w=5.22 l=2"
 
 # Units of 2 um x 2 um per bit (Cu = 2 units)
 MSB_UNITS = {9: 32, 8: 16, 7: 8, 6: 4, 5: 2}
@@ -13,7 +13,8 @@ LSB_UNITS = {4: 32, 3: 16, 2: 8, 1: 4, 0: 2}
 TRIM_UNITS = {3: 8, 2: 4, 1: 2, 0: 1}
 
 # Cx units taken from bits 9 and 8, whose trial states are opposite on each side.
-# 12 units cover the sampler and preamp load on TOP (about 80 fF) at cap low.
+# 12 units cover the sampler, preamp and extracted wiring load on TOP at cap low.
+# Ten gave 1.218 V of full scale at fast_hot, too close to the 1.21 V aim.
 CX_UNITS = {9: 6, 8: 6}
 
 
@@ -50,7 +51,8 @@ def build():
 
     out.append("")
     out.append("* bridge, bottom plate on TOP so its parasitic only costs gain")
-    out.append(f"XCb LTOP TOP sky130_fd_pr__cap_mim_m3_1 {BRIDGE} $ 1.06 Cu, sets segment error near zero at trim 8")
+    out.append(f"XCb LTOP TOP sky130_fd_pr__cap_mim_m3_1 {BRIDGE} "
+               "$ 1.25 Cu, for the extracted LTOP load, segment error zero near trim 7 at tt")
 
     out.append("")
     out.append("* LSB array on LTOP")

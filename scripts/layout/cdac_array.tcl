@@ -44,7 +44,7 @@ set bus_row {B9 0 B8 1 B7 2 B6 3 B5 4 X9 5 X8 6 B4 0 B3 1 B2 2 B1 3 B0 4 t3 5 t2
 # Geometry in um. The unit's metal3 plate spans +-1.93 by +-1.2 about its origin, the
 # capm contact (top plate on metal4) spans -1.535 to 0.075 in x, and the kit's own
 # via3 to the bottom plate sits at 1.43 to 1.91.
-set bridge_w 4.44
+set bridge_w 5.22
 set pitch_y 3.6
 set plate_x 1.93
 set plate_y 1.2
@@ -248,7 +248,9 @@ set strip_w 0.4
 set bar_y0 [expr {$top_row_y + 4.0}]
 set bar_y1 [expr {$bar_y0 + 1.0}]
 set bridge_y [expr {($bar_y0 + $bar_y1) / 2}]
-set ltop_y0 [expr {$bridge_y + $plate_y + 0.6}]
+# The LTOP bar stays 1.6 um clear of the bridge plate, which is on TOP. At 0.6 um its
+# fringe gave about 0.06 fF of the TOP-LTOP budget.
+set ltop_y0 [expr {$bridge_y + $plate_y + 1.6}]
 set ltop_y1 [expr {$ltop_y0 + 1.0}]
 for {set c 0} {$c < [llength $columns]} {incr c} {
     set xc [lindex $column_x $c]
@@ -265,11 +267,14 @@ for {set c 0} {$c < [llength $columns]} {incr c} {
 }
 
 # Bridge above the dummy column, mirrored so that its bottom-plate via3 faces the MSB
-# side. LTOP reaches its contact from above in a minimum-width line.
-place $bridge $dummy_x $bridge_y h
+# side. LTOP reaches its contact from above in a minimum-width line. The bridge plate is
+# on TOP, so its LSB-side edge is held 2.7 um from the first LTOP strip and a wider bridge
+# grows towards the MSB side.
+set bridge_x [expr {$dummy_x + 1.22 - $bridge_w / 2}]
+place $bridge $bridge_x $bridge_y h
 set first_x [lindex $column_x 1]
-set bridge_contact [expr {$dummy_x + 0.73}]
-pin TOP metal4 [expr {$first_x + $top_x0}] $bar_y0 [expr {$dummy_x - $bridge_w / 2 - 0.5}] $bar_y1
+set bridge_contact [expr {$bridge_x + 0.73}]
+pin TOP metal4 [expr {$first_x + $top_x0}] $bar_y0 [expr {$bridge_x - $bridge_w / 2 - 0.5}] $bar_y1
 pin LTOP metal4 [expr {$bridge_contact - 0.15}] $ltop_y0 [expr {$x_end + 1.0}] $ltop_y1
 rect metal4 [expr {$bridge_contact - 0.15}] [expr {$bridge_y + 0.5}] [expr {$bridge_contact + 0.15}] $ltop_y0
 
