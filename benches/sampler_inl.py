@@ -1,151 +1,112 @@
 #!/usr/bin/env python3
-"""Sampler transfer linearity inside the macro, and the switch on-resistance, at one corner."""
+"""Sampler held transfer, droop and top-plate margin through the whole macro, at one corner."""
 
-import re
-import subprocess
+import os
 import sys
 from pathlib import Path
 
 import numpy
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from eiscap import converter, endpoint_line, inl_endpoint, read_table  # noqa: E402
-from eiscap.bench import SPICEINIT, BenchError, Corner, copy_logic, run_decks  # noqa: E402
+from eiscap import converter, inl_endpoint, trim  # noqa: E402
+from eiscap import sampler as measure  # noqa: E402
+from eiscap.bench import BenchError, Corner, copy_logic, print_figures, run_decks  # noqa: E402
+from eiscap.linearity import endpoint_line  # noqa: E402
 
 FULL_SCALE = 2.4
 CODES = 1024
-COMMON_MODE = 0.9
-INPUTS = numpy.linspace(-1.2, 1.2, 17)
 
-# after Cx has joined its bits and before LATCH first rises
-HELD_READ = converter.edge(3) + 25e-9
+# end points two LSB inside full scale, with ±0.90 V among the points
+END_POINT = FULL_SCALE / 2 - 2 * FULL_SCALE / CODES
+INPUTS = numpy.linspace(-END_POINT, END_POINT, 17)
+WAVEFORMS = (0, len(INPUTS) // 2, len(INPUTS) - 1)
 
-RON_SWEEP = (0.3, 1.5, 0.01)
-RON_PROBE = 1e-3
+# reads before and after the first decision, once Cx has joined its bits
+FIRST_READ = converter.edge(3) + 25e-9
+SECOND_READ = converter.edge(4) + 25e-9
 
-SIMULATOR_FAILURE = re.compile(r"(?im)^\s*error|timestep too small|simulation\(s\) aborted|singular matrix|no such vector")
+# cycle 14 holds the final code, so its slope is droop alone
+DROOP_START = converter.edge(13) + 20e-9
+DROOP_END = converter.edge(14) - 2e-9
+HOLD = converter.edge(14) - converter.edge(3)
 
-
-def fail(message):
-    print(f"sampler_inl: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def ron_deck(header, netlist):
-    low, high, step = RON_SWEEP
-    return f"""* Eiscap sampler on-resistance
-.include {header}
-.include {netlist}
-
-* both sides held on with 1 mV across each switch
-VSUPPLY VDD 0 {{vdd}}
-VRON ron_in 0 {COMMON_MODE}
-RRONSAMPLE VDD ron_sample 1k
-XRON ron_in ron_in ron_topp ron_topn ron_sample VDD 0 sampler
-VPROBEP ron_topp ron_in {RON_PROBE}
-VPROBEN ron_topn ron_in {RON_PROBE}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vron {low} {high} {step}
-wrdata ron.txt i(vprobep) i(vproben)
-quit
-.endc
-
-.end
-"""
+MARGIN_START = converter.edge(3) + 1e-9
+MARGIN_END = converter.edge(14)
 
 
-def held_deck(corner, vin):
-    """One frame up to just before the first decision, reading the held top plates.
-
-    The read comes after Cx has joined its bits, so the top plates carry the whole
-    sampled charge with the CDAC, Cx and preamp loads of the real macro.
-    """
-    measures = [f"meas tran topp_sampled find v(xadc.topp) at={HELD_READ:.6e}",
-                f"meas tran topn_sampled find v(xadc.topn) at={HELD_READ:.6e}",
-                "let held = topp_sampled - topn_sampled",
-                'echo "figure held = $&held"']
-    return converter.conversion_deck(corner, vin, 8, 8, f"held input {vin:+.4f} V", measures=measures,
-                                     stop=HELD_READ + 5e-9)
-
-
-def run(folder, deck):
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1200
-    )
-    log = result.stdout + result.stderr
-    (folder / "sampler_inl.log").write_text(log)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {folder / 'sampler_inl.log'}")
-    problem = SIMULATOR_FAILURE.search(log)
-    if problem:
-        fail(f"ngspice reported '{problem.group(0).strip()}', see {folder / 'sampler_inl.log'}")
-
-
-def read(folder, name):
-    path = folder / name
-    if not path.exists():
-        fail(f"ngspice wrote no {name}")
-    try:
-        return read_table(path.read_text())
-    except ValueError as error:
-        fail(f"{name}: {error}")
-
-
-def on_resistance(table):
-    low, high, step = RON_SWEEP
-    sweep = table.get("v-sweep")
-    expected = numpy.arange(low, high + step / 2, step)
-    if sweep is None or sweep.size != expected.size or not numpy.allclose(sweep, expected, atol=1e-9):
-        fail("the on-resistance sweep did not cover 0.3 to 1.5 V")
-    currents = numpy.abs(numpy.concatenate([table["i(vprobep)"], table["i(vproben)"]]))
-    if not numpy.all(currents > 0):
-        fail("a switch carried no current in the on-resistance sweep")
-    return float(numpy.max(RON_PROBE / currents))
+def measures(waveform):
+    lines = []
+    for name, time in (("first", FIRST_READ), ("second", SECOND_READ),
+                       ("droop_start", DROOP_START), ("droop_end", DROOP_END)):
+        lines += [f"meas tran {name}_p find v(xadc.topp) at={time:.6e}",
+                  f"meas tran {name}_n find v(xadc.topn) at={time:.6e}",
+                  f"let {name} = {name}_p - {name}_n"]
+    lines.append(f"let slope = (droop_end - droop_start) / {DROOP_END - DROOP_START:.6e}")
+    window = f"from={MARGIN_START:.6e} to={MARGIN_END:.6e}"
+    for side in ("p", "n"):
+        lines += [f"meas tran low_{side} min v(xadc.top{side}) {window}",
+                  f"meas tran high_{side} max v(xadc.top{side}) {window}"]
+    if waveform:
+        lines += ["set wr_singlescale", "set wr_vecnames", "wrdata top_waveform.txt v(xadc.topp) v(xadc.topn)"]
+    for name in ("first", "second", "slope", "low_p", "high_p", "low_n", "high_n"):
+        lines.append(f"echo \"figure {name} = $&{name}\"")
+    return lines
 
 
 def main():
-    try:
-        corner = Corner()
-    except BenchError as error:
-        fail(str(error))
-    header, netlist, folder = corner.header.resolve(), corner.netlist.resolve(), corner.folder.resolve()
-    for path in (header, netlist):
-        if not path.exists():
-            fail(f"{path} does not exist")
+    corner = Corner()
+    folder = corner.folder.resolve()
 
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    deck = folder / "sampler_ron.sp"
-    deck.write_text(ron_deck(header, netlist))
-    run(folder, deck)
-    ron = on_resistance(read(folder, "ron.txt"))
+    ron = measure.on_resistance(corner, folder / "ron")
+    weights_p = trim.side_weights(corner, "p", folder / "weights")
+    weights_n = trim.side_weights(corner, "n", folder / "weights")
+    (trim_p, trim_n), _ = trim.nominal_trim(weights_p, weights_n)
 
     jobs = []
     for index, vin in enumerate(INPUTS):
-        run_folder = folder / f"held_{index}"
+        run_folder = folder / f"conversion_{index}"
         run_folder.mkdir(parents=True, exist_ok=True)
         copy_logic(run_folder)
-        jobs.append((run_folder, "held", held_deck(corner, vin)))
-    try:
-        held = numpy.array([figures["held"] for figures in run_decks(jobs)])
-    except BenchError as error:
-        fail(str(error))
-    try:
-        gain, _ = endpoint_line(INPUTS, held)
-        inl = inl_endpoint(INPUTS, held, FULL_SCALE / CODES * gain)
-    except ValueError as error:
-        fail(f"held transfer: {error}")
+        deck = converter.conversion_deck(corner, vin, trim_p, trim_n, f"sampler input {vin:+.6f} V",
+                                         measures=measures(index in WAVEFORMS))
+        jobs.append((run_folder, "conversion", deck))
+    runs = run_decks(jobs, workers=int(os.environ.get("EISCAP_WORKERS", "2")))
 
-    print(f"sampler_inl_lsb = {inl:.4f}")
-    print(f"sampler_gain = {gain:.5f}")
-    print(f"sampler_ron_max_ohm = {ron:.1f}")
+    decoded = [converter.decode(figures, corner.vdd) for figures in runs]
+    codes = numpy.array([code for code, _ in decoded])
+    residues = numpy.array([residue for _, residue in decoded])
+    first = numpy.array([figures["first"] for figures in runs])
+    second = numpy.array([figures["second"] for figures in runs])
+
+    # The DAC's own weights take its bit errors out of the reading, so what is left
+    # is the charge the sampler put on the top plates.
+    step = measure.step_per_code(first, second)
+    values = measure.fractional_codes(codes, residues, step)
+    weighted = measure.weighted_codes(codes, weights_p[trim_p], weights_n[trim_n]) + values - codes
+    gain, _ = endpoint_line(INPUTS, weighted)
+    inl = inl_endpoint(INPUTS, weighted, 1.0)
+    converter_inl = inl_endpoint(INPUTS, values, 1.0)
+    held_inl = inl_endpoint(INPUTS, first, step)
+
+    ends = (0, len(INPUTS) - 1)
+    droop = max(measure.droop_lsb(runs[index]["slope"], HOLD, step) for index in ends)
+    margin = min(min(runs[index]["low_p"], runs[index]["low_n"],
+                     corner.vdd - runs[index]["high_p"], corner.vdd - runs[index]["high_n"]) for index in ends)
+
+    line = gain * (INPUTS - INPUTS[0]) + weighted[0]
+    figures = {"trim_p": trim_p, "trim_n": trim_n, "step_uv": step * 1e6,
+               "gain_codes_per_v": gain, "held_inl_lsb": held_inl, "converter_inl_lsb": converter_inl}
+    for index in range(len(INPUTS)):
+        figures[f"point_{index}_lsb"] = weighted[index] - line[index]
+    figures.update({"sampler_inl_lsb": inl, "droop_lsb": droop, "top_margin_v": margin,
+                    "sampler_ron_max_ohm": float(numpy.max(ron[:, 1:]))})
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, ValueError, OSError, KeyError) as failure:
+        print(f"sampler failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,106 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from eiscap.spectrum import sndr_db, tone_amplitude  # noqa: E402
+
+SAMPLES = 32
+SIGNAL_BIN = 15
+TIME = numpy.arange(SAMPLES)
+
+
+def tone(bin_, amplitude, phase=0.3):
+    return amplitude * numpy.sin(2 * math.pi * bin_ * TIME / SAMPLES + phase)
+
+
+def aliased(order):
+    """Bin of the given harmonic of the signal after folding about Nyquist."""
+    bin_ = order * SIGNAL_BIN % SAMPLES
+    return min(bin_, SAMPLES - bin_)
+
+
+# Sine with harmonics of known level
+
+def test_harmonics_of_known_level():
+    # second at -60 dBc and third at -66 dBc, which alias to bins 2 and 13
+    record = 0.9 + tone(SIGNAL_BIN, 1.0) + tone(aliased(2), 1e-3, 1.1) + tone(aliased(3), 10 ** (-66 / 20), 0.7)
+    expected = -10 * math.log10(1e-6 + 10 ** (-6.6))
+    assert sndr_db(record, SIGNAL_BIN) == pytest.approx(expected, abs=0.01)
+    assert expected == pytest.approx(59.03, abs=0.01)
+
+
+def test_nyquist_bin_counts_once():
+    record = tone(SIGNAL_BIN, 1.0) + 1e-3 * numpy.cos(math.pi * TIME)
+    assert sndr_db(record, SIGNAL_BIN) == pytest.approx(60.0, abs=0.01)
+
+
+def test_dc_is_left_out():
+    record = tone(SIGNAL_BIN, 1.0) + tone(3, 1e-3)
+    assert sndr_db(record + 5.0) == pytest.approx(sndr_db(record), abs=1e-9)
+
+
+# Factor of 2 in amplitude
+
+def test_amplitude_is_the_peak():
+    assert tone_amplitude(tone(SIGNAL_BIN, 0.5345), SIGNAL_BIN) == pytest.approx(0.5345, rel=1e-9)
+
+
+def test_twice_the_signal_is_six_db_more():
+    distortion = tone(aliased(3), 1e-3)
+    single = sndr_db(tone(SIGNAL_BIN, 1.0) + distortion)
+    double = sndr_db(tone(SIGNAL_BIN, 2.0) + distortion)
+    assert single == pytest.approx(60.0, abs=0.01)
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+# Two unequal tones in both orders
+
+@pytest.mark.parametrize("large, small", [(5, 11), (11, 5)])
+def test_larger_tone_is_the_signal(large, small):
+    record = tone(large, 1.0) + tone(small, 0.1)
+    assert sndr_db(record) == pytest.approx(20.0, abs=0.01)
+    assert tone_amplitude(record) == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("large, small", [(5, 11), (11, 5)])
+def test_signal_bin_must_hold_the_larger_tone(large, small):
+    record = tone(large, 1.0) + tone(small, 0.1)
+    assert sndr_db(record, large) == pytest.approx(20.0, abs=0.01)
+    with pytest.raises(ValueError, match="largest tone"):
+        sndr_db(record, small)
+
+
+# Short or garbled records
+
+def test_short_record_fails():
+    with pytest.raises(ValueError, match="at least"):
+        sndr_db(tone(SIGNAL_BIN, 1.0)[:8])
+
+
+def test_missing_sample_fails():
+    record = tone(SIGNAL_BIN, 1.0) + tone(3, 1e-3)
+    record[7] = numpy.nan
+    with pytest.raises(ValueError, match="not finite"):
+        sndr_db(record)
+
+
+def test_text_in_record_fails():
+    record = list(tone(SIGNAL_BIN, 1.0))
+    record[3] = "1.2.3"
+    with pytest.raises(ValueError, match="not a list of numbers"):
+        sndr_db(record)
+
+
+def test_pure_tone_has_no_sndr():
+    with pytest.raises(ValueError, match="nothing but the tone"):
+        sndr_db(numpy.zeros(SAMPLES))
+
+
+def test_signal_bin_outside_the_spectrum_fails():
+    with pytest.raises(ValueError, match="outside"):
+        sndr_db(tone(SIGNAL_BIN, 1.0) + tone(3, 1e-3), 17)
