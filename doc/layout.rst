@@ -1,0 +1,292 @@
+CDAC array layout
+=================
+
+``cdac_array`` is one side of the capacitor DAC as drawn: every MIM unit of the side
+with its dummies, the bridge, the trim bank with its four switch pairs, the LTOP reset
+switch and all the routing between them. Both sides use the same cell. The bottom-plate
+drivers, the Cx input switches and the sample phases stay in the schematic
+``cdac_drive``, and ``spice/cdac.spice`` joins the two.
+
+The layout is written by ``scripts/layout/cdac_array.tcl``, which places the kit's own
+``sky130_fd_pr__cap_mim_m3_1`` units (2 um x 2 um) and ``nfet_01v8``/``pfet_01v8``
+switches through Magic's device generators and draws every wire with plain rectangles
+and vias. ``make layout`` writes ``build/layout/cdac_array.gds``, and nothing under
+``build/`` is committed. ``scripts/gen_cdac.py`` types out the matching schematic,
+``spice/cdac_array.spice``, so the bridge width lives in both files and LVS catches a
+difference. ``scripts/layout/picture.py`` makes the picture below from the GDS.
+
+.. image:: layout.png
+   :width: 100%
+
+Floorplan
+---------
+
+From left to right the cell holds a dummy column, the MSB sub-array (8 x 8 sites), a
+second dummy column with the bridge above it, and the LSB sub-array (8 x 10 sites, the
+last two columns being the trim bank). The switches sit in one row under the LSB
+sub-array, and the rails run along the bottom edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Part
+     - Contents
+     - Why it is there
+   * - MSB sub-array
+     - bits 9 to 5 and the 12 Cx units (6 of bit 9, 6 of bit 8), 62 units on 64 sites
+     - point-symmetric map, so every bit has its centroid at the centre
+   * - Dummy columns
+     - 8 units each, both plates on VSS
+     - the edge columns of the MSB sub-array see the same neighbours as the rest, and
+       the MSB and LSB plates never sit side by side
+   * - LSB sub-array
+     - bits 4 to 0 (62 units) and the trim bank (8, 4, 2 and 1 units)
+     - its own common-centroid map (bits 3 and 4 within 0.06 of a column pitch of
+       the centre), and the trim units in columns of their own
+   * - Bridge
+     - one 5.22 um x 2 um MIM above the second dummy column
+     - bottom plate joined to the TOP bar by the kit's via3, top plate reached from
+       the LTOP bar
+   * - TOP and LTOP
+     - one 0.4 um metal4 strip a column over the capm contacts, and a 1 um bar
+       along the top of each sub-array
+     - TOP runs only over the MSB sub-array, LTOP only over the LSB one
+   * - Bottom plates
+     - a metal3 tab from each plate to a metal2 track in the channel beside its
+       column, and a metal3 bus a net under the arrays
+     - no bottom-plate wire passes under a TOP or LTOP wire
+   * - Switches
+     - four trim pairs and the LTOP reset pair, NMOS and PMOS 0.42/0.15 um
+     - under LSB columns where no track runs, close to the trim units
+
+Every channel starts and ends with a VSS track, and the gaps between the MSB rows are
+covered by VSS metal3, so the bottom-plate tracks are shielded from the TOP strips.
+The extraction still adds about 7.5% to the capacitance of every MSB unit at tt,
+between its own top-plate metal4 and its bottom plate (6.2% at cap high and 9.2% at
+cap low, because the MIM value moves and the wiring does not). That share is the same
+for every MSB unit, so it scales each bit without changing the ratios, and the MSB map
+was dealt out so that every bit also sees the same mean coupling from the edge sites.
+
+Extracted figures
+-----------------
+
+The ``array`` bench drives TOP and then LTOP of the extracted netlist with 1 V of AC
+at 1 MHz and reads the current into every other port. It runs the schematic the same
+way and subtracts it, so the MIM model's own capacitance drops out. The trim and LTOP
+reset switches are held off.
+
+Run: ``signoff run signoff/cdac_array.toml`` on this commit, extracted layout. DRC and
+LVS pass, the planted fault below is caught, and the area is 8,435 um² a side
+(172.1 um x 49.0 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (fF)
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - TOP to ground (top_ground_ff)
+     - 16.72
+     - 16.72
+     - 16.72
+     -
+   * - LTOP to ground (ltop_ground_ff)
+     - 48.60
+     - 49.47
+     - 47.54
+     -
+   * - TOP to LTOP beyond Cb (top_ltop_ff)
+     - 0.415
+     - 0.415
+     - 0.415
+     - at most 0.5
+   * - Worst bottom plate to TOP beyond its share (plate_top_excess_ff)
+     - 0.067 (B9)
+     - 0.068 (B9)
+     - 0.068 (B9)
+     - at most 0.1
+   * - Wiring share of the MSB plates to TOP (plate_top_share_pct, %)
+     - 7.50
+     - 6.17
+     - 9.23
+     -
+
+LTOP carries far more than the 6 fF that the schematic's wire loads assumed. The
+extraction puts 23.8 fF directly between LTOP and ground, and the rest reaches ground
+through the trim units that are switched off. Their bottom plates float, and their
+plates, tracks and buses have capacitance of their own (``t3`` alone has 14.4 fF to
+ground and 10.6 fF to ``t2``). The LSB bit B0 also gets 16% more than its MIM value
+from its edge sites, against 7.7% for the other LSB bits, which is about 0.08 LSB of
+DNL and is left as it is.
+
+The planted fault ``tests/faults/cdac_array_b5_under_top.patch`` runs a second B5 pin
+strap along the top edge, under the TOP bar. The plate_top row then reads 1.33 fF
+and fails.
+
+The converter on the extracted array
+------------------------------------
+
+The cell entry in ``signoff/eiscap.toml`` names the GDS with ``parasitics = "c"``, so
+every converter bench simulates the extracted array, and ``spice/cdac.spice`` no
+longer carries estimated wire loads.
+
+The bridge is sized so that the nominal trim codes sit near the middle of 0 to 15.
+The table gives, at each corner, the trim code where the segment error of one side
+crosses zero (from the AC step weights of ``python/eiscap/trim.py``) and the nominal
+pair that the converter benches use. Full scale is 512 times the LSB found from the
+codes of the two end points of the DC set (±1.1953 V), from ``dc_set`` or the same two
+conversions on their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Zero crossing (P, N)
+     - Nominal trim (P, N)
+     - Full scale (V)
+   * - tt
+     - 7.24, 7.24
+     - 7, 7
+     - 1.295
+   * - slow_cold
+     - 6.56, 6.56
+     - 7, 6
+     - 1.326
+   * - slow_hot
+     - 6.63, 6.63
+     - 6, 7
+     - 1.306
+   * - fast_hot
+     - 7.58, 7.59
+     - 8, 7
+     - 1.258
+   * - fast_hot_low_supply
+     - 9.84, 9.84
+     - 10, 10
+     - about 1.238, see below
+
+At fast_hot_low_supply both end points convert to 0 and 1023 with about 274 mV left
+on the top plates. This is the hold droop of the sampler at that corner, which the
+schematic showed too (268 mV), so full scale cannot be read from the end points until
+the sampler holds its charge. Two conversions at ±0.6 V give an LSB 1.6% larger there
+than at fast_hot (1.231 V against 1.251 V of full scale), so the end points would give
+about 1.258 V x 0.984, or 1.238 V. This is an estimate from those runs, not a
+measurement at the end points.
+
+With these codes the DC set and the mid-scale segment error on the extracted array
+are as follows (``signoff sim signoff/eiscap.toml dc_set --corner CORNER`` and
+``midscale``, this commit, transistors with the extracted array, with the sampler and
+drivers as they stood in the working tree at the time of the runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dc_set error_lsb (limit 2 at tt, 3 elsewhere)
+     - midscale segment_error_lsb (limit 0.5)
+   * - tt
+     - 0.86
+     - 0.10
+   * - slow_cold
+     - 0.70
+     - 0.01
+   * - slow_hot
+     - 0.88
+     - not run
+   * - fast_hot
+     - 1.82
+     - not run
+   * - fast_hot_low_supply
+     - 7.75, missed
+     - not run
+
+At fast_hot_low_supply the two end points read 1023 and 0 because of the sampler's
+droop, so the end-point line itself is wrong there and the ±0.6 V points land 6.8 and
+7.8 LSB off it. The array plays no part in that miss. At fast_hot the ±0.6 V points
+are 1.8 LSB off the line, which is the sampler's transfer bow and not the DAC, since
+the mid-scale points are within 0.12 LSB.
+
+The LSB top plates were read in one +1.1953 V conversion at slow_cold and at
+fast_hot_low_supply (TOPP, TOPN and both LTOP nodes written with ``wrdata``). The P
+side's LTOP starts at 0 V and dips to -24 mV (slow_cold) while the MSB trials pull
+TOPP down through the bridge, then moves up to at most 0.76 V. The N side's LTOP
+starts at 1.2 V and stays between 0.43 and 1.23 V. Neither drifts during the last
+cycle at slow_cold. At fast_hot_low_supply LTOP on the P side rises by 12 uV/ns in
+the last cycle, which is TOPP's own droop (410 uV/ns on TOPP - TOPN) coupled through
+the bridge, while the N side's LTOP moves by 0.02 uV/ns.
+
+Sizing the bridge and Cx
+------------------------
+
+Each line is one set of runs on the extracted array, made before the cell entry was
+switched, through a private copy of ``signoff/eiscap.toml`` that left the wire loads
+out. The zero crossings are at tt, slow_cold, slow_hot, fast_hot and
+fast_hot_low_supply, in that order, and full scale is from the end points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Cb, Cx
+     - Result
+   * - 4.44 um, 12 units
+     - The first drawn bridge. The segment error of each side is +1.62 LSB at trim
+       code 0 and +6.06 at code 15 (tt), so no code reaches zero. Full scale is
+       1.302 V at tt and 1.267 V at fast_hot.
+   * - 5.16 um, 10 units
+     - Zero crossings at 6.4, 5.5, (slow_hot not run), 7.0 and 8.7. top_ltop rose
+       to 0.492 fF.
+   * - 5.20 um, 10 units
+     - Zero crossings at 7.1, 6.3, 6.4, 7.5 and 9.3. Full scale 1.254, 1.282, 1.263
+       and 1.218 V at the first four corners. At ±0.6 V, fast_hot_low_supply
+       gives a full scale 13 mV under fast_hot (1.197 against 1.209 V), so that
+       corner would end near 1.205 V, under the 1.21 V aim.
+   * - 5.20 um, 12 units
+     - Zero crossings at 7.0, 6.2, 6.3, 7.3 and 9.5.
+   * - 5.22 um, 12 units
+     - Zero crossings at 7.24, 6.56, 6.63, 7.58 and 9.84, and full scale 1.295,
+       1.326, 1.306 and 1.258 V at the first four corners. This is the present
+       design.
+
+Cx therefore stays at 12 units. Ten units would have brought the full scale closer to
+±1.2 V, but with only a few millivolts to spare at the fast corners.
+
+Failures met
+------------
+
+Segment error out of trim range
+  With the extraction in place of the estimated wire loads, the 4.44 um bridge left
+  the LSB segment too weak at every trim code. The extracted LTOP parasitic is about
+  48 fF instead of 6 fF, and the extraction adds about 7.7% to every LSB unit but
+  only 2.4% to the bridge. The bridge is now 5.22 um wide (1.25 Cu).
+
+Wider bridge, more TOP-LTOP
+  At 5.16 um the bridge's TOP plate came closer to the first LTOP strip, and top_ltop
+  rose from 0.481 to 0.492 fF against its 0.5 fF limit. Moving the bridge 1 um towards
+  the MSB side gave 0.479 fF, and raising the LTOP bar from 0.6 um to 1.6 um above the
+  bridge plate gave 0.415 fF. At 2.6 um it gave 0.398 fF, which was not worth the
+  extra height.
+
+Coupling bench read the wrong schematic
+  The ``array`` bench always took ``spice/cdac_array.spice`` as its reference, so a
+  layout with a new Cx map read about 10 fF of false excess on bits 9 and 8. It now
+  takes ``--schematic``, and the configuration uses the default.
+
+Trim bank steps
+  A trim unit that is switched off floats, and its bottom plate, track and bus then
+  load LTOP through the unit. The trim step of one side falls from about 0.41 LSB a
+  code in the schematic to about 0.34 LSB extracted, and the steps are no longer
+  binary (0.16 to 0.73 LSB between neighbouring codes at tt). The trim still covers
+  5.1 LSB a side at tt, which leaves the zero crossing inside 0 to 15 at every corner.
+  Turning the trim units over, so that their top plates float instead, should remove
+  most of this, but it has not been tried.
+
+Trim zero at fast_hot_low_supply
+  The zero crossing at fast_hot_low_supply sits about 2.3 codes above fast_hot,
+  although both corners have the same capacitor corner. The schematic array without
+  wire loads shows the same move (5.6 to 7.4), so it comes from the devices at 1.62 V
+  and not from the layout. Its cause has not been isolated yet. The nominal codes
+  there are 10 and 10, still well inside the range.
