@@ -205,9 +205,11 @@ drivers as they stood in the working tree at the time of the runs):
 
 At fast_hot_low_supply the two end points read 1023 and 0 because of the sampler's
 droop, so the end-point line itself is wrong there and the ±0.6 V points land 6.8 and
-7.8 LSB off it. The array plays no part in that miss. At fast_hot the ±0.6 V points
-are 1.8 LSB off the line, which is the sampler's transfer bow and not the DAC, since
-the mid-scale points are within 0.12 LSB.
+7.8 LSB off it. At fast_hot the ±0.6 V points are 1.8 LSB off the line. The AC step
+weights of the extracted array put bit 9 within 0.23 LSB of twice bit 8 at that
+corner, and the mid-scale points are within 0.12 LSB, so the static DAC does not
+explain it. The sampler's held transfer is the first suspect, but it has not been
+separated yet.
 
 The LSB top plates were read in one +1.1953 V conversion at slow_cold and at
 fast_hot_low_supply (TOPP, TOPN and both LTOP nodes written with ``wrdata``). The P
