@@ -10,9 +10,9 @@ from eiscap import trim  # noqa: E402
 from eiscap.bench import BenchError, Corner, print_figures  # noqa: E402
 from eiscap.mismatch import ratio_error_ppm, side_difference_ppm  # noqa: E402
 
-# Trim code that zeroes the segment error at tt without mismatch, where the
+# Trim code that zeroes the segment error at tt without mismatch (extracted array), where the
 # untrimmed mid-scale DNL is read
-NOMINAL_TRIM = 8
+NOMINAL_TRIM = 7
 
 
 def main():

@@ -38,12 +38,12 @@ XItb0n TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 * supply, and the pull-down gate swings 0 to VREF from a predriver on VREF.
 * At each decision the dropped plate and the next trial plate move in opposite
 * directions and pull on each other through TOP, so equal widths a unit do not give
-* equal edges. Sizes come from cdac_step at slow_cold and fast_hot: every plate crosses
-* mid-swing 1 to 2.6 ns after its edge at slow_cold, and the dropped plate leads
-* slightly, which moves TOP inward from the rail it started near.
+* equal edges. Sizes come from cdac_step at slow_cold and fast_hot with the extracted
+* array: every plate crosses mid-swing 1.6 to 3.4 ns after its edge at slow_cold, and
+* the dropped plate leads slightly, which moves TOP inward from the rail it started near.
 
 * bit 9, 26 units
-XIb9pp p9 D9 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives 3.3 um of low-Vt gate
+XIb9pp p9 D9 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives 3.6 um of low-Vt gate
 XIb9pn p9 D9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb9np n9 D9 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb9nn n9 D9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -63,15 +63,15 @@ XIb7pp p7 D7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 p
 XIb7pn p7 D7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XIb7np n7 D7 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb7nn n7 D7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIp7p B7 p7 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ 8 units
-XIp7n B7 n7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 8 units, longer as the width is at its minimum
+XIp7p B7 p7 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 as=0.319 ad=0.319 ps=2.78 pd=2.78 $ 8 units, wider than its share because the rise trails the fall at slow_cold
+XIp7n B7 n7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 8 units
 
 * bit 6, 4 units
 XIb6pp p6 D6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb6pn p6 D6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XIb6np n6 D6 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb6nn n6 D6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIp6p B6 p6 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 4 units
+XIp6p B6 p6 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ 4 units, above minimum width for the same reason
 XIp6n B6 n6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so the fall keeps pace with the low-Vt rise
 
 * bit 5, 2 units
@@ -79,7 +79,7 @@ XIb5pp p5 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 p
 XIb5pn p5 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XIb5np n5 D5 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb5nn n5 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIp5p B5 p5 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 2 units at minimum width
+XIp5p B5 p5 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 2 units at minimum width
 XIp5n B5 n5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 2 units at minimum width, long so the fall keeps pace with the rise
 
 * bit 4, 32 units on LTOP
@@ -103,15 +103,15 @@ XIb2pp p2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 p
 XIb2pn p2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XIb2np n2 D2 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb2nn n2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIp2p B2 p2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ 8 units
-XIp2n B2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 8 units
+XIp2p B2 p2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 as=0.319 ad=0.319 ps=2.78 pd=2.78 $ 8 units, wider than its share because the rise trails the fall at slow_cold
+XIp2n B2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 8 units
 
 * bit 1, 4 units
 XIb1pp p1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb1pn p1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XIb1np n1 D1 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb1nn n1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIp1p B1 p1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 4 units
+XIp1p B1 p1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ 4 units, above minimum width for the same reason
 XIp1n B1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so the fall keeps pace with the low-Vt rise
 
 * bit 0, 2 units
@@ -119,20 +119,20 @@ XIb0pp p0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 p
 XIb0pn p0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XIb0np n0 D0 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb0nn n0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIp0p B0 p0 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 2 units at minimum width
+XIp0p B0 p0 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 2 units at minimum width
 XIp0n B0 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 2 units at minimum width, long so the fall keeps pace with the rise
 
 * Cx plates: on VIN while xs is high, then a three-state driver follows the bit
 XSx9n X9 xs VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low Vt so mid-rail VIN still passes at ss, 1.62 V
 XSx9p X9 xsb VIN VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XTx9pe xp9 xs VREF VREF sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ enable, wide so the data device sets the edge
-XTx9p X9 p9 xp9 VREF sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 as=0.203 ad=0.203 ps=1.98 pd=1.98 $ 6 units with the enable in series, edges matched to B9
+XTx9p X9 p9 xp9 VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 6 units with the enable in series, so wider than its share to keep up with B9
 XTx9n X9 n9 xn9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 6 units with the enable in series, long so X9 does not lead B9
 XTx9ne xn9 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ enable
 XSx8n X8 xs VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSx8p X8 xsb VIN VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XTx8pe xp8 xs VREF VREF sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
-XTx8p X8 p8 xp8 VREF sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ 6 units with the enable in series, edges matched to B8
+XTx8p X8 p8 xp8 VREF sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ 6 units with the enable in series, so wider than its share to keep up with B8
 XTx8n X8 n8 xn8 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ edges matched to B8
 XTx8ne xn8 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

@@ -1,0 +1,259 @@
+CDAC drivers
+============
+
+Each bottom plate of the CDAC is driven by an inverter between VREF and VSS in
+``spice/cdac_drive.spice``. The pull-up is a low-Vt PMOS whose gate swings from 0 to
+VDD, so it is off with at least 0.42 V of margin at every supply. The pull-down is a
+regular NMOS whose gate swings from 0 to VREF through a predriver on VREF, so it sees
+the same 1.2 V of gate drive at every supply. The two Cx groups (X9 and X8) follow
+their bits through three-state drivers that share the bit's predrivers and are enabled
+once the top plate has been released.
+
+Matching the edges
+------------------
+
+At each decision the dropped bit falls and the next trial bit rises on the P side, and
+the opposite happens on the N side. The two plates pull on each other through the
+floating top plate, so a driver does not see its own capacitor alone. The larger plate
+wins, and in the first cut the smaller plate was dragged backwards until its own driver
+caught up. When the pull-up lagged, the plate that should rise was left floating and
+followed TOP down, and TOP dipped by a large part of an MSB step (R12 in the design
+review).
+
+The sizes are therefore set from simulation rather than by scaling with the unit
+count. The rules we kept are:
+
+* the dropped plate should lead the trial plate slightly, never lag it, because that
+  moves each top plate inward from the rail it started near at the end points;
+* the NMOS of the small plates (bits 6, 5, 1 and 0) is long, so that its fall keeps
+  pace with the low-Vt pull-up at slow_cold;
+* the bit 9 pull-up stays wide (2.6/0.35 um) and only its pull-down is narrow, because
+  B9 must hold VREF on its own in the restore cycle while the rest of the array falls;
+* bit 4, the MSB of the LSB segment, is slowed to the pace of bit 3, and bit 8 is wider
+  than its share because it always pulls against bit 9.
+
+The ``cdac_step`` bench (``benches/cdac_step.py``) drives both DAC sides, the sampler and
+the preamplifier load from bench sources with the logic's timing. It converts the two
+end points (±1.195 V) with every bit dropped and every bit kept, then makes one MSB step
+at mid-scale. It prints the least distance of either top plate from a rail during the
+hold (``rail_margin_v``), the largest excursion of a top plate beyond its levels before
+and after an edge, and the settling error 25 ns after the step. For the falling and
+rising plates of each decision of the top end point it reads the time from the edge
+to the plate's half swing, and ``skew_ns`` is the largest difference between the
+falling and the rising plate of one side at one decision.
+
+Results
+-------
+
+Figures from ``signoff sim CONFIG cdac_step --corner CORNER``, where CONFIG includes
+``signoff/eiscap.toml`` (commit c2d5844, with ``cdac_array`` extracted from its layout)
+and adds the ``cdac_step`` bench. The sampler is the first cut. Delays are in ns from
+the code edge to half swing, for the first decision (bit 9 dropped, bit 8 tried), each
+taken on the side where the plate moves that way. ``excursion_v`` includes the restore
+cycle, and the column before it covers the ten decisions alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - B9 fall
+     - B9 rise
+     - B8 rise
+     - B8 fall
+     - Largest rise
+     - Largest fall
+     - skew_ns
+     - Excursion at a decision (V)
+     - excursion_v
+     - rail_margin_v
+     - settle_lsb
+   * - tt
+     - 1.98
+     - 1.12
+     - 1.32
+     - 1.97
+     - 1.86
+     - 2.46
+     - 0.91
+     - 0.040
+     - 0.075
+     - 0.282
+     - 0.0006
+   * - slow_cold
+     - 2.56
+     - 1.67
+     - 2.13
+     - 2.75
+     - 3.10
+     - 3.39
+     - 1.14
+     - 0.051
+     - 0.097
+     - 0.118
+     - 0.0006
+   * - slow_hot
+     - 2.93
+     - 1.37
+     - 1.61
+     - 2.91
+     - 2.35
+     - 3.66
+     - 1.99
+     - 0.045
+     - 0.068
+     - 0.122
+     - 0.0002
+   * - fast_hot
+     - 1.49
+     - 0.90
+     - 0.97
+     - 1.36
+     - 1.41
+     - 1.85
+     - 1.00
+     - 0.035
+     - 0.065
+     - 0.293
+     - 0.0004
+   * - fast_hot_low_supply
+     - 1.49
+     - 0.91
+     - 0.99
+     - 1.36
+     - 1.42
+     - 1.88
+     - 1.00
+     - 0.034
+     - 0.099
+     - -0.077
+     - 0.0030
+
+At the low supply the highest top plate is the sampled input itself (VINP = 1.498 V for
++1.195 V), so ``rail_margin_v`` cannot exceed about 0.12 V at 1.62 V. It is met at
+slow_cold and slow_hot with 18 and 22 mV to spare. At fast_hot_low_supply it fails,
+and the cause is the sampler, not the drivers: TOPP climbs by about 0.43 mV/ns through
+the hold of the +1.195 V conversion, as the off PMOS switch of the first-cut sampler
+leaks (R9), and after the restore cycle the top plates stand up to 1.70 V. The
+sampler's second cut must remove that drift, and the same run with the new sampler is
+the check.
+
+The largest excursion is no longer at a decision but in the restore cycle after the
+kept end point, where every plate but B9 falls at once on the P side and drags B9 and
+TOPP down for a few ns. At a decision TOP now moves by at most 51 mV beyond its levels,
+always inward. ``dc_set`` with these drivers is given in the attempts below.
+
+Attempts
+--------
+
+Every attempt was run with ``cdac_step`` at slow_cold and fast_hot. Attempts 0 to 5 ran
+on the schematic array with its estimated wire loads, before the extracted array
+replaced it, and attempt 5 was then run again on the extracted array. Up to attempt 5
+``excursion_v`` was mostly set at the first decision, and from then on in the restore
+cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Array
+     - Change
+     - slow_cold rail_margin_v
+     - slow_cold excursion_v
+     - slow_cold skew_ns
+     - fast_hot excursion_v
+   * - 0
+     - schematic
+     - widths scaled with units (0.1 um PMOS, 0.042 um NMOS a unit), as found
+     - 0.117
+     - 0.199
+     - 2.39
+     - 0.091
+   * - 1
+     - schematic
+     - bit 9 and bit 4 at half width, long NMOS on the small bits, weaker X9
+     - 0.091 (fail)
+     - 0.267
+     - 2.45
+     - 0.183
+   * - 2
+     - schematic
+     - bit 9 at 1.9/0.75 um, bit 4 at 2.2/0.9 um
+     - 0.114
+     - 0.175
+     - 2.10
+     - 0.128
+   * - 3
+     - schematic
+     - bit 8 and X8 wider, X9 matched to B9, bit 4 at 2.0/0.7 um
+     - 0.116
+     - 0.218
+     - 1.34
+     - 0.129
+   * - 4a
+     - schematic
+     - bit 9 back at 2.6/1.1 um with weak turn-on predrivers
+     - -0.089 (fail)
+     - 0.356
+     - 1.84
+     - not run
+   * - 4b
+     - schematic
+     - bit 9 at 2.6/1.1 um with all four predrivers weak and long
+     - -0.168 (fail)
+     - 0.435
+     - 3.01
+     - 0.331
+   * - 5
+     - schematic
+     - attempt 3 with the bit 9 pull-up back at 2.6 um
+     - 0.117
+     - 0.137
+     - 1.34
+     - 0.082
+   * - 5
+     - extracted
+     - the same drivers on the extracted array
+     - 0.117
+     - 0.089
+     - 2.33
+     - 0.062
+   * - 6
+     - extracted
+     - pull-ups of bits 7, 6, 5, 2, 1 and 0 wider or shorter, bits 7 and 2 pull-down 0.5/0.15 um
+     - 0.117
+     - 0.105
+     - 1.39
+     - 0.071
+   * - 7
+     - extracted
+     - X9 and X8 pull-ups at 1.0 and 1.6 um (kept)
+     - 0.118
+     - 0.097
+     - 1.14
+     - 0.065
+
+``dc_set`` stays met. With attempt 5 on the schematic array it gave 0.94 LSB at tt
+and 1.20 LSB at slow_cold, and the tt run with the drivers as found gave the same codes
+(0.94 LSB), so the drivers do not move the DC set. With attempt 7 on the extracted array
+(``signoff sim CONFIG dc_set``, CONFIG as above) it gives 0.86 LSB at tt and 0.70 LSB at
+slow_cold, against 2 and 3 LSB.
+
+Failures met
+------------
+
+Bit 9 too slow after halving its driver
+   Halving the bit 9 devices (attempt 1) tripled its delay at slow_cold, from 1.0 to
+   3.1 ns, because B9 then fought bits 8 and X8 through TOP instead of leading them.
+   B8 rose first and the margin fell to 91 mV. The pull-down alone was narrowed in the
+   end.
+
+Restore cycle pulled B9 down
+   With a narrow bit 9 pull-up (attempt 3), B9 fell from 1.2 to 0.45 V in the restore
+   cycle, when every other plate on the P side falls at once, and TOPP reached 0.14 V.
+   The pull-up went back to 2.6 um.
+
+Slow predrivers let TOP leave the rails
+   Slowing bit 9 through its predrivers (attempts 4a and 4b) kept the output devices
+   strong, but the pull-up turned off before the pull-down turned on. B9 floated at
+   VREF while B8 rose, and TOPP went to 1.71 and 1.79 V, above VDD. Edge timing is set
+   by the output devices, and each predriver stays fast in both directions.
