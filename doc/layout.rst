@@ -136,9 +136,10 @@ longer carries estimated wire loads.
 The bridge is sized so that the nominal trim codes sit near the middle of 0 to 15.
 The table gives, at each corner, the trim code where the segment error of one side
 crosses zero (from the AC step weights of ``python/eiscap/trim.py``) and the nominal
-pair that the converter benches use. Full scale is 512 times the LSB found from the
-codes of the two end points of the DC set (±1.1953 V), from ``dc_set`` or the same two
-conversions on their own.
+pair that the converter benches use, with the drivers of commit 01719ee. Full scale
+is 512 times the LSB found from the codes of the two end points of the DC set
+(±1.1953 V), from ``dc_set`` or the same two conversions on their own, with the drivers
+as they stood just before that commit.
 
 .. list-table::
    :header-rows: 1
@@ -152,19 +153,19 @@ conversions on their own.
      - 7, 7
      - 1.295
    * - slow_cold
-     - 6.56, 6.56
+     - 6.57, 6.57
      - 7, 6
      - 1.326
    * - slow_hot
-     - 6.63, 6.63
-     - 6, 7
+     - 6.65, 6.65
+     - 7, 6
      - 1.306
    * - fast_hot
      - 7.58, 7.59
      - 8, 7
      - 1.258
    * - fast_hot_low_supply
-     - 9.84, 9.84
+     - 9.84, 9.85
      - 10, 10
      - about 1.238, see below
 
