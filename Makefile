@@ -14,7 +14,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/eiscap.toml
 CORNERS = tt slow_cold slow_hot fast_hot fast_hot_low_supply
 
-.PHONY: all setup test rtl cdac cdac-check layout convert sampler logic-reset cosim-smoke
+.PHONY: all setup test rtl cdac cdac-check layout convert sampler crossings logic-reset cosim-smoke
 
 all: setup rtl cdac-check layout
 
@@ -39,6 +39,17 @@ convert: setup rtl
 # Sampler transfer linearity with the real preamp load, every corner
 sampler: setup rtl
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) sampler --corner $$corner || exit 1; done
+
+# Each block's shortest bench once at the crossings of benches/crossings.toml, outside CI.
+# Mismatch rows are left out (--samples 0), so weights runs once a corner with nominal devices.
+# Every bench runs even after a failure, so the table is complete, and the target fails at the end.
+CROSSING_CORNERS = ss_cold_low_supply,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES = comparator_speed comparator_noise weights cdac_step tracking
+crossings: setup rtl layout
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		EISCAP_WORKERS=1 $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+			--out $(BUILD)/crossings/$$bench || status=1; \
+	done; exit $$status
 
 # spice/cdac_array.spice is typed out by a script and committed beside it
 cdac:

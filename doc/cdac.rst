@@ -30,7 +30,10 @@ count. The rules we kept are:
 * the bit 9 pull-up stays wide (2.6/0.35 um) and only its pull-down is narrow, because
   B9 must hold VREF on its own in the restore cycle while the rest of the array falls;
 * bit 4, the MSB of the LSB segment, is slowed to the pace of bit 3, and bit 8 is wider
-  than its share because it always pulls against bit 9.
+  than its share because it always pulls against bit 9;
+* the pull-ups of bits 7, 6, 2 and 1 are wider than their share, and those of X9 and
+  X8 wider still because an enable device sits in series, since with the extracted
+  routing the low-Vt rise trails the NMOS fall at slow_cold.
 
 The ``cdac_step`` bench (``benches/cdac_step.py``) drives both DAC sides, the sampler and
 the preamplifier load from bench sources with the logic's timing. It converts the two
@@ -257,3 +260,10 @@ Slow predrivers let TOP leave the rails
    strong, but the pull-up turned off before the pull-down turned on. B9 floated at
    VREF while B8 rose, and TOPP went to 1.71 and 1.79 V, above VDD. Edge timing is set
    by the output devices, and each predriver stays fast in both directions.
+
+Extracted routing slowed the rises
+   Moving from the estimated wire loads to the extracted array (attempt 5 on both)
+   raised the skew at slow_cold from 1.34 to 2.33 ns. The routing loads every plate,
+   and the low-Vt pull-ups lost more than the pull-downs, so the trial plates of bits 7
+   and 2 and the Cx plates rose up to 2 ns after their partners fell. Wider pull-ups
+   on those plates (attempts 6 and 7) brought the skew back to 1.14 ns.
