@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Top-plate excursions and DAC settling with bench-driven trial codes at one corner."""
+"""Bottom-plate edges, top-plate excursions and DAC settling with bench-driven trial codes at one corner."""
 
 import sys
 from pathlib import Path
