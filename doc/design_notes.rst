@@ -19,10 +19,11 @@ Bridge capacitor too large
 With the bridge at 3.1 um x 3.1 um (the plain bridge equation with the expected LTOP
 parasitic), the per-side segment error was -2.1 LSB at trim code 8 and crossed zero
 near code 13. The equation leaves out the 0.1 fF couplings from each bottom plate to
-TOP, which shrink the mid-scale MSB step by about 0.5 LSB. The bridge is now
-2.98 um x 2.98 um, and the error crosses zero near code 8. For the same reason the
-nominal trim code is found from the CDAC's AC step weights (the bridge network solved
-with its parasitics) rather than from the bridge equation alone.
+TOP, which shrink the mid-scale MSB step by about 0.5 LSB. The schematic bridge
+became 2.98 um x 2.98 um, and the error crossed zero near code 8. For the same reason
+the nominal trim code is found from the CDAC's AC step weights (the bridge network
+solved with its parasitics) rather than from the bridge equation alone. Once the array
+was drawn and extracted, the bridge grew to 5.22 um x 2 um (``doc/layout.rst``).
 
 Full scale lost to the sampler
 ------------------------------

@@ -2,9 +2,10 @@ Design review of the plan
 =========================
 
 The plan was reviewed before any circuit was designed, and a second set of cases
-came later from another reading of the plan and the specification. Neither review
-simulated anything. Each finding was fixed in the plan or in the design, and the
-table gives the test or run that now covers it. Where that run does not exist yet,
+came later from another reading of the plan and the specification. Neither of those
+simulated anything. A third round (R9 to R15) read the first landing with its
+simulations and waveforms. Each finding was fixed in the plan or in the design, and
+the table gives the test or run that now covers it. Where that run does not exist yet,
 the row names the part that will bring it, and that part stands in
 ``signoff/pending``.
 
@@ -46,7 +47,9 @@ the row names the part that will bring it, and that part stands in
      - major
      - Part of the MSB array (Cx, 12 units) sits on VIN while tracking and joins its
        bit after the top plate is released. Cx is taken in equal parts from bits 9 and 8
-       (see S1) and covers about 80 fF on TOP at cap low.
+       (see S1) and covers about 80 fF on TOP at cap low. On the extracted array Cx
+       stays at 12 units and the bridge is 5.22 um x 2 um (1.25 Cu), which puts full
+       scale at 1.258 to 1.326 V (``doc/layout.rst``).
      - The ±(full scale - 2 LSB) points of ``dc_set`` at every corner (row dc_corners).
    * - R5
      - The two channel charges of a CMOS gate both rise with VIN and do not cancel.
@@ -73,8 +76,10 @@ the row names the part that will bring it, and that part stands in
      - major
      - Separate MSB and LSB sub-arrays with a dummy row between them. The schematic
        carries the coupling budgets (0.5 fF TOP to LTOP, 0.1 fF each plate to TOP).
-     - ``midscale`` on the schematic for now. The extracted CDAC, its own row and the
-       layout fault come with the layout.
+     - The drawn array (``doc/layout.rst``). ``signoff/cdac_array.toml`` extracts it and
+       holds TOP to LTOP beyond the bridge at 0.415 fF and every bottom plate to TOP
+       within 0.068 fF of its share. Its planted layout fault (a B5 strap under the TOP
+       bar) reads 1.33 fF and fails. ``midscale`` runs on the extracted array.
    * - R8
      - A 1:1 mirror doubles the preamp current to 216 uW and the total to 381 uW.
      - minor
@@ -97,3 +102,59 @@ the row names the part that will bring it, and that part stands in
        from D = 511 to D = 512.
      - ``tests/test_linearity.py`` checks ±3% cases with known answers of ±0.93 LSB,
        and ``midscale`` uses the same function.
+   * - R9
+     - At ff, 125 C and 1.62 V a +1.195 V input puts VINP at 1.498 V, only 0.12 V
+       under the off PMOS switch's gate. TOPP - TOPN drifts by about 0.5 mV/ns and a
+       conversion ends 268 mV off. slow_hot drifts by about 2 LSB a conversion.
+     - critical
+     - A fifth locked corner, fast_hot_low_supply, where every row must hold.
+       R9_FIX
+     - The ``droop`` row (``sampler`` bench) and every row at fast_hot_low_supply.
+       ``cdac_step`` reads the top plates' distance from the rails there.
+   * - R10
+     - The first cut's held transfer bows by 2.47, 3.34, 4.29 and 1.42 LSB at tt,
+       slow_cold, slow_hot and fast_hot, largest near ±0.9 V.
+     - major
+     - R10_FIX
+     - The ``sampler_inl`` and ``tracking`` rows at every corner, in
+       ``doc/sampler.rst``. The model's INL and SNDR rows come with the model.
+   * - R11
+     - None of the eight DC points lands in the bow, so ``dc_set`` passed while
+       inputs between them converted up to 4.0 LSB off the end-point line.
+     - major
+     - The ``sampler`` bench converts 17 inputs over ±1.19 V through the whole macro,
+       ±0.9 V among them, and reads each to a fraction of an LSB from its final
+       residue through the DAC's own weights.
+     - The ``sampler_inl`` row at every corner.
+   * - R12
+     - When bit 9 is dropped and bit 8 tried, the PMOS pull-ups from VREF trailed the
+       pull-downs, and both top plates dipped, to 0.04 V at slow_cold.
+     - major
+     - Bottom-plate drivers sized for matched edges on the extracted array
+       (``doc/cdac.rst``). The largest rise and fall now differ by at most 2.0 ns, and
+       at a decision a top plate moves at most 51 mV beyond its levels, inward.
+     - The ``top_margin`` row (``sampler`` bench) at every corner, and the
+       ``cdac_step`` bench, which prints each plate's edges and the rail margin.
+   * - R13
+     - Taking the model's held transfer from whole-macro conversions would cost about
+       900 conversions a sign-off run.
+     - major
+     - The model reads its held transfer and droop from a short deck of the sampler,
+       both CDAC sides and the preamp, 16 frames in one transient. The dense sweep
+       stays in the ``sampler`` bench alone.
+     - Comes with the model (``model`` in ``signoff/pending``).
+   * - R14
+     - A 25 mV offset bound on each of 40 samples holds with probability 0.12 for a
+       pair of 12.9 mV sigma, and protects nothing a -1 dBFS sine needs.
+     - major
+     - Each sample's offset at the input within 100 mV, with its sigma printed.
+     - The ``offset`` row over 40 fixed-seed samples at tt (42.5 mV at most),
+       and ``offset_sigma`` (16.5 mV of sigma), in ``doc/mismatch.rst``.
+   * - R15
+     - With Cx the top plates see about 0.83 of the input, so noise and distortion
+       budgets taken at TOP were about 20% optimistic.
+     - minor
+     - The budgets are referred to the input. Distortion is split between tracking
+       (0.30 mV) and the held-transfer bow (0.38 mV at 0.5 LSB).
+     - The ``tracking`` and ``sampler_inl`` rows now. The model's SNDR rows come with
+       the model.

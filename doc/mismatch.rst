@@ -20,7 +20,7 @@ range and fails otherwise. The offset at the top plates is referred to the conve
 input by dividing it by the held gain, the held differential top-plate voltage over
 the differential input. The gain is measured in the same deck with the sampler, both
 DAC sides in the MSB trial state and a second preamplifier as load, from two inputs of
-±0.6 V. It was 0.826 to 0.835 over the 40 samples.
+±0.6 V. It was 0.829 to 0.836 over the 40 samples.
 
 The row ``offset`` holds each sample's ``offset_mv`` (the magnitude) within 100 mV.
 The deck also prints the signed ``offset_signed_mv``, and the row ``offset_sigma``
@@ -55,11 +55,15 @@ twice bit 8 on each side, and ``bit9_side_difference_ppm`` and
 Results
 -------
 
-All figures are from the extracted ``cdac_array`` (commit c2d5844 of the layout) with
-the drivers of this issue, made by ``signoff sim CONFIG offset --corner tt`` and
-``signoff sim CONFIG weights --corner tt``, where CONFIG includes
-``signoff/eiscap.toml`` and adds the two benches and their rows. A run without
-``--samples`` takes the rows' 40 samples.
+The figures are from ``signoff sim signoff/eiscap.toml offset --corner tt`` and
+``signoff sim signoff/eiscap.toml weights --corner tt`` on 2026-12-25, with the
+extracted ``cdac_array``, the drivers of commit 01719ee, and the schematic
+preamplifier, latch and first-cut sampler. A run without ``--samples`` takes the rows'
+40 samples. The weights run gave exactly the figures of an earlier run through a
+private configuration, before the bench was added to ``signoff/eiscap.toml``. The
+rows ``midscale_dnl_spread`` and ``mim_draws`` print the sigma of the mid-scale DNL
+and of the bit 9 ratio (0.186 LSB and 634 ppm). They are stretch rows, so they gate
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -68,13 +72,13 @@ the drivers of this issue, made by ``signoff sim CONFIG offset --corner tt`` and
      - Over 40 samples
      - Limit
    * - Comparator offset at the input, largest magnitude
-     - OFFSET_MAX
+     - 42.5 mV (sample 23)
      - 100 mV
    * - Comparator offset at the input, sigma
-     - OFFSET_SIGMA
+     - 16.5 mV
      - printed
    * - Comparator offset at the input, mean
-     - OFFSET_MEAN
+     - -2.2 mV
      -
    * - Segment error left by the best trim pair, largest
      - 0.092 LSB (sample 26)
@@ -95,7 +99,7 @@ the drivers of this issue, made by ``signoff sim CONFIG offset --corner tt`` and
      - -668 to 689 ppm, sigma 350 ppm
      -
 
-The sigma of the offset at the top plates, OFFSET_TOP_SIGMA, agrees with the 12.9 mV
+The sigma of the offset at the top plates, 13.7 mV, is close to with the 12.9 mV
 that the kit's coefficient gives for the 2.4/0.15 um low-Vt input pair alone, so the
 latch adds little. The spread of the bit 9 ratio, 634 ppm, matches the 670 ppm that
 the kit's MIM coefficient gives for 32 units against 16, which shows that the units
