@@ -288,8 +288,17 @@ Trim bank steps
   most of this, but it has not been tried.
 
 Trim zero at fast_hot_low_supply
-  The zero crossing at fast_hot_low_supply sits about 2.3 codes above fast_hot,
-  although both corners have the same capacitor corner. The schematic array without
-  wire loads shows the same move (5.6 to 7.4), so it comes from the devices at 1.62 V
-  and not from the layout. Its cause has not been isolated yet. The nominal codes
-  there are 10 and 10, still well inside the range.
+  The zero crossing at fast_hot_low_supply sat about 2.3 codes above fast_hot,
+  although both corners have the same capacitor corner, and ``midscale`` there read
+  0.849 LSB with the nominal codes 10 and 10. Conversions with forced codes put the
+  real zero near code 7.3 (0.198 LSB at 8 and 8, 1.31 LSB at 12 and 12), close to
+  fast_hot. The AC deck was wrong, not the DAC. With every bit low, VREF still
+  reaches TOP through the drivers' off pull-ups (about 9e-5 V/V at ff, 125 C and
+  1.62 V, where their gates sit only 0.42 V above VREF), and the deck read each bit
+  with that common part added, about 0.08 LSB too much on every bit. A transient step
+  never sees it, because it is there before and after the step. The deck now reads
+  TOP with every bit low as well, and each step weight is the change of TOP from that
+  state. ``midscale`` at fast_hot_low_supply then picks 8 and 7 and reads 0.031 LSB,
+  while tt and fast_hot keep their codes (``signoff sim signoff/eiscap.toml midscale
+  --corner fast_hot_low_supply,fast_hot,tt``, transistors with the extracted array).
+  The zero crossings in the table above were read with the old deck.

@@ -119,3 +119,23 @@ def test_best_trim_reports_what_the_range_cannot_reach():
     (code_p, code_n), error = trim.best_trim(table(20), table(20))
     assert (code_p, code_n) == (15, 15)
     assert error == pytest.approx(31 * -0.014 * 5, abs=1e-9)
+
+
+# step weights against the all-low state
+def test_steps_take_out_the_common_path():
+    figures = {}
+    common = complex(9e-5, -2e-6)
+    for code in range(trim.TRIM_CODES):
+        figures[f"wp_{code}_base_re"], figures[f"wp_{code}_base_im"] = common.real, common.imag
+        for bit, weight in enumerate(side()):
+            value = common + weight
+            figures[f"wp_{code}_{bit}_re"], figures[f"wp_{code}_{bit}_im"] = value.real, value.imag
+    steps = trim._steps(figures, "p")
+    assert len(steps) == trim.TRIM_CODES
+    assert steps[3] == pytest.approx(side(), rel=1e-9)
+
+
+def test_steps_need_the_base_state():
+    figures = {f"wp_0_{bit}_{part}": 1e-3 for bit in range(10) for part in ("re", "im")}
+    with pytest.raises(KeyError):
+        trim._steps(figures, "p")

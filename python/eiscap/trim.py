@@ -27,22 +27,44 @@ def weights_deck(corner, side):
                  + " sample t3 t2 t1 t0 rail vref vdd 0 cdac")
     lines += [".control", "set num_threads=1", "set numdgt=10"]
     for trim in range(TRIM_CODES):
-        for bit in range(4):
-            lines.append(f"alter vt{bit} dc = {corner.vdd if trim >> bit & 1 else 0}")
-        for bit in range(BITS):
-            lines.append(f"alter vd{bit} dc = {corner.vdd}")
-            lines.append("ac lin 1 1meg 1meg")
-            lines.append(f"let w_{trim}_{bit} = vm(top)")
-            lines.append(f"echo \"figure w_{trim}_{bit} = $&w_{trim}_{bit}\"")
-            lines.append("destroy")
-            lines.append(f"alter vd{bit} dc = 0")
+        lines += _trim_states(corner, trim, [("top", "")])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def _trim_states(corner, trim, readings):
+    """AC runs at one trim code, every bit low and then each bit alone, with TOP as re and im.
+
+    With every bit low VREF still reaches TOP through the drivers' off pull-ups, most of
+    all at ff, 125 C and 1.62 V, so each step weight is read against that state. A
+    transient step never sees the common part, because it is there before and after.
+    """
+    lines = [f"alter vt{bit} dc = {corner.vdd if trim >> bit & 1 else 0}" for bit in range(4)]
+    for state in ["base"] + list(range(BITS)):
+        if state != "base":
+            lines.append(f"alter vd{state} dc = {corner.vdd}")
+        lines.append("ac lin 1 1meg 1meg")
+        for node, prefix in readings:
+            name = f"w{prefix}_{trim}_{state}"
+            lines += [f"let {name}_re = real(v({node}))", f"let {name}_im = imag(v({node}))",
+                      f"echo \"figure {name}_re = $&{name}_re\"", f"echo \"figure {name}_im = $&{name}_im\""]
+        lines.append("destroy")
+        if state != "base":
+            lines.append(f"alter vd{state} dc = 0")
+    return lines
+
+
+def _steps(figures, prefix):
+    """Step weights [trim][bit], each the magnitude of its change of TOP from the base state."""
+    def phasor(trim, state):
+        name = f"w{prefix}_{trim}_{state}"
+        return complex(figures[f"{name}_re"], figures[f"{name}_im"])
+    return [[abs(phasor(trim, bit) - phasor(trim, "base")) for bit in range(BITS)] for trim in range(TRIM_CODES)]
+
+
 def side_weights(corner, side, folder):
     figures = run_deck(folder, f"weights_{side}", weights_deck(corner, side), timeout=600)
-    return [[figures[f"w_{trim}_{bit}"] for bit in range(BITS)] for trim in range(TRIM_CODES)]
+    return _steps(figures, "")
 
 
 def midscale_step(weights):
@@ -112,16 +134,7 @@ def pair_weights_deck(corner):
     lines.append(f"Xdacn topn vin {codes} sample t3 t2 t1 t0 rail vref vdd 0 cdac")
     lines += [".control", "set num_threads=1", "set numdgt=10"]
     for trim in range(TRIM_CODES):
-        for bit in range(4):
-            lines.append(f"alter vt{bit} dc = {corner.vdd if trim >> bit & 1 else 0}")
-        for bit in range(BITS):
-            lines.append(f"alter vd{bit} dc = {corner.vdd}")
-            lines.append("ac lin 1 1meg 1meg")
-            for side in "pn":
-                lines.append(f"let w{side}_{trim}_{bit} = vm(top{side})")
-                lines.append(f"echo \"figure w{side}_{trim}_{bit} = $&w{side}_{trim}_{bit}\"")
-            lines.append("destroy")
-            lines.append(f"alter vd{bit} dc = 0")
+        lines += _trim_states(corner, trim, [("topp", "p"), ("topn", "n")])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -129,5 +142,4 @@ def pair_weights_deck(corner):
 def pair_weights(corner, folder):
     """Step weights of both sides from one deck, as (weights_p, weights_n) tables [trim][bit]."""
     figures = run_deck(folder, "weights_pair", pair_weights_deck(corner), timeout=600)
-    return tuple([[figures[f"w{side}_{trim}_{bit}"] for bit in range(BITS)] for trim in range(TRIM_CODES)]
-                 for side in "pn")
+    return tuple(_steps(figures, side) for side in "pn")
