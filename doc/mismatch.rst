@@ -59,8 +59,9 @@ The figures are from ``signoff sim signoff/eiscap.toml offset --corner tt`` and
 ``signoff sim signoff/eiscap.toml weights --corner tt`` on 2026-12-25, with the
 extracted ``cdac_array``, the drivers of commit 01719ee, and the schematic
 preamplifier, latch and first-cut sampler. A run without ``--samples`` takes the rows'
-40 samples. The weights run gave exactly the figures of an earlier run through a
-private configuration, before the bench was added to ``signoff/eiscap.toml``. The
+40 samples. The weights figures are from the deck that reads each step against the
+state with every bit low (``doc/layout.rst``), which moved them by at most 0.003 LSB
+and 5 ppm from the earlier deck at tt. The
 rows ``midscale_dnl_spread`` and ``mim_draws`` print the sigma of the mid-scale DNL
 and of the bit 9 ratio (0.186 LSB and 634 ppm). They are stretch rows, so they gate
 nothing.
@@ -81,22 +82,22 @@ nothing.
      - -2.2 mV
      -
    * - Segment error left by the best trim pair, largest
-     - 0.092 LSB (sample 26)
+     - 0.093 LSB (sample 26)
      - 0.5 LSB
    * - Best trim codes
      - 6 to 8 on both sides
      -
    * - Mid-scale DNL at trim 7, range
-     - -0.457 to 0.247 LSB
+     - -0.455 to 0.249 LSB
      -
    * - Mid-scale DNL at trim 7, sigma
      - 0.186 LSB
      -
    * - Bit 9 over twice bit 8, P side, range and sigma
-     - -1536 to 1143 ppm, sigma 634 ppm
+     - -1537 to 1142 ppm, sigma 634 ppm
      -
    * - Bit 9 between the sides, range and sigma
-     - -668 to 689 ppm, sigma 350 ppm
+     - -666 to 689 ppm, sigma 350 ppm
      -
 
 The sigma of the offset at the top plates, 13.7 mV, is close to with the 12.9 mV
