@@ -33,11 +33,11 @@ test: setup cdac-check
 	$(MAKE) -s cosim-smoke
 
 # The DC set at the typical corner on transistors, with its codes
-convert: setup rtl
+convert: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) dc_set --corner tt
 
 # Sampler transfer linearity with the real preamp load, every corner
-sampler: setup rtl
+sampler: setup rtl layout
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) sampler --corner $$corner || exit 1; done
 
 # Each block's shortest bench once at the crossings of benches/crossings.toml, outside CI.
