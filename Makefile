@@ -12,7 +12,7 @@ COSIM_RTL = rtl/sar_cosim.sv $(LOGIC_RTL)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/eiscap.toml
-CORNERS = tt slow_cold slow_hot fast_hot fast_hot_low_supply
+CORNERS = tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply
 
 .PHONY: all setup test rtl cdac cdac-check layout convert sampler crossings logic-reset cosim-smoke
 
@@ -36,9 +36,10 @@ test: setup cdac-check
 convert: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) dc_set --corner tt
 
-# Sampler transfer linearity with the real preamp load, every corner
+# Sampler transfer, droop and on-resistance with the real loads, every corner in one run,
+# so that each corner's ron.csv stays in build/sampler/spec/sampler/CORNER/ron
 sampler: setup rtl layout
-	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) sampler --corner $$corner || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) sampler --corner $(CORNERS) --out $(BUILD)/sampler
 
 # Each block's shortest bench once at the crossings of benches/crossings.toml, outside CI.
 # Mismatch rows are left out (--samples 0), so weights runs once a corner with nominal devices.

@@ -146,10 +146,10 @@ def deck(corner, frames, stop):
         lines += [f"Vtrim{bit} trim{bit}_source 0 {level}", f"Rtrim{bit} trim{bit}_source trim{bit} 1k"]
 
     trims = "trim3 trim2 trim1 trim0"
-    lines += ["Xsampler vinp vinn topp topn sample vdd 0 sampler",
+    lines += ["Xsampler vinp vinn topp topn sample vref vdd 0 sampler",
               "Xdacp topp vinp " + " ".join(f"dp{bit}" for bit in range(9, -1, -1)) + f" sample {trims} 0 vref vdd 0 cdac",
               "Xdacn topn vinn " + " ".join(f"dn{bit}" for bit in range(9, -1, -1)) + f" sample {trims} vref vref vdd 0 cdac",
-              "Xpreamp topp topn prep pren vdd 0 preamp",
+              "Xpreamp topp topn prep pren sample vdd 0 preamp",
               "Cprep prep 0 10f", "Cpren pren 0 10f"]
 
     plates = [f"xdac{side}.{plate}" for side in "pn" for plate in PLATES]

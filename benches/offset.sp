@@ -18,7 +18,7 @@ ctopp topp 0 {ctop}
 ctopn topn 0 {ctop}
 vlatch latchsrc 0 pwl(0 0 4.5n 0 5.5n {vdd})
 rlatch latchsrc latch 50
-xpre topp topn outp outn vdd 0 preamp
+xpre topp topn outp outn 0 vdd 0 preamp
 xlatch outp outn latch comp vdd 0 latch
 ccomp comp 0 5f
 
@@ -36,10 +36,10 @@ rtrim3 trimsrc trim3 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
-xsampler vinp vinn fetopp fetopn sample vdd 0 sampler
+xsampler vinp vinn fetopp fetopn sample vref vdd 0 sampler
 xdacp fetopp vinp high 0 0 0 0 0 0 0 0 0 sample trim3 trim2 trim1 trim0 0 vref vdd 0 cdac
 xdacn fetopn vinn 0 high high high high high high high high high sample trim3 trim2 trim1 trim0 vref vref vdd 0 cdac
-xfepre fetopp fetopn feoutp feoutn vdd 0 preamp
+xfepre fetopp fetopn feoutp feoutn sample vdd 0 preamp
 
 .control
 set num_threads=1

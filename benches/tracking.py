@@ -66,10 +66,10 @@ def deck(corner):
             trim_pins[side].append(f"t{side}{bit}")
 
     lines.append("* sampler with both DAC sides, the preamplifier and the latch")
-    lines += ["Xsampler vinp vinn topp topn sample vdd 0 sampler",
+    lines += ["Xsampler vinp vinn topp topn sample vref vdd 0 sampler",
               "Xdacp topp vinp " + " ".join(code_pins["p"]) + " sample " + " ".join(trim_pins["p"]) + " 0 vref vdd 0 cdac",
               "Xdacn topn vinn " + " ".join(code_pins["n"]) + " sample " + " ".join(trim_pins["n"]) + " vref vref vdd 0 cdac",
-              "Xpreamp topp topn prep pren vdd 0 preamp",
+              "Xpreamp topp topn prep pren sample vdd 0 preamp",
               "Xlatch prep pren latch comp vdd 0 latch"]
 
     lines += [".control", "set num_threads=1", "set numdgt=10", "save topp topn vinp vinn sample",

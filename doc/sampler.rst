@@ -1,86 +1,315 @@
 Sampler
 =======
 
-The sampler (``spice/sampler.spice``) is one low-Vt CMOS transmission gate a side,
-from VINP to TOPP and from VINN to TOPN, with half-size dummies on the top-plate side.
-SAMPLE drives two inverter chains, two stages and a pass gate for GN and three stages
-for GP, so both gates move together. The input is held when SAMPLE falls.
+The sampler (``spice/sampler.spice``) is a T switch a side, with no bootstrapping:
 
-We sized it for linearity first. The design budget was at most 1 kohm from 0.3 to 1.5 V
-at every corner, which at ss, 1.62 V, -40 C and mid-rail takes 17/0.15 um NMOS and
-23/0.35 um PMOS switches. Their channel charge bent the converter's transfer by several
-LSB (see ``doc/design_notes.rst``). The switches are now 11/0.15 um and 15/0.35 um,
-and the last driver stages are minimum width, so the gates turn off slowly and most
-of the channel charge drains back to the input.
+- a top gate from the middle node MIDP (MIDN) to TOPP (TOPN): low-Vt NMOS 11/0.15 um
+  and standard-Vt PMOS 12/0.15 um, with half-size dummies on TOP;
+- an input gate from VINP (VINN) to the middle node: low-Vt NMOS 28/0.15 um and
+  standard-Vt PMOS 30/0.15 um, 2.5 times the top gate;
+- a clamp, a 1/0.15 um PMOS that holds the middle node at VREF (1.2 V) during the hold.
 
-Transfer inside the macro
--------------------------
+SAMPLE drives the top gates through slow, minimum-width last stages (GN, GP), so most
+of their channel charge drains back through the input gate. The input gates (GN2,
+GP2) follow GP through three and four inverters and open after the top gates, and the
+clamp (GC) turns on two inverters after GN2. During the hold an off top gate therefore
+has 1.2 V on its higher terminal instead of an input of up to 1.5 V.
 
-``make sampler`` runs the ``sampler`` bench at the four corners. The bench converts
-17 inputs from -1.2 V to +1.2 V with the whole macro, reads TOPP - TOPN after Cx has
-joined its bits and before the first decision, and reports the worst deviation from
-the end-point line in converter LSB. It also sweeps the on-resistance of one gate from
-0.3 to 1.5 V. An earlier form of the bench loaded the sampler with a single MIM
-capacitor, and it did not predict what conversions showed, so the real CDAC, Cx and
-preamplifier are now the load.
+The preamplifier's tail is switched off while SAMPLE is high (``spice/preamp.spice``,
+a new SAMPLE pin), so its input pair carries no current and its gate charge does not
+follow the input while the top plates track. The sampler gained a VREF pin for the
+clamp. Both pin changes differ from the block table of the architecture, which lists
+``sampler`` as VINP VINN TOPP TOPN SAMPLE VDD VSS.
 
-Results from ``make sampler`` on the schematic, this commit:
+The benches
+-----------
+
+``sampler`` (``benches/sampler_inl.py``) converts 17 inputs from -1.1953 to +1.1953 V,
+±0.90 V among them, through the whole macro with the extracted array. It reads each
+input to a fraction of an LSB from its code and final residue (``sampler_inl_lsb``,
+against the end-point line), reads TOPP - TOPN once Cx has joined its bits and before
+the first decision (``held_inl_lsb``), takes the droop from the slope of TOPP - TOPN in
+cycle 14, where the DAC no longer moves (``droop_lsb``), and the least distance of
+either top plate from a rail during the end points' conversions (``top_margin_v``). It
+also sweeps the on-resistance of one side from 0.3 to 1.5 V and writes it as
+``ron.csv`` (input, P side, N side, in ohm) in the corner's run folder, which is the
+table the model will read.
+
+``tracking`` (``benches/tracking.py``) drives the sampler, both CDAC sides with a
+static trial code, the preamplifier and the latch with a -1 dBFS sine of 15 cycles in
+32 samples at 1 MS/s through 100 ohm a side, reads TOPP - TOPN 20 ns after each
+sampling edge and takes SNDR with ``python/eiscap/spectrum.py``.
+
+Decomposition
+-------------
+
+Each line is one ``signoff sim signoff/eiscap.toml BENCH --corner C`` run on the
+schematic blocks with the extracted array, run once and recorded, not kept as a bench.
+The lines marked "earlier" were run in the first session of this issue on the same
+benches and are quoted from its record, not rerun. "First cut" is one low-Vt
+transmission gate a side (NMOS 11/0.15, PMOS 15/0.35 um, half-size dummies), the
+landed design of the first issue. The held figure is read before the first decision,
+the converter figure after the last, so their difference is what the voltage-dependent
+capacitance on TOP adds while the DAC swings TOP back to the common mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Variant
+     - Corner
+     - Held INL (LSB)
+     - sampler_inl (LSB)
+     - Other
+   * - base
+     - first cut
+     - tt
+     - 0.81
+     - 0.90
+     - tracking 60.8 dB
+   * - base
+     - first cut
+     - slow_cold
+     - 1.10
+     - 1.04
+     - droop 0.001 LSB
+   * - base
+     - first cut
+     - slow_hot
+     - 1.29
+     - 2.11
+     - droop 2.11 LSB
+   * - base
+     - first cut
+     - fast_hot
+     - 0.70
+     - 1.72
+     - droop 0.031 LSB
+   * - base
+     - first cut
+     - fast_hot_low_supply
+     - (failed)
+     - (failed)
+     - a residue of 134 steps: the held charge leaks away
+   * - earlier
+     - first cut, ideal switches
+     - tt
+     -
+     - 0.35
+     - 0.23 at slow_hot
+   * - earlier
+     - first cut without dummies
+     - tt
+     -
+     - 3.13
+     -
+   * - earlier
+     - first cut at half width
+     - tt
+     - 0.23
+     - 0.80
+     -
+   * - earlier
+     - first cut, preamplifier tail off while tracking
+     - tt
+     -
+     - 0.60
+     - 2.12 at slow_hot (droop)
+   * - D1
+     - first cut, Cx input switches ideal
+     - tt
+     -
+     -
+     - tracking 60.7 dB
+   * - D2
+     - A1 with ideal 450 ohm switches
+     - tt
+     -
+     -
+     - tracking 80.3 dB
+   * - D3
+     - A1, sine of 1 cycle in 32 samples
+     - tt
+     -
+     -
+     - tracking 59.8 dB
+   * - D4
+     - A3 with the Cx input switches ideal
+     - tt
+     - 0.15
+     - 0.48
+     - A3 itself: 0.49
+   * - D5
+     - A3 with ideal 450 ohm switches
+     - tt
+     - 0.29
+     - 0.027
+     - 0.028 at slow_cold
+   * - D6
+     - A4 with no junction area on the top gates and dummies
+     - tt
+     - 0.12
+     - 0.48
+     - 0.59 at fast_hot (A4: 0.55)
+   * - D7
+     - A4 without dummies
+     - tt
+     - 0.31
+     - 0.53
+     - A4 itself: 0.10 and 0.44
+
+What these show:
+
+- Channel charge of the switches. With ideal switches the bow falls from 0.90 to 0.35
+  LSB (first cut) and, once the preamplifier tail is off, from 0.49 to 0.03 LSB (D5
+  against A3). Almost all of what is left in the landed design is the switches'.
+- Dummies. Without them the first cut bows by 3.13 LSB, so they cancel most of the
+  first cut's channel charge. In the kept design they take the held bow from 0.31 to
+  0.10 LSB but the converter's only from 0.53 to 0.44 LSB (D7): they stay on during the
+  hold, their channel is then part of TOP, and its charge at the end of the conversion
+  no longer depends on the input.
+- Voltage-dependent capacitance on TOP. The held and converter figures differ by 0.1
+  to 0.5 LSB in every run with real switches. The junctions of the top gates and
+  dummies are not the cause: without any junction area on them the bow is 0.48 LSB at
+  tt against 0.44 with it (D6, which also drops the middle-node side of the top gates).
+  What is left is the channel charge of the top gates and dummies while TOP moves.
+- Preamplifier gate charge. With its tail on while tracking, the input pair carries
+  the whole tail current on the side of the higher input, and its gate charge follows
+  the input. Switching the tail off took the bow from 0.90 to 0.49 LSB at tt (A1 to
+  A3) and the tracking SNDR from 59.7 to 69.2 dB.
+- Cx switches. Making them ideal changes nothing measurable (D1, D4).
+- Tracking. With ideal switches tracking reaches 80.3 dB (D2), and a slow sine gives
+  the same 59.8 dB as the Nyquist one (D3): at tt the tracking SNDR is set by the static
+  bow of the held value, not by the bandwidth.
+- Droop. The first cut drifts by 2.11 LSB at slow_hot and cannot convert at
+  fast_hot_low_supply: its low-Vt PMOS, gate at 1.62 V and source at a 1.5 V input,
+  leaks 237 nA at ff and 125 C (one DC operating point, ``pfet_01v8_lvt`` 15/0.35 um,
+  1.5 V to 1.2 V). A standard-Vt 12/0.15 um PMOS leaks 5.7 nA there, and 0.1 nA or less
+  once its higher terminal is the clamp at 1.2 V.
+
+Attempts
+--------
+
+Each attempt was run with ``signoff sim`` at the corners named, one run a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figures
+     - Outcome
+   * - A1
+     - first cut with the PMOS standard-Vt 12/0.15 um and its dummies 6/0.15 um
+     - sampler_inl 0.90 (tt), 0.59 (slow_hot), 5.35 (fast_hot_low_supply); droop 0.059
+       (slow_hot), 8.78 (fast_hot_low_supply); tracking 59.7 dB (tt)
+     - the held bow falls (0.81 to 0.52 LSB at tt) but not the converter's, and the
+       input still leaks onto TOP at fast_hot_low_supply
+   * - A2
+     - T switch: top gate 15/17 um, input gate 28/30 um, clamp to VREF
+     - sampler_inl 1.00 (tt), 0.63 (slow_hot), 0.64 (fast_hot_low_supply); droop 0.0008
+       LSB at slow_hot and fast_hot_low_supply
+     - droop solved; the larger top gate bows more
+   * - A3
+     - A1 with the preamplifier tail off while SAMPLE is high
+     - sampler_inl 0.49 (tt), 0.36 (slow_hot); droop 0.059 (slow_hot); tracking 69.2 dB
+       (tt)
+     - the bow and tracking met at tt, droop not solved
+   * - A4 (kept)
+     - A2's T switch with A1's top gate (11/12 um), and A3's preamplifier
+     - see the table below
+     - met everywhere but sampler_inl at fast_hot and tracking at the slow corners
+   * - A5
+     - A4 with low-Vt PMOS: top gate 15/0.5 um, dummies 7.5/0.5 um, input gate
+       30/0.35 um
+     - sampler_inl 1.47 (tt), 3.43 (slow_cold), 1.22 (fast_hot), 2.92
+       (fast_hot_low_supply); tracking 56.7 dB (tt), 49.4 (slow_cold), 55.1
+       (slow_hot); on-resistance 3.96 kohm at slow_cold
+     - the conduction gap at slow_cold closes, but the long channel's charge bows the
+       transfer three to eight times as much; rejected
+   * - A6
+     - A4 with the first cut's low-Vt PMOS in the top gate (15/0.35 um, dummies 7.5/0.35
+       um) and a 30/0.35 um low-Vt PMOS in the input gate
+     - sampler_inl 0.60 (tt), 2.27 (fast_hot_low_supply); droop 0.0066
+       (fast_hot_low_supply); tracking 60.3 dB (tt), 54.1 (slow_cold), 62.5 (slow_hot);
+       on-resistance 2.18 kohm at slow_cold; the same at slow_cold with a sine of 1 cycle
+       in 32 samples: 58.0 dB
+     - tracking improves at the slow corners and falls at tt; during the first bit cycle
+       a top plate above the 1.2 V clamp leaks into the middle node (237 nA at 1.5 V), so
+       the transfer bends near the top of the range at fast_hot_low_supply; rejected
+
+The kept design, A4
+-------------------
+
+``signoff sim`` at each corner on the committed files, with the extracted array:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - sampler_inl_lsb
-     - sampler_gain
-     - sampler_ron_max_ohm
+     - Held INL (LSB)
+     - sampler_inl (LSB), at most 0.5
+     - droop (LSB), at most 0.1
+     - top_margin (V), at least 0.1
+     - tracking (dB), at least 68
+     - On-resistance, max (ohm)
    * - tt
-     - 2.47
-     - 0.837
-     - 489
+     - 0.10
+     - 0.44
+     - 0
+     - 0.283
+     - 69.0
+     - 856
    * - slow_cold
-     - 3.34
-     - 0.837
-     - 1522
+     - 0.13
+     - 0.08
+     - 0.0008
+     - 0.123
+     - 34.1
+     - 51840
    * - slow_hot
-     - 4.29
-     - 0.841
-     - 779
+     - 0.12
+     - 0.31
+     - 0.0000
+     - 0.121
+     - 60.1
+     - 1694
    * - fast_hot
-     - 1.42
-     - 0.840
-     - 358
+     - 0.06
+     - 0.55
+     - 0.0008
+     - 0.285
+     - 70.5
+     - 478
+   * - fast_hot_low_supply
+     - 0.27
+     - 0.30
+     - 0.0008
+     - 0.124
+     - 70.1
+     - 645
 
-The design budget is 0.3 LSB of end-point INL at every corner, so the sampler misses
-it everywhere, and by most at slow_hot. The deviation is largest near ±0.9 V, where
-one device of each gate is close to cut-off. None of the eight DC inputs lands there,
-which is why the DC rows are met (``dc_set``: 0.71 LSB at tt, 2.86 LSB at the worst
-corner). The INL and SNDR rows of the model will see the full bow, so the sampler has
-to improve before those rows can be met. The on-resistance is 1.52 kohm at slow_cold,
-over the 1 kohm budget. Tracking still settles in 250 ns, and the tracking distortion
-near Nyquist has not been simulated yet.
+The droop is met at every corner, by a thousandfold at fast_hot_low_supply, where the
+first cut could not convert. The bow is met at four corners and misses by 0.05 LSB at
+fast_hot. The end points' TOP waveforms at fast_hot (the worst bow), read from the run's
+``top_waveform.txt`` and plotted once, stay between 0.28 and 1.50 V after tracking,
+settle in each cycle and show no drift or dip.
 
-Variants tried
---------------
+Tracking misses at slow_cold and slow_hot. At ss and 1.62 V neither device of a gate
+conducts well near mid-rail: the low-Vt NMOS has 0.72 V of gate drive against a
+threshold raised by the body effect, and the standard-Vt PMOS has 0.9 V against a
+threshold near 0.9 V at -40 C. The on-resistance of one side rises to 52 kohm at
+0.95 V at slow_cold (17 kohm at 0.9 V). With DC inputs the top plate still settles in
+the 250 ns of tracking, because the plates return to the common mode after every
+conversion and only mid-rail inputs meet the gap, so the DC and sampler rows pass
+there. A sine near Nyquist crosses mid-rail at its steepest, the top plate lags the
+input by about 28 ns there, and the held values near zero miss by up to 33 mV. A
+low-Vt PMOS closes the gap but its channel charge is what A5 shows. A bootstrapped or
+boosted gate would close it, and the specification does not allow one, so
+``tracking_sndr_db`` at slow_cold and slow_hot and ``sampler_inl_lsb`` at fast_hot
+stand in ``signoff/pending`` with these figures after the six attempts above.
 
-These were one-off ``signoff sim`` runs on the schematic, not part of CI.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Variant
-     - Held INL, LSB (tt / slow_cold / slow_hot / fast_hot)
-     - dc_set error, LSB (tt / slow_cold / slow_hot / fast_hot)
-   * - 17/23 um, fast edges, dummies one stage late
-     - 1.69 at tt
-     - 4.32 at tt, 2.34 at slow_hot
-   * - 11/15 um, slow edges, dummies one stage late
-     - 1.96 / 2.39 / 1.10 / 1.14
-     - 2.65 / 2.12 / 0.70 / 1.36
-   * - 11/15 um, slow edges, dummies on the main edges (kept)
-     - 2.47 / 3.34 / 4.29 / 1.42
-     - 0.71 / 2.86 / 2.71 / 1.10
-
-The held INL and the conversion error do not rank the variants in the same order. The
-dummies stay in inversion during the hold, and their gate capacitance changes with the
-top-plate voltage while the DAC moves it, which a reading before the first decision
-cannot see. The kept variant is the only one that meets both DC rows at every corner.
+The on-resistance sweep is written by the ``sampler`` bench as ``ron.csv`` in each
+corner's run folder, ``build/sampler/spec/sampler/CORNER/ron/`` for ``make sampler``,
+which runs the five corners in one call, and ``build/signoff/eiscap/spec/sampler/CORNER/ron/``
+for the whole sign-off. It is generated, so it is not committed.

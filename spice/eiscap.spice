@@ -7,7 +7,7 @@
 + VDD VSS
 
 * top-plate sampler
-Xsampler VINP VINN TOPP TOPN SAMPLE VDD VSS sampler
+Xsampler VINP VINN TOPP TOPN SAMPLE VREF VDD VSS sampler
 
 * DAC sides, P holds the trial code and N its complement
 Xdacp TOPP VINP DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 SAMPLE
@@ -16,7 +16,7 @@ Xdacn TOPN VINN DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 SAMPLE
 + TRIMN3 TRIMN2 TRIMN1 TRIMN0 VREF VREF VDD VSS cdac
 
 * comparator
-Xpreamp TOPP TOPN PREP PREN VDD VSS preamp
+Xpreamp TOPP TOPN PREP PREN SAMPLE VDD VSS preamp
 Xlatch PREP PREN LATCH COMP VDD VSS latch
 
 * conversion logic through d_cosim

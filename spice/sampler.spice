@@ -1,6 +1,11 @@
-* Eiscap top-plate sampler, one transmission gate a side
+* Eiscap top-plate sampler, a T switch a side: a top gate from the middle node to TOP,
+* an input gate from the input to the middle node, and a clamp that holds the middle
+* node at VREF during the hold. The top gate opens first and sets the sampling instant.
+* With the clamp on, an off top gate sees 1.2 V on its higher terminal instead of an
+* input of up to 1.5 V, which is what kept the first cut from holding its charge at
+* ff, 125 C and 1.62 V (doc/sampler.rst).
 
-.subckt sampler VINP VINN TOPP TOPN SAMPLE VDD VSS
+.subckt sampler VINP VINN TOPP TOPN SAMPLE VREF VDD VSS
 
 * GN path, two inverters and a pass gate to match the three inverters of GP
 XA1N A1 SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -20,16 +25,39 @@ XB2P B2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd
 XB3N GP B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ slow edge, as GN
 XB3P GP B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* P side switch and its half-size dummies
-XSNP VINP GN TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ about 1.5 kohm with the PMOS at ss, 1.62 V, -40 C
-XSPP VINP GP TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ minimum L of the low-Vt PMOS
-XDNP TOPP GP TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 as=1.595 ad=1.595 ps=11.58 pd=11.58
-XDPP TOPP GN TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 as=2.175 ad=2.175 ps=15.58 pd=15.58
+* Input-gate phases, three and four inverters after GP, so that the input gates open
+* after the top gates: at slow_cold GN2 falls once GP has passed 1.1 V. Their charge
+* lands on the middle node, not on TOP, so these edges may be fast.
+XC1N C1 GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XC1P C1 GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XC2N C2 C1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XC2P C2 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XC3N GN2 C2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives two 28 um gates
+XC3P GN2 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XC4N GP2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XC4P GP2 GN2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Clamp phase, two inverters after GN2: low during the hold once the input gates are off
+XC5N C5 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XC5P C5 GN2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XC6N GC C5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XC6P GC C5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* N side switch and its half-size dummies
-XSNN VINN GN TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
-XSPN VINN GP TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* P side: input gate, clamp, top gate and the top gate's half-size dummies
+XINP VINP GN2 MIDP VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 as=8.12 ad=8.12 ps=56.58 pd=56.58 $ 2.5 times the top gate, so the pair in series has 1.4 times the top gate's resistance
+XIPP VINP GP2 MIDP VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XKPP MIDP GC VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds MIDP at VREF in the hold, so the top gate's higher terminal is 1.2 V, not the input
+XSNP MIDP GN TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ the first cut's size; a wider gate puts more channel charge on TOP
+XSPP MIDP GP TOPP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ standard Vt at 0.15 um: 1/40 of the off current of the first cut's 15/0.35 low-Vt PMOS at ff, 125 C, 1.62 V, and less channel charge
+XDNP TOPP GP TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 as=1.595 ad=1.595 ps=11.58 pd=11.58 $ half-size dummies, on during the hold
+XDPP TOPP GN TOPP VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* N side, the same
+XINN VINN GN2 MIDN VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 as=8.12 ad=8.12 ps=56.58 pd=56.58
+XIPN VINN GP2 MIDN VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XKPN MIDN GC VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSNN MIDN GN TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
+XSPN MIDN GP TOPN VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XDNN TOPN GP TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 as=1.595 ad=1.595 ps=11.58 pd=11.58
-XDPN TOPN GN TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 as=2.175 ad=2.175 ps=15.58 pd=15.58
+XDPN TOPN GN TOPN VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 .ends sampler
