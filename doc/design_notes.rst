@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and the fix that
-went into the design. Figures come from schematic simulations at tt unless a corner
+Failures met while building the design, each with its cause and the fix that went
+into it, or the plain statement that it is still open. Figures come from schematic simulations at tt unless a corner
 is named. They were one-off runs, not part of CI.
 
 Cx never left VIN
@@ -72,3 +72,39 @@ Logic through d_cosim
   wrong (768 for 640). The bridges now use one threshold at vdd/2.
 * A single 33-bit output vector hung ngspice, because the Icarus bridge carries at
   most 32 bits a port. The wrapper has two output vectors.
+
+Sampler second cut
+------------------
+
+These came up in the sampler's second cut. The runs and figures behind them are in
+``doc/sampler.rst``.
+
+The held charge leaked away at ff, 125 C and 1.62 V
+   Cause: the off low-Vt PMOS had its gate at 1.62 V and its source at a 1.5 V input,
+   and leaked 237 nA (one operating point at that corner). A standard-Vt PMOS at 0.15
+   um alone (attempt A1) still left 8.8 LSB of droop, because its higher terminal was
+   still the input. Fix: a T switch whose middle node is clamped to VREF during the
+   hold, so the off top gate's higher terminal is 1.2 V. Droop is now 0.0008 LSB there.
+
+The preamplifier's gate charge followed the input
+   Cause: with its tail on while tracking, the input pair carried the whole tail
+   current on the side of the higher input, so the gate charge on TOP depended on the
+   input, and the preamplifier's balanced state at the end of a conversion did not
+   give it back. Fix: a switch in the tail's drain path, off while SAMPLE is high. The
+   bow fell from 0.90 to 0.49 LSB and tracking rose from 59.7 to 69.2 dB at tt.
+
+The standard-Vt PMOS leaves a conduction gap at slow_cold (open)
+   Cause: at ss, 1.62 V and -40 C neither the low-Vt NMOS nor the standard-Vt PMOS
+   conducts well near mid-rail, and one side of the sampler peaks at 54.6 kohm near 0.95 V.
+   DC inputs still settle, because the top plates return to the common mode after each
+   conversion, but a sine near Nyquist crosses mid-rail at its steepest and the held
+   value lags it: tracking is 33.8 dB at slow_cold. Not fixed: the low-Vt PMOS that
+   closes the gap either bows the transfer (0.5 um, attempt A5) or leaks (0.35 um, A6,
+   next note). Listed in ``signoff/pending``.
+
+A low-Vt top gate leaks above the clamp in the first bit cycle
+   Cause: in the first bit cycle the top plate still holds the input, up to 1.5 V,
+   above the 1.2 V clamp, so an off low-Vt 15/0.35 um PMOS leaks from TOP into the
+   middle node until the first decision moves the plate. At fast_hot_low_supply the
+   transfer bent by 2.27 LSB near the top of the range (attempt A6). Fix: the top gate
+   keeps the standard-Vt PMOS.

@@ -55,12 +55,12 @@ the row names the part that will bring it, and that part stands in
      - The two channel charges of a CMOS gate both rise with VIN and do not cancel.
        A gate sized for 500 ohm gives 1.3 to 1.8 LSB of INL at tt.
      - major
-     - Half-size dummies on the TOP side. The 1 kohm budget at the worst corner needed
-       17/23 um switches whose injection cost 4.3 LSB of DC error at tt, so the
-       switches are 11/15 um (1.5 kohm at slow_cold) with slow turn-off edges.
-     - The ``sampler`` bench (``make sampler``) at the four corners, in
-       ``doc/sampler.rst``. It still shows 1.4 to 4.3 LSB of held INL, against the
-       0.3 LSB budget, so this finding is not closed. The DC rows are met.
+     - Half-size dummies on the TOP side and slow turn-off edges; in the second cut a
+       T switch whose top gate is 9/0.15 um low-Vt NMOS and 10/0.15 um standard-Vt
+       PMOS in place of 11/0.15 um and 15/0.35 um low-Vt, so it carries less channel
+       charge, and the preamplifier's tail off while tracking (see R10).
+     - The ``sampler_inl`` row at every corner (``sampler`` bench, ``make sampler``):
+       0.06 to 0.44 LSB, met at every corner (``doc/sampler.rst``).
    * - R6
      - 24 conversions at 40 s each, four corners and a planted fault would run about
        60 min against the 30 min aim.
@@ -107,15 +107,28 @@ the row names the part that will bring it, and that part stands in
        under the off PMOS switch's gate. TOPP - TOPN drifts by about 0.5 mV/ns and a
        conversion ends 268 mV off. slow_hot drifts by about 2 LSB a conversion.
      - critical
-     - A fifth locked corner, fast_hot_low_supply, where every row must hold.
-       R9_FIX
+     - A fifth locked corner, fast_hot_low_supply, where every row must hold. The
+       sampler became a T switch a side: the top gate's middle node is clamped to VREF
+       during the hold, so an off top gate sees 1.2 V on its higher terminal, and its
+       PMOS is standard-Vt at 0.15 um. Droop is 0.0008 LSB at fast_hot_low_supply and at
+       most that at the other corners, against 8.8 LSB with the standard-Vt PMOS alone.
      - The ``droop`` row (``sampler`` bench) and every row at fast_hot_low_supply.
        ``cdac_step`` reads the top plates' distance from the rails there.
    * - R10
      - The first cut's held transfer bows by 2.47, 3.34, 4.29 and 1.42 LSB at tt,
        slow_cold, slow_hot and fast_hot, largest near ±0.9 V.
      - major
-     - R10_FIX
+     - The decomposition in ``doc/sampler.rst`` found most of the bow in the top
+       gate's channel charge and the preamplifier's gate charge; the junctions and the
+       Cx switches add little. The second cut takes a smaller top gate with a
+       standard-Vt 0.15 um PMOS, which carries less charge than the 0.35 um low-Vt one,
+       and switches the preamplifier's tail off while SAMPLE is high. Its bow is 0.06 to
+       0.44 LSB over the five corners. Tracking is met at tt, fast_hot and
+       fast_hot_low_supply and missed at slow_cold (33.8 dB) and slow_hot (60.0 dB),
+       where the standard-Vt PMOS leaves a conduction
+       gap near mid-rail; the low-Vt PMOS that closes it bows the transfer by 0.6 LSB or
+       more. Both misses stand in ``signoff/pending``, and the SNDR row of 55 dB cannot
+       be met at slow_cold with this sampler.
      - The ``sampler_inl`` and ``tracking`` rows at every corner, in
        ``doc/sampler.rst``. The model's INL and SNDR rows come with the model.
    * - R11
@@ -148,8 +161,8 @@ the row names the part that will bring it, and that part stands in
        pair of 12.9 mV sigma, and protects nothing a -1 dBFS sine needs.
      - major
      - Each sample's offset at the input within 100 mV, with its sigma printed.
-     - The ``offset`` row over 40 fixed-seed samples at tt (42.5 mV at most),
-       and ``offset_sigma`` (16.5 mV of sigma), in ``doc/mismatch.rst``.
+     - The ``offset`` row over 40 fixed-seed samples at tt (36.6 mV at most),
+       and ``offset_sigma`` (18.3 mV of sigma), in ``doc/mismatch.rst``.
    * - R15
      - With Cx the top plates see about 0.83 of the input, so noise and distortion
        budgets taken at TOP were about 20% optimistic.

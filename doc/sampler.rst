@@ -3,10 +3,10 @@ Sampler
 
 The sampler (``spice/sampler.spice``) is a T switch a side, with no bootstrapping:
 
-- a top gate from the middle node MIDP (MIDN) to TOPP (TOPN): low-Vt NMOS 11/0.15 um
-  and standard-Vt PMOS 12/0.15 um, with half-size dummies on TOP;
-- an input gate from VINP (VINN) to the middle node: low-Vt NMOS 28/0.15 um and
-  standard-Vt PMOS 30/0.15 um, 2.5 times the top gate;
+- a top gate from the middle node MIDP (MIDN) to TOPP (TOPN): low-Vt NMOS 9/0.15 um
+  and standard-Vt PMOS 10/0.15 um, with half-size dummies on TOP;
+- an input gate from VINP (VINN) to the middle node: low-Vt NMOS 40/0.15 um and
+  standard-Vt PMOS 45/0.15 um, 4.5 times the top gate;
 - a clamp, a 1/0.15 um PMOS that holds the middle node at VREF (1.2 V) during the hold.
 
 SAMPLE drives the top gates through slow, minimum-width last stages (GN, GP), so most
@@ -215,9 +215,12 @@ Each attempt was run with ``signoff sim`` at the corners named, one run a corner
      - sampler_inl 0.49 (tt), 0.36 (slow_hot); droop 0.059 (slow_hot); tracking 69.2 dB
        (tt)
      - the bow and tracking met at tt, droop not solved
-   * - A4 (kept)
+   * - A4
      - A2's T switch with A1's top gate (11/12 um), and A3's preamplifier
-     - see the table below
+     - sampler_inl 0.44 (tt), 0.08 (slow_cold), 0.31 (slow_hot), 0.55 (fast_hot), 0.30
+       (fast_hot_low_supply); droop at most 0.0008 everywhere; tracking 69.0 dB (tt),
+       34.1 (slow_cold), 60.1 (slow_hot), 70.5 (fast_hot), 70.1 (fast_hot_low_supply);
+       on-resistance 51.8 kohm at slow_cold
      - met everywhere but sampler_inl at fast_hot and tracking at the slow corners
    * - A5
      - A4 with low-Vt PMOS: top gate 15/0.5 um, dummies 7.5/0.5 um, input gate
@@ -237,11 +240,22 @@ Each attempt was run with ``signoff sim`` at the corners named, one run a corner
      - tracking improves at the slow corners and falls at tt; during the first bit cycle
        a top plate above the 1.2 V clamp leaks into the middle node (237 nA at 1.5 V), so
        the transfer bends near the top of the range at fast_hot_low_supply; rejected
+   * - A7 (kept)
+     - A4 with a smaller top gate (9/10 um, dummies 4.5/5 um) and a larger input gate
+       (40/45 um, drivers 3/6 um), for about the same series resistance
+     - see the table below
+     - the bow met at every corner; tracking better at tt and fast_hot, the same at
+       slow_hot and slow_cold
+   * - A8
+     - A7 with a 7/8 um top gate and a 50/55 um input gate
+     - sampler_inl 0.31 (fast_hot); tracking 68.9 dB (tt), 58.9 (slow_hot)
+     - less bow, but tracking falls; not kept
 
-The kept design, A4
+The kept design, A7
 -------------------
 
-``signoff sim`` at each corner on the committed files, with the extracted array:
+``signoff sim`` at each corner, one run a corner, on the committed sampler, with the
+extracted array:
 
 .. list-table::
    :header-rows: 1
@@ -254,60 +268,66 @@ The kept design, A4
      - tracking (dB), at least 68
      - On-resistance, max (ohm)
    * - tt
-     - 0.10
-     - 0.44
+     - 0.12
+     - 0.33
      - 0
-     - 0.283
-     - 69.0
-     - 856
+     - 0.285
+     - 71.2
+     - 1261
    * - slow_cold
-     - 0.13
-     - 0.08
-     - 0.0008
+     - 0.16
+     - 0.06
+     - 0
      - 0.123
-     - 34.1
-     - 51840
+     - 33.8
+     - 54561
    * - slow_hot
      - 0.12
-     - 0.31
+     - 0.23
      - 0.0000
-     - 0.121
-     - 60.1
-     - 1694
+     - 0.122
+     - 60.0
+     - 1786
    * - fast_hot
-     - 0.06
-     - 0.55
+     - 0.08
+     - 0.44
      - 0.0008
-     - 0.285
-     - 70.5
-     - 478
+     - 0.290
+     - 77.9
+     - 501
    * - fast_hot_low_supply
-     - 0.27
-     - 0.30
+     - 0.26
+     - 0.24
      - 0.0008
-     - 0.124
-     - 70.1
-     - 645
+     - 0.122
+     - 69.8
+     - 850
 
 The droop is met at every corner, by a thousandfold at fast_hot_low_supply, where the
-first cut could not convert. The bow is met at four corners and misses by 0.05 LSB at
-fast_hot. The end points' TOP waveforms at fast_hot (the worst bow), read from the run's
-``top_waveform.txt`` and plotted once, stay between 0.28 and 1.50 V after tracking,
-settle in each cycle and show no drift or dip.
+first cut could not convert, and the bow at every corner. The end points' TOP waveforms
+at fast_hot_low_supply (the leakiest corner) and at fast_hot (the worst bow), read from
+the runs' ``top_waveform.txt`` and plotted once, stay between 0.29 and 1.50 V after
+tracking, settle in each cycle and show no drift or dip. At slow_hot a slow sine (1
+cycle in 32 samples) gives 79.9 dB of tracking SNDR against 60.0 dB near Nyquist, so
+the miss there is the on-resistance's, not the bow's.
 
 Tracking misses at slow_cold and slow_hot. At ss and 1.62 V neither device of a gate
 conducts well near mid-rail: the low-Vt NMOS has 0.72 V of gate drive against a
 threshold raised by the body effect, and the standard-Vt PMOS has 0.9 V against a
-threshold near 0.9 V at -40 C. The on-resistance of one side rises to 52 kohm at
-0.95 V at slow_cold (17 kohm at 0.9 V). With DC inputs the top plate still settles in
-the 250 ns of tracking, because the plates return to the common mode after every
-conversion and only mid-rail inputs meet the gap, so the DC and sampler rows pass
-there. A sine near Nyquist crosses mid-rail at its steepest, the top plate lags the
-input by about 28 ns there, and the held values near zero miss by up to 33 mV. A
-low-Vt PMOS closes the gap but its channel charge is what A5 shows. A bootstrapped or
-boosted gate would close it, and the specification does not allow one, so
-``tracking_sndr_db`` at slow_cold and slow_hot and ``sampler_inl_lsb`` at fast_hot
-stand in ``signoff/pending`` with these figures after the six attempts above.
+threshold near 0.9 V at -40 C. The on-resistance of one side peaks at 54.6 kohm near
+0.95 V at slow_cold and at 1.8 kohm at slow_hot. With DC inputs the top plate still
+settles in the 250 ns of tracking, because the plates return to the common mode after
+every conversion and only mid-rail inputs meet the gap, so the DC and sampler rows
+pass there. A sine near Nyquist crosses mid-rail at its steepest. In one extra
+transient of the A4 tracking deck at slow_cold, with the gates' nodes saved, the top
+plate lagged the input by about 28 ns there, and the held values near zero missed by
+up to 33 mV. A low-Vt PMOS closes the gap, but its channel charge bows the transfer
+(A5) or it leaks above the clamp (A6). A bootstrapped or boosted gate would close it,
+and the plan rules one out (the architecture, block table, ``sampler``), so
+``tracking_sndr_db`` at slow_cold and slow_hot stands in ``signoff/pending`` with these
+figures after the eight attempts above. The specification's SNDR row, 55 dB at the
+worst corner, cannot be met at slow_cold with this sampler; that needs a decision on
+the plan, not a smaller bar.
 
 The on-resistance sweep is written by the ``sampler`` bench as ``ron.csv`` in each
 corner's run folder, ``build/sampler/spec/sampler/CORNER/ron/`` for ``make sampler``,

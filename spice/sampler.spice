@@ -32,10 +32,10 @@ XC1N C1 GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.5
 XC1P C1 GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XC2N C2 C1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XC2P C2 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XC3N GN2 C2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives two 28 um gates
-XC3P GN2 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XC4N GP2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XC4P GP2 GN2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XC3N GN2 C2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ drives two 40 um gates
+XC3P GN2 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XC4N GP2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XC4P GP2 GN2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 * Clamp phase, two inverters after GN2: low during the hold once the input gates are off
 XC5N C5 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XC5P C5 GN2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -43,21 +43,21 @@ XC6N GC C5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.5
 XC6P GC C5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * P side: input gate, clamp, top gate and the top gate's half-size dummies
-XINP VINP GN2 MIDP VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 as=8.12 ad=8.12 ps=56.58 pd=56.58 $ 2.5 times the top gate, so the pair in series has 1.4 times the top gate's resistance
-XIPP VINP GP2 MIDP VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XINP VINP GN2 MIDP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 4.5 times the top gate: its charge lands on the middle node, and the pair in series has 1.2 times the top gate's resistance
+XIPP VINP GP2 MIDP VDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 as=13.05 ad=13.05 ps=90.58 pd=90.58
 XKPP MIDP GC VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds MIDP at VREF in the hold, so the top gate's higher terminal is 1.2 V, not the input
-XSNP MIDP GN TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ the first cut's size; a wider gate puts more channel charge on TOP
-XSPP MIDP GP TOPP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ standard Vt at 0.15 um: 1/40 of the off current of the first cut's 15/0.35 low-Vt PMOS at ff, 125 C, 1.62 V, and less channel charge
-XDNP TOPP GP TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 as=1.595 ad=1.595 ps=11.58 pd=11.58 $ half-size dummies, on during the hold
-XDPP TOPP GN TOPP VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XSNP MIDP GN TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ below the first cut's 11 um: its channel charge sets most of the bow (0.44 LSB at fast_hot against 0.55 at 11 um)
+XSPP MIDP GP TOPP VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ standard Vt at 0.15 um: 1/40 of the off current of the first cut's 15/0.35 low-Vt PMOS at ff, 125 C, 1.62 V, and less channel charge
+XDNP TOPP GP TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ half-size dummies, on during the hold
+XDPP TOPP GN TOPP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * N side, the same
-XINN VINN GN2 MIDN VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 as=8.12 ad=8.12 ps=56.58 pd=56.58
-XIPN VINN GP2 MIDN VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XINN VINN GN2 MIDN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XIPN VINN GP2 MIDN VDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 as=13.05 ad=13.05 ps=90.58 pd=90.58
 XKPN MIDN GC VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XSNN MIDN GN TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
-XSPN MIDN GP TOPN VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XDNN TOPN GP TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 as=1.595 ad=1.595 ps=11.58 pd=11.58
-XDPN TOPN GN TOPN VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XSNN MIDN GN TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
+XSPN MIDN GP TOPN VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XDNN TOPN GP TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
+XDPN TOPN GN TOPN VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 .ends sampler
