@@ -22,6 +22,7 @@ ctopn topn 0 {ctop}
 vlatch latchsrc 0 pwl(0 0 4.5n 0 5.5n {vdd} 15n {vdd})
 rlatch latchsrc latch 50
 
+* the preamplifier's SAMPLE pin low: its tail is on, as in a conversion
 xpre topp topn outp outn 0 vdd 0 preamp
 xlatch outp outn latch comp vdd latchss latch
 ccomp comp 0 5f

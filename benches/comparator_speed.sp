@@ -28,6 +28,7 @@ vlatch latchsrc 0 pwl(0 0 4.5n 0 5.5n {vdd} 14.5n {vdd} 15.5n 0
 + 104.5n 0 105.5n {vdd} 114.5n {vdd} 115.5n 0 144.5n 0 145.5n {vdd} 154.5n {vdd} 155.5n 0)
 rlatch latchsrc latch 50
 
+* the preamplifier's SAMPLE pin low: its tail is on, as in a conversion
 xpre topp topn outp outn 0 vdd 0 preamp
 xlatch outp outn latch comp vdd 0 latch
 

@@ -18,6 +18,7 @@ ctopp topp 0 {ctop}
 ctopn topn 0 {ctop}
 vlatch latchsrc 0 pwl(0 0 4.5n 0 5.5n {vdd})
 rlatch latchsrc latch 50
+* the preamplifier's SAMPLE pin low: its tail is on, as in a conversion
 xpre topp topn outp outn 0 vdd 0 preamp
 xlatch outp outn latch comp vdd 0 latch
 ccomp comp 0 5f

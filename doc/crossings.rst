@@ -49,13 +49,9 @@ time.
 Results
 -------
 
-Figures from one run of each bench at the four corners on 2026-12-25, with
-``cdac_array`` extracted (commit c2d5844 of the layout), the drivers of commit 01719ee
-and the first-cut sampler. The configuration was a private one that includes
-``signoff/eiscap.toml`` and ``benches/crossings.toml`` and adds the ``weights``,
-``cdac_step`` and ``tracking`` benches with their rows, because those benches are not
-yet in ``signoff/eiscap.toml``. The tracking bench was the sampler's work in progress
-at the time.
+Figures from one ``make crossings`` run on 2026-12-25, on the files of commit 60da80c
+(the sampler's second cut, with ``cdac_array`` extracted), all from the schematic
+blocks with the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -68,58 +64,67 @@ at the time.
      - ff_hot_passives_high
    * - ``comparator_speed.resolve_ns``
      - at most 12
-     - 5.29
+     - 5.30
      - 4.75
-     - 4.25
-     - 5.86
+     - 4.26
+     - 5.87
    * - ``comparator_noise.noise_uv``
      - at most 450
-     - 172
+     - 173
      - 308
-     - 190
-     - 284
+     - 192
+     - 285
    * - ``weights.trim_residual_lsb``
-     - at most 0.5
-     - 0.107
-     - 0.053
-     - 0.032
-     - 0.111
+     - at most 0.5 in each mismatch sample; nominal devices here, not judged
+     - 0.105
+     - 0.118
+     - 0.031
+     - 0.114
    * - trim codes (P, N)
      -
      - 7, 7
-     - 9, 10
+     - 7, 7
      - 8, 7
-     - 9, 9
+     - 7, 7
    * - ``cdac_step.rail_margin_v``
      - at least 0.1
-     - 0.118
-     - -0.052 (missed)
-     - 0.118
-     - -0.031 (missed)
+     - 0.124
+     - 0.122
+     - 0.125
+     - 0.122
    * - ``cdac_step.skew_ns``
      -
-     - 0.98
+     - 1.00
      - 1.06
-     - 0.88
-     - 1.14
+     - 0.90
+     - 1.13
    * - ``cdac_step.settle_lsb``
-     -
+     - at most 0.25
      - 0.0006
-     - 0.0028
-     - 0.0007
-     - 0.0028
+     - 0.0027
+     - 0.0008
+     - 0.0025
    * - ``tracking.tracking_sndr_db``
      - at least 68
-     - 55.9 (missed)
-     - 59.3 (missed)
-     - 54.7 (missed)
-     - 61.1 (missed)
+     - 34.7 (missed)
+     - 69.4
+     - 35.8 (missed)
+     - 68.8
 
-The comparator, the drivers and the trim range hold at every crossing. Both misses
-belong to the first-cut sampler. At the two fast, hot corners the off PMOS switch leaks onto the held top plates (R9), so in
-``cdac_step`` a top plate ends the restore cycle at 1.67 and 1.65 V, above the 1.52 V
-that the 0.1 V margin allows, just as at fast_hot_low_supply (see ``doc/cdac.rst``).
-The drivers' own edges there are matched to 1.1 ns. The tracking SNDR is 55 to 61 dB
-against 68 dB. Both rows wait on
-the sampler's second cut and are listed for ``signoff/pending`` until it lands. The run
-should then be repeated with ``make crossings``.
+The comparator, the drivers, the trim range and the DAC's settling hold at every
+crossing. The top plates now keep 0.12 V from the rails at the two fast, hot crossings,
+where the first cut's leaking PMOS had taken them to 1.67 and 1.65 V: the T switch
+holds the off top gate's higher terminal at VREF.
+
+The tracking SNDR misses at both slow, cold crossings, as at slow_cold, and for the
+same cause: at ss, 1.62 V and -40 C neither device of the standard-Vt top gate
+conducts well near mid-rail (``doc/sampler.rst``). The first cut's low-Vt gate gave
+55.9 and 54.7 dB there (previous run of this table, commit c2d5844), so at these
+crossings the second cut is about 20 dB worse, traded for the droop and the bow. The
+miss stands in ``signoff/pending`` under ``eiscap:spec:tracking``. A run of the same
+target on the files of commit 13015b3 (the 11/12 um top gate, attempt A4) gave the
+same picture: 35.0, 69.6, 36.1 and 68.9 dB.
+
+The previous run, with the first-cut sampler, missed ``rail_margin_v`` at the two
+fast, hot crossings (-0.052 and -0.031 V) and ``tracking_sndr_db`` at all four (55.9,
+59.3, 54.7 and 61.1 dB).

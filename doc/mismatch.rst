@@ -57,9 +57,10 @@ Results
 
 The figures are from ``signoff sim signoff/eiscap.toml offset --corner tt`` and
 ``signoff sim signoff/eiscap.toml weights --corner tt`` on 2026-12-25, with the
-extracted ``cdac_array``, the drivers of commit 01719ee, and the schematic
-preamplifier, latch and first-cut sampler. A run without ``--samples`` takes the rows'
-40 samples. The weights figures are from the deck that reads each step against the
+extracted ``cdac_array`` and the drivers of commit 01719ee. The offset run is on the
+files of commit 60da80c (the sampler's second cut and the preamplifier with its tail
+switch); the weights bench holds only the array and drivers, so the sampler does not
+enter it. A run without ``--samples`` takes the rows' 40 samples. The weights figures are from the deck that reads each step against the
 state with every bit low (``doc/layout.rst``), which moved them by at most 0.003 LSB
 and 5 ppm from the earlier deck at tt. The
 rows ``midscale_dnl_spread`` and ``mim_draws`` print the sigma of the mid-scale DNL
@@ -73,13 +74,13 @@ nothing.
      - Over 40 samples
      - Limit
    * - Comparator offset at the input, largest magnitude
-     - 42.5 mV (sample 23)
+     - 36.6 mV (sample 26)
      - 100 mV
    * - Comparator offset at the input, sigma
-     - 16.5 mV
+     - 18.3 mV
      - printed
    * - Comparator offset at the input, mean
-     - -2.2 mV
+     - -2.5 mV
      -
    * - Segment error left by the best trim pair, largest
      - 0.093 LSB (sample 26)
@@ -100,9 +101,12 @@ nothing.
      - -666 to 689 ppm, sigma 350 ppm
      -
 
-The sigma of the offset at the top plates, 13.7 mV, is close to with the 12.9 mV
-that the kit's coefficient gives for the 2.4/0.15 um low-Vt input pair alone, so the
-latch adds little. The spread of the bit 9 ratio, 634 ppm, matches the 670 ppm that
+The sigma of the offset at the top plates, 15.1 mV, is close to the 12.9 mV that the
+kit's coefficient gives for the 2.4/0.15 um low-Vt input pair alone, so the latch adds
+little. With the first-cut sampler and the preamplifier without its tail switch the
+same run gave 42.5 mV at most and 16.5 mV of sigma at the input (13.7 mV at the top
+plates); the added devices change which draw each device gets, so the two sets of 40
+samples are different draws of the same spread. The spread of the bit 9 ratio, 634 ppm, matches the 670 ppm that
 the kit's MIM coefficient gives for 32 units against 16, which shows that the units
 draw their own mismatch. The worst sample still leaves the trim more than five times
 inside its bound.
