@@ -133,12 +133,15 @@ cycle, and the column before it covers the ten decisions alone.
 
 At the low supply the highest top plate is the sampled input itself (VINP = 1.498 V for
 +1.195 V), so ``rail_margin_v`` cannot exceed about 0.12 V at 1.62 V. It is met at
-slow_cold and slow_hot with 18 and 22 mV to spare. At fast_hot_low_supply it fails,
-and the cause is the sampler, not the drivers: TOPP climbs by about 0.43 mV/ns through
+slow_cold and slow_hot with 18 and 22 mV to spare. At fast_hot_low_supply it failed,
+and the cause was the sampler, not the drivers: TOPP climbed by about 0.43 mV/ns through
 the hold of the +1.195 V conversion, as the off PMOS switch of the first-cut sampler
-leaks (R9), and after the restore cycle the top plates stand up to 1.70 V. The
-sampler's second cut must remove that drift, and the same run with the new sampler is
-the check.
+leaked (R9), and after the restore cycle the top plates stood up to 1.70 V. With the
+sampler's second cut (``doc/sampler.rst``) the same bench in ``.ci/run`` on a clean
+clone of commit 6993b66 gives ``rail_margin_v`` of 0.276, 0.124, 0.124, 0.285 and 0.122 V
+at tt, slow_cold, slow_hot, fast_hot and fast_hot_low_supply, and the highest top plate
+at fast_hot_low_supply is the sampled 1.498 V itself (schematic blocks, extracted
+array). The drivers are unchanged.
 
 The largest excursion is no longer at a decision but in the restore cycle after the
 kept end point, where every plate but B9 falls at once on the P side and drags B9 and

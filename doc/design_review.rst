@@ -68,8 +68,9 @@ the row names the part that will bring it, and that part stands in
      - The converter benches are split into ``dc_set`` (8 conversions) and
        ``midscale`` (6), each conversion in its own ngspice run, and the faults aim at
        the comparator and logic benches.
-     - One conversion took 13.2 s of CPU and the whole sign-off 2 min 44 s on 8 cores
-       (``doc/timing.rst``).
+     - One conversion took 13.2 s of CPU. The whole ``.ci/run``, with the sampler,
+       tracking, step, weights and offset benches and 40 mismatch samples, took 12 min
+       26 s on 8 cores on a clean clone (``doc/timing.rst``).
    * - R7
      - Extra coupling between TOP and LTOP moves the mid-scale width by -1.43 LSB/fF,
        and an interleaved array would couple about 6 fF.

@@ -191,6 +191,8 @@ Attempts
 --------
 
 Each attempt was run with ``signoff sim`` at the corners named, one run a corner.
+Each has its record in ``doc/attempts/``, which the ``tracking`` row names as its
+``out_of_reach``.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +257,8 @@ The kept design, A7
 -------------------
 
 ``signoff sim`` at each corner, one run a corner, on the committed sampler, with the
-extracted array:
+extracted array. ``.ci/run`` on a clean clone of commit 6993b66 gave the same sampler_inl,
+droop, top_margin and tracking figures:
 
 .. list-table::
    :header-rows: 1

@@ -17,4 +17,9 @@ for ``midscale``.
 
 The benches run their conversions in parallel, four at a time by default
 (``EISCAP_WORKERS``), each ngspice on one thread in its own folder. The whole
-``signoff run signoff/eiscap.toml`` took 2 min 44 s of wall time on 8 cores.
+``signoff run signoff/eiscap.toml`` took 2 min 44 s of wall time on 8 cores in the
+first landing. With the ``sampler`` (17 conversions a corner), ``tracking``,
+``cdac_step``, ``weights`` and ``offset`` (40 samples each of ``offset`` and
+``weights``) benches, the whole ``.ci/run`` on a clean clone of commit 6993b66 with an
+empty HOME took 746 s (12 min 26 s) on 8 cores, of which the converter's ``spec``
+check took 725 s, inside the 30 minutes.
