@@ -17,7 +17,8 @@ class EndpointError(NamedTuple):
     worst: float
 
 
-def _real_array(values, name):
+def real_array(values, name):
+    """A flat array of finite numbers from values, or a ValueError that names them."""
     try:
         array = numpy.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
@@ -31,7 +32,7 @@ def _real_array(values, name):
 
 
 def _code_array(values, name):
-    array = _real_array(values, name)
+    array = real_array(values, name)
     fractional = numpy.flatnonzero(array != numpy.round(array))
     if fractional.size:
         bad = int(fractional[0])
@@ -52,8 +53,8 @@ def _check_pairs(inputs, outputs):
 
 def endpoint_line(inputs, outputs):
     """Slope and intercept of the line through the outputs at the smallest and largest input."""
-    inputs = _real_array(inputs, "inputs")
-    outputs = _real_array(outputs, "outputs")
+    inputs = real_array(inputs, "inputs")
+    outputs = real_array(outputs, "outputs")
     _check_pairs(inputs, outputs)
 
     low = float(inputs.min())
@@ -92,7 +93,7 @@ def inl_endpoint(inputs, outputs, lsb):
     lsb = float(lsb)
     if not math.isfinite(lsb) or lsb <= 0:
         raise ValueError(f"lsb must be a positive number, got {lsb}")
-    outputs = _real_array(outputs, "outputs")
+    outputs = real_array(outputs, "outputs")
     slope, intercept = endpoint_line(inputs, outputs)
     deviation = outputs - (slope * numpy.asarray(inputs, dtype=float) + intercept)
     return float(numpy.max(numpy.abs(deviation)) / lsb)

@@ -4,20 +4,15 @@ import math
 
 import numpy
 
+from eiscap.linearity import real_array
+
 MIN_SAMPLES = 16
 
 
 def _record(samples):
-    try:
-        record = numpy.asarray(samples, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"record: not a list of numbers ({error})") from None
-    if record.ndim != 1:
-        raise ValueError(f"record: expected a flat list, got shape {record.shape}")
+    record = real_array(samples, "record")
     if record.size < MIN_SAMPLES:
         raise ValueError(f"record: {record.size} samples, at least {MIN_SAMPLES} needed")
-    if not numpy.all(numpy.isfinite(record)):
-        raise ValueError("record: a sample is not finite")
     return record
 
 
