@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""DC set on transistors: nominal trim from the CDAC's step weights, then eight conversions."""
+"""DC set: block simulations and the model's trim, then eight conversions on transistors and on the model."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from eiscap import converter, trim  # noqa: E402
+from eiscap import converter, model, trim  # noqa: E402
 from eiscap.bench import BenchError, Corner, print_figures  # noqa: E402
 from eiscap.linearity import endpoint_error  # noqa: E402
 
@@ -16,17 +16,25 @@ def main():
     cases = converter.read_cases(converter.case_path("dc_set.csv"))
     inputs = [vin for vin, _ in cases]
 
-    (trim_p, trim_n), predicted = trim.corner_trim(corner, corner.folder / "weights")
+    folder = corner.folder.resolve()
 
-    results = converter.convert(corner, inputs, trim_p, trim_n, corner.folder)
+    # The transistor transients are silent, so the model is compared with its noise off
+    converter_model, _ = model.build(corner, folder, quiet=True)
+    search = trim.trim_search(converter_model.convert)
+    trim_p, trim_n = search.trim_p, search.trim_n
+
+    results = converter.convert(corner, inputs, trim_p, trim_n, folder)
     codes = [code for code, _ in results]
     error = endpoint_error(inputs, codes)
+    model_codes = converter_model.convert(trim_p, trim_n, inputs)
 
-    figures = {"trim_p": trim_p, "trim_n": trim_n, "predicted_segment_error_lsb": predicted}
-    for index, (code, point_error) in enumerate(zip(codes, error.errors)):
+    figures = {"trim_p": trim_p, "trim_n": trim_n, "model_segment_error_lsb": search.error}
+    for index, (code, model_code, point_error) in enumerate(zip(codes, model_codes, error.errors)):
         figures[f"code_{index}"] = code
+        figures[f"model_code_{index}"] = model_code
         figures[f"point_error_{index}_lsb"] = point_error
     figures["error_lsb"] = error.worst
+    figures["model_agreement_lsb"] = max(abs(code - model_code) for code, model_code in zip(codes, model_codes))
     print_figures(figures)
 
 

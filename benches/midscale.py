@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Segment gain error at mid-scale on transistors, from top-plate residues after the last decision."""
+"""Segment gain error at mid-scale on transistors with the trim code the model finds, from top-plate residues."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from eiscap import converter, trim  # noqa: E402
+from eiscap import converter, model, trim  # noqa: E402
 from eiscap.bench import BenchError, Corner, print_figures  # noqa: E402
 from eiscap.linearity import segment_error  # noqa: E402
 
@@ -35,7 +35,9 @@ def code_centres(first):
 
 def main():
     corner = Corner()
-    (trim_p, trim_n), predicted = trim.corner_trim(corner, corner.folder / "weights")
+    converter_model, _ = model.build(corner, corner.folder.resolve())
+    search = trim.trim_search(converter_model.convert)
+    trim_p, trim_n = search.trim_p, search.trim_n
 
     def run(inputs, folder):
         results = converter.convert(corner, inputs, trim_p, trim_n, corner.folder / folder)
@@ -46,7 +48,7 @@ def main():
     second = run([centre(code, fraction) for code, fraction in TARGETS], "second")
 
     conversions = first + second
-    figures = {"trim_p": trim_p, "trim_n": trim_n, "predicted_segment_error_lsb": predicted}
+    figures = {"trim_p": trim_p, "trim_n": trim_n, "model_segment_error_lsb": search.error}
     for index, (vin, dac_code, residue) in enumerate(conversions):
         figures[f"input_{index}_mv"] = vin * 1e3
         figures[f"dac_code_{index}"] = dac_code

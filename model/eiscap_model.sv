@@ -55,6 +55,7 @@ module eiscap_model (
     real last_p;
     real last_n;
     int unsigned random_state;
+    bit quiet;
 
     // Parameter file, one named line a quantity in a fixed order
     task expect_name(input int file, input string name);
@@ -203,6 +204,8 @@ module eiscap_model (
             seed = 1;
         random_state = seed == 0 ? 32'h9e3779b9 : seed;
         load(path);
+        // Transistor transients are silent, so comparisons with them switch the noise off
+        quiet = $test$plusargs("quiet");
         top_p = 0.9;
         top_n = 0.9;
         held = 0.0;
@@ -247,7 +250,9 @@ module eiscap_model (
     always @(negedge SAMPLE) begin
         real tracked;
         advance();
-        tracked = top_p - top_n + gaussian() * $sqrt(BOLTZMANN * kelvin * (1.0 / cap_p + 1.0 / cap_n));
+        tracked = top_p - top_n;
+        if (!quiet)
+            tracked += gaussian() * $sqrt(BOLTZMANN * kelvin * (1.0 / cap_p + 1.0 / cap_n));
         held = interpolate(tracked, held_points, HELD_INPUT, HELD_VALUE, 0);
         droop = interpolate(tracked, held_points, HELD_INPUT, HELD_SLOPE, 1);
         hold_time = $realtime;
@@ -257,7 +262,9 @@ module eiscap_model (
     always @(posedge LATCH) begin
         real difference;
         difference = held + droop * ($realtime - hold_time - held_read_ns) * 1e-9 + dac_difference();
-        COMP <= difference - offset + noise * gaussian() > 0.0;
+        if (!quiet)
+            difference += noise * gaussian();
+        COMP <= difference > offset;
     end
 
 endmodule

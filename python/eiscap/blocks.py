@@ -22,26 +22,32 @@ FULL_SCALE = 2.4
 TRIAL_CODE = 0b1000000000
 CELL_ORDER = ("sampler", "cdac", "cdac", "preamp", "latch")
 
-# Held deck: 16 frames of 1 us, each tracking for 4 cycles
+# Held deck: 16 frames of half a microsecond, each tracking for 4 cycles. The final code
+# goes on where the first decision would move the DAC, and the held difference is read
+# 150 ns later, when the DAC has long settled. The model carries it to each decision
+# with the drift read between 40 ns after the code change and that point.
 HELD_FRAMES = 16
 HELD_TRIM = 8
 END_POINT = FULL_SCALE / 2 - 2 * FULL_SCALE / 1024
 HELD_INPUTS = numpy.linspace(-END_POINT, END_POINT, HELD_FRAMES)
-FRAME = 16 * CLOCK_PERIOD
+FRAME = 8 * CLOCK_PERIOD
 TRACK = 4 * CLOCK_PERIOD
 EDGE = 1e-9
 START = 2e-9
-# The final code goes on where the first decision would move the DAC, and the held
-# difference is read where the last decision latches, half a cycle before cycle 14.
 SET_AFTER = CLOCK_PERIOD
-READ_AFTER = 9.5 * CLOCK_PERIOD
 DROOP_FROM = SET_AFTER + 40e-9
-RESTORE_AFTER = 11 * CLOCK_PERIOD
-INPUT_MOVES_AFTER = 11.5 * CLOCK_PERIOD
+READ_AFTER = SET_AFTER + 150e-9
+RESTORE_AFTER = READ_AFTER + 10e-9
+INPUT_MOVES_AFTER = RESTORE_AFTER + 5e-9
 
 # Cx is 12 units against 32 in bit 9, so the held gain is 1 - 12 / 32 of the bit-9 share
 CX_UNITS_PER_BIT9_UNIT = 12 / 32
 FINAL_CODE_RESIDUE_LIMIT = 24
+
+# Nothing moves fast between the edges, and the edges are breakpoints of the PWL sources,
+# so a 2 ns step ceiling keeps the held values within about 10 uV of a 0.2 ns one at a
+# sixth of the time.
+HELD_MAX_STEP = 2e-9
 
 # Comparator deck
 TOP_SOURCE_OHM = 100
@@ -160,10 +166,10 @@ def dac_difference(code, weights_p, weights_n, vref):
     return total * vref
 
 
-def final_code(vin, weights_p, weights_n):
+def final_code(vin, weights_p, weights_n, vref):
     """The code a conversion of vin ends on, from the step weights and the held gain."""
     gain = 1 - CX_UNITS_PER_BIT9_UNIT * (weights_p[9] + weights_n[9]) / 2
-    per_code = (weights_p[9] + weights_n[9]) / 512
+    per_code = (weights_p[9] + weights_n[9]) / 512 * vref
     return int(min(1023, max(0, round(512 - gain * vin / per_code))))
 
 
@@ -171,7 +177,7 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def held_deck(corner, codes):
+def held_deck(corner, codes, max_step=HELD_MAX_STEP):
     """16 frames of tracking and hold, each with its input's final code put on the DAC."""
     vdd = corner.vdd
     lines = ["eiscap model block: held transfer and droop", corner.includes("spice/cdac.spice"), TRANSIENT_OPTIONS]
@@ -213,7 +219,7 @@ def held_deck(corner, codes):
 
     stop = holds[-1] + READ_AFTER + 2e-9
     lines += [".control", "set num_threads=1", "set numdgt=10", "save topp topn",
-              f"tran 0.2n {stop:.6e}", "let held = v(topp) - v(topn)"]
+              f"tran 0.2n {stop:.6e} 0 {max_step:.3g}", "let held = v(topp) - v(topn)"]
     for frame, hold in enumerate(holds):
         lines += [f"meas tran held_{frame} find held at={hold + READ_AFTER:.6e}",
                   f"meas tran early_{frame} find held at={hold + DROOP_FROM:.6e}",
@@ -223,15 +229,15 @@ def held_deck(corner, codes):
     return check_order("\n".join(lines))
 
 
-def held_transfer(corner, weights_p, weights_n, folder):
+def held_transfer(corner, weights_p, weights_n, folder, max_step=HELD_MAX_STEP):
     """Held difference in the trial state and its drift, for each of the 16 inputs.
 
     The deck reads TOPP - TOPN with the final code on the DAC. Taking off what the DAC
     moved (from the step weights at the deck's trim code) leaves the value the comparator
     would see in the trial state, which the model adds its own DAC to.
     """
-    codes = [final_code(vin, weights_p[HELD_TRIM], weights_n[HELD_TRIM]) for vin in HELD_INPUTS]
-    figures = run_deck(folder, "held", held_deck(corner, codes), timeout=3000)
+    codes = [final_code(vin, weights_p[HELD_TRIM], weights_n[HELD_TRIM], corner.vref) for vin in HELD_INPUTS]
+    figures = run_deck(folder, "held", held_deck(corner, codes, max_step), timeout=3000)
     per_code = (weights_p[HELD_TRIM][9] + weights_n[HELD_TRIM][9]) / 512 * corner.vref
     held, slope = [], []
     for frame, code in enumerate(codes):
@@ -281,8 +287,9 @@ def comparator_deck(corner):
               "let kt = 1.380649e-23 * kelvin", "let integgain = vdrain / vlatchin",
               "let cnode = (itail / 2) * tint / window",
               "let latchvar = 4 * kt * gamma / (integgain * cnode) + 2 * kt / (cnode * integgain^2)",
-              "let const.gain = ac1.gain", "let preampin = noise2.onoise_total / const.gain",
-              "let const.noise = sqrt(preampin^2 + latchvar / const.gain^2)",
+              "let gain = ac1.gain", "let preampin = noise2.onoise_total / gain",
+              "let noise = sqrt(preampin^2 + latchvar / gain^2)",
+              "echo \"figure noise = $&noise\"", "echo \"figure preamp_gain = $&gain\"",
               "destroy all"]
     # offset: bisection on the top-plate difference, decisions at both ends must differ
     lines += [f"let low = {-OFFSET_RANGE}", f"let high = {OFFSET_RANGE}", "let decision = 0"]
@@ -299,7 +306,7 @@ def comparator_deck(corner):
               "let low = middle", "end", "let step = step + 1", "end",
               "let offset = (low + high) / 2", "let flips = abs(decidehigh - decidelow)",
               "echo \"figure flips = $&flips\"", "echo \"figure offset = $&offset\"",
-              "echo \"figure noise = $&noise\"", "echo \"figure preamp_gain = $&gain\"",
+              "echo \"figure decide_high = $&decidehigh\"",
               ".endc", ".end", ""]
     return check_order("\n".join(lines))
 
@@ -309,6 +316,8 @@ def comparator(corner, folder):
     figures = run_deck(folder, "comparator", comparator_deck(corner), timeout=900)
     if figures["flips"] < 0.5:
         raise BenchError(f"the comparator does not flip within ±{OFFSET_RANGE} V at the top plates")
+    if figures["decide_high"] < corner.vdd / 2:
+        raise BenchError("COMP is low with TOPP above TOPN, against the polarity the model takes")
     return figures["offset"], figures["noise"]
 
 

@@ -27,10 +27,11 @@ def compile_model(folder):
 class Model:
     """The converter on the model with one parameter file and one noise seed."""
 
-    def __init__(self, params, folder, seed=1):
+    def __init__(self, params, folder, seed=1, quiet=False):
         self.params = Path(params).resolve()
         self.folder = Path(folder).resolve()
         self.seed = int(seed)
+        self.quiet = quiet
         self.program = compile_model(self.folder)
         self.runs = 0
 
@@ -43,6 +44,8 @@ class Model:
         jobs_path.write_text("\n".join(jobs) + "\n")
         command = [os.environ.get("VVP", "vvp"), "-n", str(self.program), f"+params={self.params}",
                    f"+jobs={jobs_path}", f"+codes={codes_path}", f"+seed={self.seed + self.runs}"]
+        if self.quiet:
+            command.append("+quiet")
         try:
             result = subprocess.run(command, capture_output=True, text=True, cwd=self.folder, timeout=1800)
         except subprocess.TimeoutExpired:
@@ -80,3 +83,14 @@ def _check_trim(trim_p, trim_n):
     for code in (trim_p, trim_n):
         if int(code) != code or not 0 <= code < TRIM_CODES:
             raise BenchError(f"trim code {code} is outside 0..{TRIM_CODES - 1}")
+
+
+def build(corner, folder, quiet=False):
+    """Block simulations at the corner and sample, then the model on their parameters."""
+    from . import blocks
+
+    folder = Path(folder)
+    parameters = blocks.parameters(corner, folder / "blocks")
+    blocks.write_parameters(parameters, folder / "model.params")
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    return Model(folder / "model.params", folder / "model", seed=seed, quiet=quiet), parameters

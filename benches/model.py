@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Real-number model at one corner and sample: block simulations, production trim, linearity and SNDR."""
+
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from eiscap import linearity, model, spectrum, trim  # noqa: E402
+from eiscap.bench import BenchError, Corner, print_figures  # noqa: E402
+
+FULL_SCALE = 2.4
+CODES = 1024
+LSB = FULL_SCALE / CODES
+
+# Slow ramps a little past full scale, which reaches about ±1.29 V at cap high
+RAMP_END = 1.35
+RAMP_HITS = 16
+UNTRIMMED_HITS = 4
+UNTRIMMED = (8, 8)
+
+# Coherent sine at -1 dBFS near Nyquist, 1021 cycles in 2048 samples at 1 MS/s
+SINE_SAMPLES = 2048
+SINE_CYCLES = 1021
+SINE_PEAK = FULL_SCALE / 2 * 10 ** (-1 / 20)
+SINE_FREQUENCY = SINE_CYCLES / SINE_SAMPLES * 1e6
+
+
+def ramp(converter, trim_p, trim_n, hits):
+    """Ramp inputs and their codes, hits conversions a code on average."""
+    count = int(round(2 * RAMP_END / LSB * hits))
+    codes = converter.ramp(trim_p, trim_n, -RAMP_END, RAMP_END, count)
+    return numpy.linspace(-RAMP_END, RAMP_END, count), numpy.array(codes)
+
+
+def main():
+    corner = Corner()
+    folder = corner.folder.resolve()
+    converter, parameters = model.build(corner, folder)
+
+    search = trim.trim_search(converter.convert)
+
+    inputs, codes = ramp(converter, *UNTRIMMED, UNTRIMMED_HITS)
+    before = linearity.ramp_linearity(inputs, codes)
+
+    inputs, codes = ramp(converter, search.trim_p, search.trim_n, RAMP_HITS)
+    after = linearity.ramp_linearity(inputs, codes)
+
+    record = converter.sine(search.trim_p, search.trim_n, SINE_PEAK, SINE_FREQUENCY, SINE_SAMPLES)
+    sndr = spectrum.sndr_db(record, SINE_CYCLES)
+
+    print_figures({
+        "trim_p": search.trim_p, "trim_n": search.trim_n,
+        "trim_error_lsb": search.error, "trim_conversions": len(search.records),
+        "offset_lsb": before.offset_lsb, "gain_error_lsb": before.gain_error_lsb,
+        "offset_top_mv": parameters["offset"] * 1e3, "noise_top_uv": parameters["noise"] * 1e6,
+        "held_gain": float(numpy.polyfit(parameters["held_inputs"], parameters["held"], 1)[0]),
+        "droop_max_uv_per_us": float(numpy.max(numpy.abs(parameters["droop"]))),
+        "inl_lsb": after.inl_lsb, "dnl_lsb": after.dnl_lsb,
+        "sndr_db": sndr,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError, KeyError) as failure:
+        print(f"model failed: {failure}", file=sys.stderr)
+        sys.exit(1)
