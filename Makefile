@@ -7,6 +7,8 @@ NGSPICE ?= ngspice
 IVERILOG_FLAGS = -g2012 -Wall
 
 LOGIC_RTL = rtl/sar_logic.sv
+MODEL = model/eiscap_model.sv
+LOGIC_PARAMS = tests/cases/model_ideal.params
 COSIM_RTL = rtl/sar_cosim.sv $(LOGIC_RTL)
 
 PYTHON ?= python3
@@ -14,7 +16,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/eiscap.toml
 CORNERS = tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply
 
-.PHONY: all setup test rtl cdac cdac-check layout convert sampler crossings logic-reset cosim-smoke
+.PHONY: all setup test rtl cdac cdac-check layout convert sampler crossings logic logic-reset cosim-smoke
 
 all: setup rtl cdac-check layout
 
@@ -77,6 +79,28 @@ $(BUILD)/rtl/sar_cosim.vvp: $(COSIM_RTL)
 $(BUILD)/logic/reset_tb.vvp: $(LOGIC_RTL) tests/logic/reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s reset_tb -o $@ $(LOGIC_RTL) tests/logic/reset_tb.sv
+
+$(BUILD)/logic/logic_tb.vvp: $(LOGIC_RTL) $(MODEL) tests/logic/logic_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s logic_tb -o $@ $(LOGIC_RTL) $(MODEL) tests/logic/logic_tb.sv
+
+# The logic bench on the ideal model, then the reset test. Both always run, and one that fails
+# or never prints its result line fails the target and has its result line left out.
+logic: $(BUILD)/logic/logic_tb.vvp $(BUILD)/logic/reset_tb.vvp
+	@status=0; \
+	$(VVP) -n $(BUILD)/logic/logic_tb.vvp +params=$(LOGIC_PARAMS) > $(BUILD)/logic/logic_tb.log 2>&1; bench=$$?; \
+	if [ $$bench -eq 0 ] && grep -q '^failures = [0-9][0-9]*$$' $(BUILD)/logic/logic_tb.log; then \
+		grep -E '^failures = ' $(BUILD)/logic/logic_tb.log; \
+	else \
+		cat $(BUILD)/logic/logic_tb.log >&2; echo "logic bench failed to run (vvp status $$bench)" >&2; status=1; \
+	fi; \
+	$(VVP) -n $(BUILD)/logic/reset_tb.vvp > $(BUILD)/logic/reset_tb.log 2>&1; reset=$$?; \
+	if [ $$reset -eq 0 ] && grep -q '^unknown_outputs = [0-9][0-9]*$$' $(BUILD)/logic/reset_tb.log; then \
+		grep -E '^unknown_outputs = ' $(BUILD)/logic/reset_tb.log; \
+	else \
+		cat $(BUILD)/logic/reset_tb.log >&2; echo "reset test failed to run (vvp status $$reset)" >&2; status=1; \
+	fi; \
+	exit $$status
 
 # Print only the judged lines, and fail when vvp fails or never reaches the end
 logic-reset: $(BUILD)/logic/reset_tb.vvp
