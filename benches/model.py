@@ -35,21 +35,30 @@ def ramp(converter, trim_p, trim_n, hits):
     return numpy.linspace(-RAMP_END, RAMP_END, count), numpy.array(codes)
 
 
+def save(path, header, rows):
+    """Keep a record beside the run for the datasheet's plots."""
+    lines = [header] + [",".join(f"{value:.9g}" if isinstance(value, float) else str(value) for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     corner = Corner()
     folder = corner.folder.resolve()
     converter, parameters = model.build(corner, folder)
 
     search = trim.trim_search(converter.convert)
+    trim.write_records(folder / "trim_records.csv", search.records)
 
     inputs, codes = ramp(converter, *UNTRIMMED, UNTRIMMED_HITS)
     before = linearity.ramp_linearity(inputs, codes)
 
     inputs, codes = ramp(converter, search.trim_p, search.trim_n, RAMP_HITS)
     after = linearity.ramp_linearity(inputs, codes)
+    save(folder / "ramp.csv", "input_v,code", zip(inputs.tolist(), codes.tolist()))
 
     record = converter.sine(search.trim_p, search.trim_n, SINE_PEAK, SINE_FREQUENCY, SINE_SAMPLES)
     sndr = spectrum.sndr_db(record, SINE_CYCLES)
+    save(folder / "sine.csv", "code", [(code,) for code in record])
 
     print_figures({
         "trim_p": search.trim_p, "trim_n": search.trim_n,
