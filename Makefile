@@ -14,7 +14,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/eiscap.toml
 CORNERS = tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply
 
-.PHONY: all setup test rtl cdac cdac-check layout convert sampler crossings logic-reset cosim-smoke
+.PHONY: all setup test rtl cdac cdac-check layout convert sampler crossings logic-reset cosim-smoke flow
 
 all: setup rtl cdac-check layout
 
@@ -51,6 +51,10 @@ crossings: setup rtl layout
 		EISCAP_WORKERS=1 $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
 			--out $(BUILD)/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# The logic through the stock OpenROAD flow on sky130hd, with its routed slacks, in build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # spice/cdac_array.spice is typed out by a script and committed beside it
 cdac:
