@@ -50,6 +50,8 @@ def run(command, log, timeout, env=None):
 def main():
     flow_home = environment("FLOW_HOME")
     pdk_root = environment("PDK_ROOT")
+    if not (flow_home / "Makefile").is_file():
+        raise FlowError(f"{flow_home} holds no ORFS Makefile")
     for tool in ("make", "openroad", "yosys"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")

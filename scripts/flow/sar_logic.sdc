@@ -2,13 +2,14 @@
 
 set period 62.5
 create_clock -name CLK -period $period [get_ports CLK]
-set_clock_uncertainty -setup 0.2 [get_clocks CLK]
-set_clock_uncertainty -hold 0.05 [get_clocks CLK]
 
 # LATCH is ~CLK gated by latch_enable and strobes the comparator on its rising
 # edge. Its latency is taken through the gate's clock input only, never
 # through the enable register.
 create_generated_clock -name LATCH -source [get_ports CLK] -combinational -invert [get_ports LATCH]
+
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
@@ -48,35 +49,18 @@ set_false_path -hold -from [get_ports RST_N]
 
 # LATCH gate
 namespace eval eiscap {
-    # The gate is the one cell with two inputs between latch_enable and LATCH
-    proc latch_gate_pins {} {
-        set register [get_cells latch_enable*]
-        if {[llength $register] != 1} { error "found [llength $register] latch_enable registers" }
-        set fanout [get_fanout -from [get_pins -of_objects $register -filter "direction == output"] -flat]
-        set found {}
-        foreach cell [get_fanin -to [get_ports LATCH] -flat -only_cells] {
-            set inputs [get_pins -of_objects $cell -filter "direction == input"]
-            if {[llength $inputs] != 2} continue
-            set enable {}
-            set clock {}
-            foreach pin $inputs {
-                if {$pin in $fanout} { lappend enable $pin } else { lappend clock $pin }
-            }
-            if {[llength $enable] == 1 && [llength $clock] == 1} { lappend found [list $enable $clock] }
-        }
-        if {[llength $found] != 1} { error "found [llength $found] gates between latch_enable and LATCH" }
-        return [lindex $found 0]
-    }
-
-    # 1 when the pin sees CLK upright, 0 when inverted
-    proc clock_sense {pin} {
+    # Follows a pin back through single-input cells to an input port or to
+    # the output of a wider cell, and says whether the signal arrives upright
+    proc upstream {pin} {
         set upright 1
         while 1 {
             set net [get_nets -of_objects $pin]
-            if {[llength [get_ports -quiet -of_objects $net]]} { return $upright }
+            set port [get_ports -quiet -of_objects $net -filter "direction == input"]
+            if {[llength $port]} { return [list $port $upright] }
             set driver [get_pins -of_objects $net -filter "direction == output"]
+            if {[llength $driver] != 1} { error "[get_full_name $net] has [llength $driver] drivers" }
             set inputs [get_pins -of_objects [get_cells -of_objects $driver] -filter "direction == input"]
-            if {[llength $inputs] != 1} { error "[get_full_name $driver] on the LATCH clock path has [llength $inputs] inputs" }
+            if {[llength $inputs] != 1} { return [list $driver $upright] }
             switch [get_property [get_timing_edges -from $inputs -to $driver] sense] {
                 positive_unate {}
                 negative_unate { set upright [expr {!$upright}] }
@@ -85,14 +69,42 @@ namespace eval eiscap {
             set pin $inputs
         }
     }
+
+    # The gate's enable pin, its clock pin and whether CLK arrives there upright
+    proc latch_gate {} {
+        set output {}
+        foreach object [get_fanin -to [get_ports LATCH] -flat -levels 1] {
+            if {![get_property $object is_port] && [get_property $object direction] eq "output"} { lappend output $object }
+        }
+        if {[llength $output] != 1} { error "LATCH has [llength $output] drivers" }
+        set inputs [get_pins -of_objects [get_cells -of_objects $output] -filter "direction == input"]
+        if {[llength $inputs] == 1} { lassign [upstream $inputs] output }
+        if {[sta::object_type $output] eq "Port"} { error "LATCH is driven straight from [get_full_name $output]" }
+        set gate [get_cells -of_objects $output]
+        set enable {}
+        set clock {}
+        foreach pin [get_pins -of_objects $gate -filter "direction == input"] {
+            lassign [upstream $pin] source upright
+            if {[sta::object_type $source] eq "Port" && [get_full_name $source] eq "CLK"} {
+                lappend clock $pin $upright
+            } else {
+                lappend enable $pin
+            }
+        }
+        if {[llength $enable] != 1 || [llength $clock] != 2} {
+            error "[get_full_name $gate] driving LATCH is not a two-input gate of CLK and one enable"
+        }
+        return [list {*}$enable {*}$clock]
+    }
 }
 
-# The gate cannot be inferred as a clock gate, because OpenSTA infers one only
-# where the gated clock reaches a register, so we check it as data to data:
-# latch_enable must settle before CLK falls at the gate and hold until CLK has
-# risen there. The multicycle paths pair the edges as a clock gate does.
-lassign [eiscap::latch_gate_pins] latch_enable_pin latch_clock_pin
-if {[eiscap::clock_sense $latch_clock_pin]} {
+# OpenSTA infers a clock-gating check only where the gated clock reaches a
+# register, so we check the gate as data to data: latch_enable must settle
+# before CLK falls at the gate and hold until CLK has risen there. A data
+# check is zero-cycle, so the multicycle paths move its setup to the next
+# falling edge and its hold to the same rising edge, as for a clock gate.
+lassign [eiscap::latch_gate] latch_enable_pin latch_clock_pin latch_clock_upright
+if {$latch_clock_upright} {
     set_data_check -fall_from $latch_clock_pin -to $latch_enable_pin -setup 0.0
     set_data_check -rise_from $latch_clock_pin -to $latch_enable_pin -hold 0.0
 } else {
