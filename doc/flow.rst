@@ -63,7 +63,8 @@ face the comparator and the DAC are timed against it rather than against CLK.
      - ``inv_1``
    * - SAMPLE, DP[9:0], DN[9:0]
      - LATCH rising
-     - 25 ns of settling before the strobe, so 6.25 ns after the CLK edge
+     - 25 ns of settling before the strobe, so 6.25 ns after the CLK edge, and no change
+       until 12 ns after the strobe
      - 50 fF
    * - LATCH
      - generated clock

@@ -34,9 +34,10 @@ set_input_delay -clock LATCH -max 12.0 [get_ports COMP]
 set_input_delay -clock LATCH -min 0.2 [get_ports COMP]
 
 # The DAC and the preamplifier get 25 ns to settle before the strobe, so the
-# trial code and SAMPLE must reach them within 6.25 ns of the rising edge
+# trial code and SAMPLE must reach them within 6.25 ns of the rising edge.
+# They must also stay put while the comparator resolves, 12 ns after it.
 set_output_delay -clock LATCH -max 25.0 $analog_outputs
-set_output_delay -clock LATCH -min 0.0 $analog_outputs
+set_output_delay -clock LATCH -min -12.0 $analog_outputs
 
 # The result is read by the next rising edge outside the macro
 set_output_delay -clock CLK -max [expr {$period / 2}] $macro_outputs
