@@ -1,15 +1,41 @@
 #!/usr/bin/env python3
-"""Analog power at 1 MS/s on transistors, from the supply and reference currents of one frame."""
+"""Power at 1 MS/s: analog supply and reference currents of one frame on transistors, and the logic from OpenSTA."""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from eiscap import converter  # noqa: E402
-from eiscap.bench import CLOCK_PERIOD, FRAME_CYCLES, BenchError, Corner, copy_logic, print_figures, run_deck  # noqa: E402
+from eiscap.bench import ROOT, CLOCK_PERIOD, FRAME_CYCLES, BenchError, Corner, copy_logic, print_figures, run_deck  # noqa: E402
+from eiscap.logic_power import LogicPowerError, logic_power_uw  # noqa: E402
 
 INPUT = 0.3
+
+# The logic bench converts inputs across the whole range at 1 MS/s, and its VCD holds
+# those frames alone, so OpenSTA sees the activity of ordinary conversions.
+LOGIC_BENCH = ("rtl/sar_logic.sv", "model/eiscap_model.sv", "tests/logic/logic_tb.sv")
+LOGIC_PARAMS = "tests/cases/model_ideal.params"
+LOGIC_SCOPE = "logic_tb/logic_core"
+
+
+def logic_activity(folder):
+    """Run the logic bench with a VCD of the logic and return its path."""
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "logic_tb.vvp"
+    vcd = folder / "logic.vcd"
+    steps = [[os.environ.get("IVERILOG", "iverilog"), "-g2012", "-s", "logic_tb", "-o", str(program)]
+             + [str(ROOT / source) for source in LOGIC_BENCH],
+             [os.environ.get("VVP", "vvp"), "-n", str(program), f"+params={ROOT / LOGIC_PARAMS}", f"+vcd={vcd}"]]
+    for command in steps:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+        if result.returncode != 0:
+            raise BenchError(f"{command[0]} failed for the logic's activity: {(result.stdout + result.stderr)[-300:]}")
+    if "failures = 0" not in result.stdout or not vcd.is_file():
+        raise BenchError("the logic bench did not pass, so its activity is not that of working conversions")
+    return vcd
 
 
 def main():
@@ -29,12 +55,16 @@ def main():
     copy_logic(corner.folder)
     figures = run_deck(corner.folder, "power", deck)
     converter.decode(figures, corner.vdd)
-    print_figures({name: figures[name] for name in ("vdd_uw", "vref_uw", "analog_uw")})
+
+    logic_uw = logic_power_uw(logic_activity(corner.folder / "logic"), LOGIC_SCOPE, corner.folder / "logic")
+    results = {name: figures[name] for name in ("vdd_uw", "vref_uw", "analog_uw")}
+    results.update({"logic_uw": logic_uw, "total_uw": figures["analog_uw"] + logic_uw})
+    print_figures(results)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, OSError) as failure:
+    except (BenchError, LogicPowerError, ValueError, OSError, subprocess.SubprocessError) as failure:
         print(f"power failed: {failure}", file=sys.stderr)
         sys.exit(1)
