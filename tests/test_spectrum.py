@@ -35,8 +35,9 @@ def test_harmonics_of_known_level():
 
 
 def test_nyquist_bin_counts_once():
+    # the alternating 1e-3 has a mean square of 1e-6, not the 0.5e-6 of a sine of that peak
     record = tone(SIGNAL_BIN, 1.0) + 1e-3 * numpy.cos(math.pi * TIME)
-    assert sndr_db(record, SIGNAL_BIN) == pytest.approx(60.0, abs=0.01)
+    assert sndr_db(record, SIGNAL_BIN) == pytest.approx(56.99, abs=0.01)
 
 
 def test_dc_is_left_out():

@@ -17,7 +17,7 @@ def _record(samples):
 
 
 def bin_powers(samples):
-    """Power of each bin from DC to Nyquist as the mean square of its sine, no window.
+    """Power of each bin from DC to Nyquist, no window, so that the bins add up to the record's mean square.
 
     The record must hold a whole number of cycles of every tone, so each tone falls
     in one bin.
@@ -25,27 +25,32 @@ def bin_powers(samples):
     record = _record(samples)
     spectrum = numpy.fft.rfft(record) / record.size
     powers = 2 * numpy.abs(spectrum) ** 2
-    powers[0] /= 4
+
+    # DC and Nyquist have no mirror bin to fold in
+    powers[0] /= 2
     if record.size % 2 == 0:
-        powers[-1] /= 4
+        powers[-1] /= 2
     return powers
 
 
-def _signal_bin(powers, signal_bin):
+def _signal_bin(powers, signal_bin, samples):
     largest = int(numpy.argmax(powers[1:])) + 1
-    if signal_bin is None:
-        return largest
-    if not 0 < signal_bin < powers.size:
-        raise ValueError(f"signal bin {signal_bin} is outside 1..{powers.size - 1}")
-    if signal_bin != largest:
-        raise ValueError(f"the largest tone is in bin {largest}, not in the signal bin {signal_bin}")
-    return signal_bin
+    if signal_bin is not None:
+        if not 0 < signal_bin < powers.size:
+            raise ValueError(f"signal bin {signal_bin} is outside 1..{powers.size - 1}")
+        if signal_bin != largest:
+            raise ValueError(f"the largest tone is in bin {largest}, not in the signal bin {signal_bin}")
+
+    # A sampled tone at Nyquist reads as its amplitude times the cosine of its phase
+    if samples % 2 == 0 and largest == samples // 2:
+        raise ValueError(f"the largest tone is at Nyquist (bin {largest}), where its amplitude is not defined")
+    return largest
 
 
 def tone_amplitude(samples, signal_bin=None):
     """Peak amplitude of the tone in the signal bin (the largest tone if none is given)."""
     powers = bin_powers(samples)
-    return math.sqrt(2 * powers[_signal_bin(powers, signal_bin)])
+    return math.sqrt(2 * powers[_signal_bin(powers, signal_bin, len(samples))])
 
 
 def sndr_db(samples, signal_bin=None):
@@ -55,7 +60,7 @@ def sndr_db(samples, signal_bin=None):
     a bin the largest tone is taken.
     """
     powers = bin_powers(samples)
-    signal = _signal_bin(powers, signal_bin)
+    signal = _signal_bin(powers, signal_bin, len(samples))
     rest = float(numpy.sum(powers[1:]) - powers[signal])
     if not rest > 0:
         raise ValueError("the record holds nothing but the tone, so its SNDR is not defined")
