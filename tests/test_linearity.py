@@ -7,7 +7,16 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from eiscap import endpoint_error, inl_endpoint, read_figures, read_table, segment_error  # noqa: E402
+from eiscap import (  # noqa: E402
+    density_linearity,
+    endpoint_error,
+    histogram_linearity,
+    inl_endpoint,
+    read_figures,
+    read_table,
+    segment_error,
+)
+from synthetic_sar import SplitSar, side_weights  # noqa: E402
 
 
 # End-point error of codes
@@ -283,3 +292,203 @@ def test_read_table():
 def test_read_table_rejects_garbage(text):
     with pytest.raises(ValueError):
         read_table(text)
+
+
+# Code-density DNL and INL
+
+HITS = 20
+OVERDRIVE = 200
+
+
+def counts_with(changes):
+    """Hit counts of an even ramp with HITS a code, well past both ends, plus changes {code: hits}."""
+    counts = numpy.full(1024, HITS)
+    counts[0] = counts[1023] = OVERDRIVE
+    for code, hits in changes.items():
+        counts[code] += hits
+    return counts
+
+
+def ramp_codes(counts):
+    return numpy.repeat(numpy.arange(1024), counts)
+
+
+def test_even_ramp_has_no_dnl_or_inl():
+    density = histogram_linearity(counts_with({}))
+    assert numpy.allclose(density.dnl[1:1023], 0, atol=1e-12)
+    assert numpy.allclose(density.inl[1:], 0, atol=1e-9)
+    assert density.worst_dnl == pytest.approx(0, abs=1e-12)
+    assert density.hits_per_code == pytest.approx(HITS)
+
+
+def test_end_codes_are_left_out():
+    density = histogram_linearity(counts_with({0: 5000, 1023: 9000}))
+    assert math.isnan(density.dnl[0]) and math.isnan(density.dnl[1023])
+    assert math.isnan(density.inl[0]) and math.isnan(density.transitions[0])
+    assert density.worst_dnl == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("wide, narrow", [(300, 700), (700, 300)])
+def test_dnl_and_inl_sit_on_the_right_code_and_transition(wide, narrow):
+    # +10 and -10 hits leave the mean at 20, so DNL is exactly +0.5 and -0.5
+    density = histogram_linearity(counts_with({wide: +10, narrow: -10}))
+    assert density.dnl[wide] == pytest.approx(0.5, abs=1e-12)
+    assert density.dnl[narrow] == pytest.approx(-0.5, abs=1e-12)
+    for neighbour in (wide - 1, wide + 1, narrow - 1, narrow + 1):
+        assert density.dnl[neighbour] == pytest.approx(0, abs=1e-12)
+
+    # transition k is the lower edge of code k, so a wide code moves the transitions above it
+    sign = 1 if wide < narrow else -1
+    low, high = sorted((wide, narrow))
+    assert density.inl[low] == pytest.approx(0, abs=1e-9)
+    assert density.inl[low + 1] == pytest.approx(0.5 * sign, abs=1e-9)
+    assert density.inl[high] == pytest.approx(0.5 * sign, abs=1e-9)
+    assert density.inl[high + 1] == pytest.approx(0, abs=1e-9)
+    assert density.transitions[low + 1] == pytest.approx(low + 0.5 * sign, abs=1e-9)
+    assert density.worst_inl == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "changes, worst, code",
+    [
+        ({200: +14, 600: -8}, 0.7, 200),
+        ({200: -8, 600: +14}, 0.7, 600),
+        ({200: -14, 600: +8}, 0.7, 200),
+        ({200: +8, 600: -14}, 0.7, 600),
+    ],
+    ids=["positive worst first", "positive worst last", "negative worst first", "negative worst last"],
+)
+def test_worst_dnl_is_picked_in_either_order(changes, worst, code):
+    # the changes do not sum to zero, so the mean moves and DNL follows it
+    density = histogram_linearity(counts_with(changes))
+    mean = (1022 * HITS + sum(changes.values())) / 1022
+    assert density.worst_dnl == pytest.approx(abs((HITS + changes[code]) / mean - 1), abs=1e-12)
+    assert density.worst_dnl == pytest.approx(worst, abs=0.01)
+    assert density.worst_dnl_code == code
+
+
+@pytest.mark.parametrize(
+    "changes, worst, transition",
+    [
+        ({100: +6, 300: -6, 500: -10, 700: +10}, 0.5, 501),
+        ({100: -6, 300: +6, 500: +10, 700: -10}, 0.5, 501),
+        ({100: +10, 300: -10, 500: -6, 700: +6}, 0.5, 101),
+        ({100: -10, 300: +10, 500: +6, 700: -6}, 0.5, 101),
+    ],
+    ids=["negative worst last", "positive worst last", "positive worst first", "negative worst first"],
+)
+def test_worst_inl_is_picked_in_either_order(changes, worst, transition):
+    # a bump of 0.3 and one of 0.5 LSB, of either sign and in either order
+    density = histogram_linearity(counts_with(changes))
+    assert density.worst_inl == pytest.approx(worst, abs=1e-9)
+    assert density.worst_inl_code == transition
+    assert abs(density.inl[transition]) == pytest.approx(worst, abs=1e-9)
+
+
+def test_inl_against_the_end_point_line():
+    # codes 1..511 one hit wide and 512..1022 one narrow: the mean stays 20, and INL
+    # rises 0.05 a code to 25.55 at transition 512 and falls back to 0 at 1023
+    counts = counts_with({code: (+1 if code < 512 else -1) for code in range(1, 1023)})
+    density = histogram_linearity(counts)
+    assert density.inl[1] == pytest.approx(0, abs=1e-9)
+    assert density.inl[1023] == pytest.approx(0, abs=1e-9)
+    assert density.inl[512] == pytest.approx(25.55, abs=1e-9)
+    assert density.inl[256] == pytest.approx(12.75, abs=1e-9)
+    assert density.inl[768] == pytest.approx(12.75, abs=1e-9)
+    assert density.worst_inl == pytest.approx(25.55, abs=1e-9)
+    assert density.worst_inl_code == 512
+
+
+def test_wide_first_code_tilts_every_transition():
+    # code 1 ten hits wide: the mean grows by 10/1022, INL(2) is DNL(1) and INL falls
+    # evenly to 0 at transition 1023
+    density = histogram_linearity(counts_with({1: +10}))
+    mean = HITS + 10 / 1022
+    assert density.dnl[1] == pytest.approx(30 / mean - 1, abs=1e-12)
+    assert density.inl[2] == pytest.approx(30 / mean - 1, abs=1e-9)
+    expected = [(30 / mean - 1) + (k - 2) * (HITS / mean - 1) for k in range(2, 1024)]
+    assert numpy.allclose(density.inl[2:], expected, atol=1e-9)
+    assert density.worst_inl_code == 2
+
+
+def test_missing_code_has_dnl_minus_one():
+    density = histogram_linearity(counts_with({400: -HITS, 401: +HITS}))
+    assert density.dnl[400] == pytest.approx(-1, abs=1e-12)
+    assert density.dnl[401] == pytest.approx(1, abs=1e-12)
+    assert density.inl[401] == pytest.approx(-1, abs=1e-9)
+    assert density.worst_dnl == pytest.approx(1, abs=1e-12)
+
+
+def test_codes_and_histogram_agree_in_any_order():
+    counts = counts_with({300: +10, 700: -10})
+    codes = ramp_codes(counts)
+    random = numpy.random.default_rng(7)
+    for record in (codes, codes[::-1], random.permutation(codes), [float(code) for code in codes]):
+        density = density_linearity(record)
+        assert density.worst_dnl == pytest.approx(0.5, abs=1e-12)
+        assert density.worst_dnl_code in (300, 700)
+        assert numpy.allclose(density.inl[1:], histogram_linearity(counts).inl[1:], atol=1e-12)
+
+
+def test_split_array_carry_codes():
+    # a noise-free SAR with a 3% light LSB segment: every 32nd code is 32 - 31 g wide
+    gain = 0.97
+    sar = SplitSar([side_weights(gain)], [side_weights(gain)], lsb_v=1.0, noise_lsb=0)
+    step = 1 / 32
+    inputs = numpy.arange(-520, 520, step) + step / 2
+    density = density_linearity(sar(0, 0, inputs))
+    mean = (31 * (32 - 31 * gain) + (1022 - 31) * gain) / 1022
+    for code in (32, 480, 512, 544, 992):
+        assert density.dnl[code] == pytest.approx((32 - 31 * gain) / mean - 1, abs=1.5 / 32)
+    for code in (1, 31, 33, 511, 513, 1022):
+        assert density.dnl[code] == pytest.approx(gain / mean - 1, abs=1.5 / 32)
+    assert density.worst_dnl_code % 32 == 0
+
+
+@pytest.mark.parametrize(
+    "counts",
+    [
+        counts_with({})[:1023],
+        numpy.append(counts_with({}), 20),
+        counts_with({}) * 0.75,
+        counts_with({500: -25}),
+        counts_with({}) + 0.5 * (numpy.arange(1024) == 500),
+        list(counts_with({})[:5]) + [math.nan] + list(counts_with({})[6:]),
+        list(counts_with({})[:5]) + ["x"] + list(counts_with({})[6:]),
+        counts_with({0: -OVERDRIVE}),
+        counts_with({1023: -OVERDRIVE}),
+        counts_with({0: -OVERDRIVE + 19}),
+        [],
+        None,
+    ],
+    ids=["short", "long", "15 hits a code", "negative count", "half a hit", "nan", "text",
+         "no code 0", "no code 1023", "short of code 0", "empty", "none"],
+)
+def test_bad_histograms_raise(counts):
+    with pytest.raises(ValueError):
+        histogram_linearity(counts)
+
+
+def test_too_few_hits_names_the_bound():
+    with pytest.raises(ValueError, match="at least 16"):
+        histogram_linearity(counts_with({}) // 2)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda codes: numpy.append(codes, 1024),
+        lambda codes: numpy.append(codes, -1),
+        lambda codes: numpy.append(codes.astype(float), 511.5),
+        lambda codes: numpy.append(codes.astype(float), math.nan),
+        lambda codes: codes[codes < 1023],
+        lambda codes: codes[codes > 0],
+        lambda codes: codes[::2],
+        lambda codes: [],
+    ],
+    ids=["code 1024", "code -1", "fractional code", "nan code", "never reaches 1023", "never reaches 0",
+         "10 hits a code", "empty"],
+)
+def test_bad_ramps_raise(change):
+    with pytest.raises(ValueError):
+        density_linearity(change(ramp_codes(counts_with({}))))

@@ -31,7 +31,8 @@ def real_array(values, name):
     return array
 
 
-def _code_array(values, name):
+def code_array(values, name):
+    """A flat array of integer output codes in 0..1023 from values, or a ValueError that names them."""
     array = real_array(values, name)
     fractional = numpy.flatnonzero(array != numpy.round(array))
     if fractional.size:
@@ -77,7 +78,7 @@ def endpoint_line(inputs, outputs):
 
 def endpoint_error(inputs, codes):
     """Code error in LSB of every point against the end-point line, and the worst magnitude."""
-    codes = _code_array(codes, "codes")
+    codes = code_array(codes, "codes")
     slope, intercept = endpoint_line(inputs, codes)
     errors = codes - (slope * numpy.asarray(inputs, dtype=float) + intercept)
     return EndpointError(errors, float(numpy.max(numpy.abs(errors))))
@@ -165,3 +166,74 @@ def segment_error(conversions, code_kind="dac"):
     if not lsb > 0:
         raise ValueError("the DAC step from D = 480 to 512 is not positive, check the codes and residues")
     return (step[512] - step[511]) / lsb - 1.0
+
+
+# Code-density linearity
+
+# A mean of 16 hits a code resolves DNL to 1/16 LSB
+DENSITY_MIN_HITS = 16
+
+
+class CodeDensity(NamedTuple):
+    dnl: numpy.ndarray
+    inl: numpy.ndarray
+    transitions: numpy.ndarray
+    worst_dnl: float
+    worst_dnl_code: int
+    worst_inl: float
+    worst_inl_code: int
+    hits_per_code: float
+
+
+def histogram_linearity(counts):
+    """DNL and INL from a uniform ramp's hit count of every code (1024 counts), as a CodeDensity.
+
+    Codes 0 and 1023 are open-ended, so the mean width is taken over codes 1 to 1022 and
+    the DNL of the end codes is NaN. A missing code has DNL -1. transitions[k] is the
+    lower edge of code k in LSB from transition 1, and inl[k] its distance from the line
+    through transitions 1 and 1023, so both ends are 0 and index 0 is NaN. The worst
+    figures are magnitudes, with the code (or transition) where they occur.
+    """
+    counts = real_array(counts, "counts")
+    if counts.size != CODE_MAX + 1:
+        raise ValueError(f"counts: {counts.size} entries, expected one a code ({CODE_MAX + 1})")
+    bad = numpy.flatnonzero((counts < 0) | (counts != numpy.round(counts)))
+    if bad.size:
+        raise ValueError(f"counts: entry {int(bad[0])} is not a whole number of hits ({counts[bad[0]]:g})")
+
+    inner = counts[1:CODE_MAX]
+    mean = float(inner.sum()) / inner.size
+    if mean < DENSITY_MIN_HITS:
+        raise ValueError(f"{mean:.3g} hits a code over codes 1 to {CODE_MAX - 1}, at least {DENSITY_MIN_HITS} "
+                         f"are needed to resolve DNL to 1/{DENSITY_MIN_HITS} LSB")
+    for end in (0, CODE_MAX):
+        if counts[end] < mean:
+            raise ValueError(f"code {end} holds {counts[end]:g} hits, fewer than a mean code ({mean:.3g}), "
+                             "so the ramp does not run past that end")
+
+    dnl = numpy.full(CODE_MAX + 1, numpy.nan)
+    dnl[1:CODE_MAX] = inner / mean - 1
+
+    # transition k is the lower edge of code k
+    transitions = numpy.full(CODE_MAX + 1, numpy.nan)
+    transitions[1:] = numpy.concatenate(([0.0], numpy.cumsum(inner / mean)))
+    steps = numpy.arange(CODE_MAX)
+    slope = (transitions[CODE_MAX] - transitions[1]) / (CODE_MAX - 1)
+    inl = numpy.full(CODE_MAX + 1, numpy.nan)
+    inl[1:] = transitions[1:] - transitions[1] - slope * steps
+
+    worst_dnl_code = int(numpy.nanargmax(numpy.abs(dnl)))
+    worst_inl_code = int(numpy.nanargmax(numpy.abs(inl)))
+    return CodeDensity(dnl, inl, transitions, float(abs(dnl[worst_dnl_code])), worst_dnl_code,
+                       float(abs(inl[worst_inl_code])), worst_inl_code, mean)
+
+
+def density_linearity(codes):
+    """DNL and INL from the output codes of a slow uniform ramp that runs past both ends.
+
+    The order of the codes does not matter, so a triangle serves as well, but a sine
+    does not. At least DENSITY_MIN_HITS hits a code are needed, about 16,400 conversions
+    between the first and last transitions.
+    """
+    codes = code_array(codes, "codes").astype(int)
+    return histogram_linearity(numpy.bincount(codes, minlength=CODE_MAX + 1))
