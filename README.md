@@ -23,7 +23,8 @@ mode, with a 1.2 V reference.
 The whole converter runs on transistors. The capacitor array of each DAC side
 (`cdac_array`) is drawn in Magic from the kit's generators and extracted, and every
 converter bench simulates that extraction with the schematic sampler, drivers,
-preamplifier and latch. The real-number model, the production trim procedure, the
+preamplifier and latch. The production trim procedure (`doc/trim.rst`) is written and
+tested on a synthetic converter only. The real-number model it is to run on, the
 logic's flow and the datasheet are still to come.
 
 ## Results
@@ -115,5 +116,5 @@ sign-off, and prints `signoff/pending`.
 | `benches/` | ngspice decks and the command benches that `signoff` runs |
 | `python/eiscap/` | measurement, trim and conversion code used by the benches |
 | `signoff/` | the sign-off configurations (`eiscap.toml` for the converter, `cdac_array.toml` for the drawn array), the locked limits and the pending list |
-| `tests/` | unit tests, the logic tests, DC inputs in `tests/cases` and the planted faults (circuit, logic and layout) in `tests/faults` |
+| `tests/` | unit tests, the logic tests, DC inputs and the trim example table in `tests/cases` and the planted faults (circuit, logic and layout) in `tests/faults` |
 | `doc/` | design notes, the review of the plan, block notes and run times |
