@@ -25,13 +25,13 @@ setup: $(BUILD)/python-setup.stamp
 
 $(BUILD)/python-setup.stamp: pyproject.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test,plot]"
 	@touch $@
 
-# Unit tests, the logic's reset test and the logic-only smoke deck
+# Unit tests, the logic bench with the reset test, and the logic-only smoke deck
 test: setup cdac-check
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -s logic-reset
+	$(MAKE) -s logic
 	$(MAKE) -s cosim-smoke
 
 # The DC set at the typical corner on transistors, with its codes

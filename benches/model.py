@@ -15,9 +15,11 @@ FULL_SCALE = 2.4
 CODES = 1024
 LSB = FULL_SCALE / CODES
 
-# Slow ramps a little past full scale, which reaches about ±1.29 V at cap high
-RAMP_END = 1.35
-RAMP_HITS = 16
+# Slow ramps past full scale, which is wider than the ±1.2 V the input pins allow
+# (about ±1.35 V at tt), so the model is taken beyond the pins to reach both end codes.
+# The code-density figures need at least 16 hits a code, the offset and gain far fewer.
+RAMP_END = 1.45
+RAMP_HITS = 20
 UNTRIMMED_HITS = 4
 UNTRIMMED = (8, 8)
 
@@ -50,10 +52,10 @@ def main():
     trim.write_records(folder / "trim_records.csv", search.records)
 
     inputs, codes = ramp(converter, *UNTRIMMED, UNTRIMMED_HITS)
-    before = linearity.ramp_linearity(inputs, codes)
+    before = linearity.ramp_offset_gain(inputs, codes, LSB)
 
     inputs, codes = ramp(converter, search.trim_p, search.trim_n, RAMP_HITS)
-    after = linearity.ramp_linearity(inputs, codes)
+    after = linearity.density_linearity(codes)
     save(folder / "ramp.csv", "input_v,code", zip(inputs.tolist(), codes.tolist()))
 
     record = converter.sine(search.trim_p, search.trim_n, SINE_PEAK, SINE_FREQUENCY, SINE_SAMPLES)
@@ -67,7 +69,8 @@ def main():
         "offset_top_mv": parameters["offset"] * 1e3, "noise_top_uv": parameters["noise"] * 1e6,
         "held_gain": float(numpy.polyfit(parameters["held_inputs"], parameters["held"], 1)[0]),
         "droop_max_uv_per_us": float(numpy.max(numpy.abs(parameters["droop"]))),
-        "inl_lsb": after.inl_lsb, "dnl_lsb": after.dnl_lsb,
+        "inl_lsb": after.worst_inl, "inl_code": after.worst_inl_code,
+        "dnl_lsb": after.worst_dnl, "dnl_code": after.worst_dnl_code, "ramp_hits_per_code": after.hits_per_code,
         "sndr_db": sndr,
     })
 

@@ -235,7 +235,9 @@ module eiscap_model (
         track_time = $realtime;
     endtask
 
-    always @(posedge SAMPLE) begin
+    // Level-sensitive, so that the first frame, whose SAMPLE is high from reset, tracks too
+    always begin
+        wait (SAMPLE === 1'b1);
         last_p = VINP;
         last_n = VINN;
         track_time = $realtime;

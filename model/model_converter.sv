@@ -43,11 +43,13 @@ module model_converter;
     endtask
 
     // The sine runs only while the plates track, which is all the model reads of it
-    always @(posedge SAMPLE)
-        while (SAMPLE === 1'b1 && sine_on) begin
+    always begin
+        wait (sine_on && SAMPLE === 1'b1);
+        while (sine_on && SAMPLE === 1'b1) begin
             set_input(sine_peak * $sin(6.283185307179586 * sine_frequency * ($realtime - sine_start) * 1e-9));
             #(SINE_STEP_NS);
         end
+    end
 
     // One frame: the input and trim for it are set while the previous frame is held,
     // and its code is read while DRDY is high

@@ -237,3 +237,44 @@ def density_linearity(codes):
     """
     codes = code_array(codes, "codes").astype(int)
     return histogram_linearity(numpy.bincount(codes, minlength=CODE_MAX + 1))
+
+
+class OffsetGain(NamedTuple):
+    offset_lsb: float
+    gain_error_lsb: float
+    first_transition_v: float
+    last_transition_v: float
+
+
+def ramp_offset_gain(inputs, codes, lsb):
+    """Offset and gain error in LSB from a slow uniform rising ramp that runs past both ends.
+
+    Transition k (the lower edge of code k) lies where the ramp has made as many
+    conversions below code k as it has, so comparator noise only dithers it. The offset
+    is the mid-point of transitions 1 and 1023 against zero input, and the gain error is
+    how much wider than 1022 LSB their span is: positive for a full scale wider than
+    ±512 LSB, which means fewer codes a volt.
+    """
+    lsb = float(lsb)
+    if not math.isfinite(lsb) or lsb <= 0:
+        raise ValueError(f"lsb must be a positive number, got {lsb}")
+    inputs = real_array(inputs, "inputs")
+    codes = code_array(codes, "codes")
+    if inputs.size != codes.size:
+        raise ValueError(f"{inputs.size} inputs but {codes.size} codes")
+    if inputs.size < 3:
+        raise ValueError(f"a ramp needs at least 3 conversions, got {inputs.size}")
+    steps = numpy.diff(inputs)
+    step = (inputs[-1] - inputs[0]) / (inputs.size - 1)
+    if not step > 0 or numpy.max(numpy.abs(steps - step)) > 1e-6 * abs(step) + 1e-12:
+        raise ValueError("the inputs are not a uniform rising ramp")
+    for end in (0, CODE_MAX):
+        if not numpy.any(codes == end):
+            raise ValueError(f"the ramp never reaches code {end}, so transition {1 if end == 0 else CODE_MAX} is not seen")
+
+    def transition(code):
+        return float(inputs[0] + step * (numpy.count_nonzero(codes < code) - 0.5))
+
+    first = transition(1)
+    last = transition(CODE_MAX)
+    return OffsetGain((first + last) / 2 / lsb, (last - first) / lsb - (CODE_MAX - 1), first, last)
