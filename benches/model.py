@@ -48,23 +48,33 @@ def main():
     folder = corner.folder.resolve()
     converter, parameters = model.build(corner, folder)
 
-    search = trim.trim_search(converter.convert)
-    trim.write_records(folder / "trim_records.csv", search.records)
+    # A converter the search cannot trim is still measured, at the untrimmed codes, and
+    # trim_failed says so for its own row
+    try:
+        search = trim.trim_search(converter.convert)
+    except ValueError as failure:
+        print(f"model: the trim search failed ({failure}), so linearity is read at trim {UNTRIMMED}", file=sys.stderr)
+        (trim_p, trim_n), trim_error, trim_failed, trim_conversions = UNTRIMMED, None, 1, 0
+    else:
+        trim.write_records(folder / "trim_records.csv", search.records)
+        trim_p, trim_n, trim_error, trim_failed = search.trim_p, search.trim_n, search.error, 0
+        trim_conversions = len(search.records)
 
     inputs, codes = ramp(converter, *UNTRIMMED, UNTRIMMED_HITS)
     before = linearity.ramp_offset_gain(inputs, codes, LSB)
 
-    inputs, codes = ramp(converter, search.trim_p, search.trim_n, RAMP_HITS)
+    inputs, codes = ramp(converter, trim_p, trim_n, RAMP_HITS)
     after = linearity.density_linearity(codes)
     save(folder / "ramp.csv", "input_v,code", zip(inputs.tolist(), codes.tolist()))
 
-    record = converter.sine(search.trim_p, search.trim_n, SINE_PEAK, SINE_FREQUENCY, SINE_SAMPLES)
+    record = converter.sine(trim_p, trim_n, SINE_PEAK, SINE_FREQUENCY, SINE_SAMPLES)
     sndr = spectrum.sndr_db(record, SINE_CYCLES)
     save(folder / "sine.csv", "code", [(code,) for code in record])
 
-    print_figures({
-        "trim_p": search.trim_p, "trim_n": search.trim_n,
-        "trim_error_lsb": search.error, "trim_conversions": len(search.records),
+    figures = {"trim_p": trim_p, "trim_n": trim_n, "trim_failed": trim_failed, "trim_conversions": trim_conversions}
+    if not trim_failed:
+        figures["trim_error_lsb"] = trim_error
+    figures.update({
         "offset_lsb": before.offset_lsb, "gain_error_lsb": before.gain_error_lsb,
         "offset_top_mv": parameters["offset"] * 1e3, "noise_top_uv": parameters["noise"] * 1e6,
         "held_gain": float(numpy.polyfit(parameters["held_inputs"], parameters["held"], 1)[0]),
@@ -73,6 +83,7 @@ def main():
         "dnl_lsb": after.worst_dnl, "dnl_code": after.worst_dnl_code, "ramp_hits_per_code": after.hits_per_code,
         "sndr_db": sndr,
     })
+    print_figures(figures)
 
 
 if __name__ == "__main__":
