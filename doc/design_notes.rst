@@ -108,3 +108,61 @@ A low-Vt top gate leaks above the clamp in the first bit cycle
    middle node until the first decision moves the plate. At fast_hot_low_supply the
    transfer bent by 2.27 LSB near the top of the range (attempt A6). Fix: the top gate
    keeps the standard-Vt PMOS.
+
+Model and its block simulations
+-------------------------------
+
+These came up while building the real-number model (``doc/model.rst``).
+
+The held deck put the DAC 70 codes off the final code
+   Cause: the code each frame's input ends on was worked out from the step weights per
+   volt of VREF without multiplying by VREF, so the DAC moved 1.2 times too far and the
+   residues read 0.17 V at the end points. Fix: the reference enters the code estimate,
+   and the deck now fails when a residue is more than 24 codes, which would mean a wrong
+   code again. Residues are a few millivolts at tt.
+
+The first frame of every model run was not tracked
+   Cause: the model tracked on the rising edge of SAMPLE, but SAMPLE is already high
+   from reset, so the first frame held the initial 0.9 V on both plates and read code
+   512 whatever its input. A near-Nyquist record read 35 dB at tt, and the first input
+   of every trim sweep and DC set was wrong. Fix: the tracking loop waits on the level
+   of SAMPLE, and the sine of the harness does the same. The record reads 57.7 dB and
+   the first DC conversion agrees with the transistors.
+
+The model ran at 150 conversions a second
+   Cause: the plates were stepped every 0.5 ns with a piecewise-constant input, and
+   Icarus spends about 25 us on each step of real arithmetic. Fix: the plates are
+   updated every 25 ns with the exact solution of the RC for an input that runs in a
+   straight line between looks, which also takes out the half-step delay. A frame now
+   costs about 0.7 ms.
+
+Icarus crashed on the model
+   Cause: Icarus 13 does not take unpacked arrays as task or function arguments, and
+   its automatic tasks with locals crashed vvp (a segmentation fault in the signal
+   code). Fix: static tasks and functions, and the tables kept as flat arrays indexed by
+   row.
+
+The held deck took 4 minutes at tt
+   Cause: ``tran 0.2n`` caps ngspice's step at 0.2 ns over 16 us in which almost nothing
+   moves. Fix: a 2 ns step ceiling (the edges are breakpoints of the PWL sources, so they
+   are still resolved), which kept the held values within 41 uV of the 0.2 ns run at
+   tt, and frames of 0.5 us, read 150 ns after the final code goes on. The deck takes
+   about 30 s at tt.
+
+The trim search could not measure a converter with missing codes
+   Cause: with a unit of bit 9 missing (the planted fault), 15 codes around 512 are
+   missing at every trim code, so no ramp resolves the reference window and the search
+   raised an error, which left the model bench with no figures. Fix: the model bench
+   reads its linearity at trim 8, 8 when the search fails, and prints trim_failed, held
+   at zero by a row of its own, so a search that fails never passes unseen.
+
+The ideal model's noise flipped codes in the logic bench
+   Cause: the ideal parameter file kept a temperature, so the model added kT/C noise
+   (about 0.04 LSB rms) and inputs 10 uV from a code edge landed on either side. The
+   logic bench counted 743 failures. Fix: the ideal file sets the temperature to zero,
+   which leaves the ideal converter silent.
+
+The spectrum counted DC and Nyquist at half their power
+   Cause: ``bin_powers`` halved the two edge bins twice over, which a Parseval test on
+   a known record showed. Fix: each edge bin is taken once, and a tone exactly at
+   Nyquist is refused. A test that had encoded the wrong 60.0 dB now expects 56.99 dB.

@@ -5,9 +5,8 @@ The plan was reviewed before any circuit was designed, and a second set of cases
 came later from another reading of the plan and the specification. Neither of those
 simulated anything. A third round (R9 to R15) read the first landing with its
 simulations and waveforms. Each finding was fixed in the plan or in the design, and
-the table gives the test or run that now covers it. Where that run does not exist yet,
-the row names the part that will bring it, and that part stands in
-``signoff/pending``.
+the table gives the test or run that now covers it. Figures are from ``.ci/run`` on a
+clean clone of commit f39d91c unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +23,10 @@ the row names the part that will bring it, and that part stands in
      - critical
      - A trial bit is kept when COMP is low (TOPP below TOPN), and DOUT = 1023 - D.
        The arrays, RAIL and sample states are unchanged.
-     - ``dc_set`` converts inputs of both signs on transistors (row dc_typical).
-       The logic's own check against the model comes with the model.
+     - ``dc_set`` converts inputs of both signs on transistors (row dc_typical). The
+       logic bench (``tests/logic/logic_tb.sv``, row logic_bench) checks the trial
+       sequence of every frame against the sign chain, and the codes of 1,098
+       conversions on the ideal model: 0 failures.
    * - R2
      - At slow_hot, gain 4 and the 12 fF latch input as the only load, the preamp
        alone gives about 470 uV, over the 450 uV row.
@@ -68,9 +69,10 @@ the row names the part that will bring it, and that part stands in
      - The converter benches are split into ``dc_set`` (8 conversions) and
        ``midscale`` (6), each conversion in its own ngspice run, and the faults aim at
        the comparator and logic benches.
-     - One conversion took 13.2 s of CPU. The whole ``.ci/run``, with the sampler,
-       tracking, step, weights and offset benches and 40 mismatch samples, took 12 min
-       26 s on 8 cores on a clean clone (``doc/timing.rst``).
+     - One conversion took 13.2 s of CPU. The whole ``.ci/run``, now with the model
+       bench at five corners and 40 mismatch samples, the model trim in ``dc_set`` and
+       ``midscale``, the flow and three planted faults, took 21 min 58 s on 8 cores on a
+       clean clone (``doc/timing.rst``).
    * - R7
      - Extra coupling between TOP and LTOP moves the mid-scale width by -1.43 LSB/fF,
        and an interleaved array would couple about 6 fF.
@@ -85,8 +87,8 @@ the row names the part that will bring it, and that part stands in
      - A 1:1 mirror doubles the preamp current to 216 uW and the total to 381 uW.
      - minor
      - The tail is a 1:4 mirror from a poly resistor, under 60 uA in all.
-     - ``power`` prints the analog power at tt. The row itself waits for the logic's
-       OpenSTA power.
+     - The power row at tt: 100.4 uW, of which 72.8 uW analog (transistors) and 27.7 uW
+       logic (OpenSTA on the logic bench's activity).
    * - S1
      - Cx joining bit 9 alone moves TOPP by 0.087 VREF and TOPN not at all, an offset
        of about 48 LSB that clips inputs above +1.10 V.
@@ -131,7 +133,9 @@ the row names the part that will bring it, and that part stands in
        more. Both misses stand in ``signoff/pending``, and the SNDR row of 55 dB cannot
        be met at slow_cold with this sampler.
      - The ``sampler_inl`` and ``tracking`` rows at every corner, in
-       ``doc/sampler.rst``. The model's INL and SNDR rows come with the model.
+       ``doc/sampler.rst``, and the model's INL and SNDR rows, which take the held
+       transfer from the held deck: INL 0.32 to 0.94 LSB after trim over the corners,
+       SNDR 56.0 to 57.5 dB and 34.0 dB at slow_cold (pending).
    * - R11
      - None of the eight DC points lands in the bow, so ``dc_set`` passed while
        inputs between them converted up to 4.0 LSB off the end-point line.
@@ -156,7 +160,9 @@ the row names the part that will bring it, and that part stands in
      - The model reads its held transfer and droop from a short deck of the sampler,
        both CDAC sides and the preamp, 16 frames in one transient. The dense sweep
        stays in the ``sampler`` bench alone.
-     - Comes with the model (``model`` in ``signoff/pending``).
+     - The held deck of ``python/eiscap/blocks.py`` (``doc/model.rst``), 16 frames of
+       0.5 us in about 30 s at tt. The model agrees with the transistors within 1 code on
+       the DC set at every corner (row model_agreement).
    * - R14
      - A 25 mV offset bound on each of 40 samples holds with probability 0.12 for a
        pair of 12.9 mV sigma, and protects nothing a -1 dBFS sine needs.
@@ -170,5 +176,5 @@ the row names the part that will bring it, and that part stands in
      - minor
      - The budgets are referred to the input. Distortion is split between tracking
        (0.30 mV) and the held-transfer bow (0.38 mV at 0.5 LSB).
-     - The ``tracking`` and ``sampler_inl`` rows now. The model's SNDR rows come with
-       the model.
+     - The ``tracking`` and ``sampler_inl`` rows, and the model's SNDR rows: 57.5 dB at
+       tt against 58.0 on paper.

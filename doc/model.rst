@@ -88,3 +88,73 @@ Agreement with transistors
 ``dc_set`` converts its eight inputs both on transistors and on the model (noise off) at
 the trim the model found, and prints the largest code difference as
 ``model_agreement_lsb``.
+
+Results
+-------
+
+From ``.ci/run`` on a clean clone of commit f39d91c (the model bench of
+``signoff run signoff/eiscap.toml``). The trim codes are those the production search
+found on the model, and INL and DNL are read by code density from a ramp of 24,747
+conversions, about 22 hits a code, against the line through the first and last
+transitions. The offset and gain error come from a second ramp at trim 8, 8 with 4 hits
+a code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim
+     - Offset (LSB)
+     - Gain error (LSB)
+     - INL (LSB)
+     - DNL (LSB)
+     - SNDR (dB)
+     - Comparator noise at TOP (uV)
+   * - tt
+     - 7, 7
+     - 0.00
+     - +128
+     - 0.78
+     - 0.29
+     - 57.5
+     - 197
+   * - slow_cold
+     - 6, 6
+     - 0.25
+     - +144
+     - 0.32
+     - 0.23
+     - 34.0
+     - 153
+   * - slow_hot
+     - 6, 6
+     - 0.38
+     - +138
+     - 0.57
+     - 0.30
+     - 56.0
+     - 234
+   * - fast_hot
+     - 7, 8
+     - 0.00
+     - +109
+     - 0.94
+     - 0.32
+     - 56.7
+     - 293
+   * - fast_hot_low_supply
+     - 7, 8
+     - 0.00
+     - +104
+     - 0.63
+     - 0.36
+     - 57.5
+     - 310
+
+The INL is a smooth S with its extremes near codes 230 and 750 and little at the MSB
+transition, which is the held transfer of the sampler and preamplifier rather than the
+DAC. SNDR at slow_cold follows the sampler's tracking there (33.8 dB in the ``tracking``
+bench), and it is the one binding row of the model left open. Over the 40 mismatch
+samples at tt the INL after trim is 0.51 to 1.11 LSB (5 samples over 1.0, the stretch
+row), DNL 0.29 to 1.04 LSB, SNDR 55.7 to 58.4 dB, and the offset before trim has a
+sigma of 7.2 LSB, the comparator's offset.

@@ -23,3 +23,13 @@ first landing. With the ``sampler`` (17 conversions a corner), ``tracking``,
 ``weights``) benches, the whole ``.ci/run`` on a clean clone of commit 6993b66 with an
 empty HOME took 746 s (12 min 26 s) on 8 cores, of which the converter's ``spec``
 check took 725 s, inside the 30 minutes.
+
+The model bench runs its block simulations (step weights, top-plate capacitance,
+on-resistance, the held deck and the comparator) in about a minute at a corner, and the
+model itself converts about 1,400 frames a second in Icarus, so one model run (trim
+search, two ramps and a 2048-sample record, about 40,000 conversions) takes about 80 s
+on one core. ``dc_set`` and ``midscale`` each run the same block simulations and trim
+search before their conversions. With the model at five corners and 40 mismatch
+samples, the flow (about 75 s on two threads) and three planted faults, the whole
+``.ci/run`` on a clean clone of commit f39d91c took 21 min 58 s on 8 cores, of which the
+converter's ``spec`` check took 1091 s and its ``faults`` check 200 s.

@@ -77,7 +77,7 @@ def trim_plot(run, source, output):
     axis.axhspan(-0.5, 0.5, color="0.9", zorder=0)
     axis.set_xlabel("mean trim code (TRIMP + TRIMN) / 2; circles equal codes, squares unequal")
     axis.set_ylabel("segment error (LSB)")
-    axis.set_title("Production trim search: width of code 512 less 1 LSB at each setting converted")
+    axis.set_title("Trim search: width of code 512 less 1 LSB at each setting")
     axis.legend(loc="upper left", fontsize=8)
     axis.grid(alpha=0.3)
     footer(figure, source)
@@ -90,14 +90,16 @@ def main():
     parser.add_argument("run", type=Path, help="a model bench run folder, such as build/signoff/eiscap/spec/model/tt")
     parser.add_argument("--source", required=True, help="what made the records, printed under each plot")
     parser.add_argument("--output", type=Path, default=Path("doc"), help="folder for the PNG files")
+    parser.add_argument("--tag", default="", help="suffix of the file names, such as a corner")
     arguments = parser.parse_args()
     for name in ("ramp.csv", "sine.csv", "trim_records.csv"):
         if not (arguments.run / name).is_file():
             parser.error(f"{arguments.run / name} is missing")
     arguments.output.mkdir(parents=True, exist_ok=True)
-    linearity_plot(arguments.run, arguments.source, arguments.output / "linearity.png")
-    spectrum_plot(arguments.run, arguments.source, arguments.output / "spectrum.png")
-    trim_plot(arguments.run, arguments.source, arguments.output / "trim.png")
+    suffix = f"_{arguments.tag}" if arguments.tag else ""
+    linearity_plot(arguments.run, arguments.source, arguments.output / f"linearity{suffix}.png")
+    spectrum_plot(arguments.run, arguments.source, arguments.output / f"spectrum{suffix}.png")
+    trim_plot(arguments.run, arguments.source, arguments.output / f"trim{suffix}.png")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,372 @@
+Eiscap datasheet
+================
+
+Eiscap is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro
+for SKY130 at 1.8 V. It converts a differential input of up to 2.4 V peak-to-peak about
+a 0.9 V common mode against a 1.2 V reference, one conversion every 16 cycles of a
+16 MHz clock, and its capacitor DAC is a 5+5 split array whose LSB segment is trimmed in
+production through two 4-bit pins. It is meant for telemetry next to switching
+regulators: rail voltages and sense-resistor currents.
+
+.. code-block:: text
+
+    VINP ─┬─[sampler]─ TOPP ──┬─[cdac P: MSB 16..1 Cu │ Cb │ LSB 16..1 Cu │ trim]── TRIMP[3:0]
+          │                   └──────────────┐
+    VINN ─┴─[sampler]─ TOPN ──┬─[cdac N]─────┼──────────────────────────────── TRIMN[3:0]
+                              │              │
+                              └─[preamp]─────┴─[StrongARM + SR]── COMP ─┐
+    CLK, RST_N ──────────────────────────────────────────[sar_logic]── DOUT[9:0], DRDY
+                          SAMPLE, LATCH, DP[9:0], DN[9:0] ◄────────────┘
+
+The input is sampled on the DAC top plates by a T switch of two CMOS transmission gates
+a side, with no bootstrapping. A resistively loaded preamplifier drives a StrongARM latch,
+and synchronous logic keeps a trial bit when TOPP is below TOPN. The output code
+DOUT = 1023 - D rises with VINP - VINN.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VINP, VINN
+     - in
+     - Differential input, each 0.3 to 1.5 V about 0.9 V. The sampler loads each pin with
+       about 0.7 pF while SAMPLE is high.
+   * - VREF
+     - in
+     - 1.2 V reference for the DAC bottom plates. It supplies about 3 uA on average at
+       1 MS/s in pulses at each decision.
+   * - CLK
+     - in
+     - 16 MHz conversion clock, 16 cycles a conversion
+   * - RST_N
+     - in
+     - Active-low asynchronous reset. While it is low the macro tracks the input, and the
+       first frame after release is a full conversion.
+   * - TRIMP[3:0], TRIMN[3:0]
+     - in
+     - Static trim codes of the P and N LSB segments, 0 to 15, found by the trim procedure
+       below. They must not change during a conversion.
+   * - DOUT[9:0]
+     - out
+     - Conversion result, 0 at -1.2 V and 1023 at +1.2 V nominal
+   * - DRDY
+     - out
+     - High for one clock cycle when DOUT is loaded
+   * - VDD, VSS
+     - supply
+     - 1.8 V nominal
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - VREF
+     -
+     - 1.2 V
+     -
+   * - CLK frequency
+     -
+     - 16 MHz
+     -
+   * - Input common mode
+     -
+     - 0.9 V
+     -
+
+Every figure below was simulated at five corners: tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C), slow_hot (ss, 1.62 V, 125 C), fast_hot (ff, 1.98 V, 125 C) and
+fast_hot_low_supply (ff, 1.62 V, 125 C), with passives high at the slow corners and low at
+the fast ones. The benches feed the inputs through 100 ohm a side, VREF through 20 ohm and
+the clock through 50 ohm with 1 ns edges.
+
+Timing
+------
+
+A frame is 16 clock cycles. SAMPLE is high for cycles 0 to 3, and the input is held at
+the rising edge that ends cycle 3. Cycles 4 to 13 decide one bit each, MSB first, with the
+latch fired on the falling edge. DOUT is loaded at the rising edge that ends cycle 13 and
+DRDY is high through cycle 14, so DOUT is best read on the falling edge of CLK while DRDY
+is high. It holds until the next load. The latency from the sampling edge to DRDY is 10
+cycles (625 ns).
+
+Performance
+-----------
+
+Every figure in this section comes from ``.ci/run`` on a clean clone of commit f39d91c
+with an empty HOME, in its ``signoff run signoff/eiscap.toml`` (the table is left in
+``build/signoff/eiscap/spec/table.md``). The netlist column says what was simulated:
+"model" is the real-number model with parameters from block simulations of the
+schematic blocks with the extracted CDAC array, "schematic + extracted array" is the
+whole converter on transistors with the extracted array, and "schematic" is a block
+alone. The macro as a whole is not drawn yet, so no figure comes from an extracted layout
+of it.
+
+.. list-table:: Results per corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_hot_low_supply
+     - Limit
+     - Netlist
+   * - Offset error before trim (LSB)
+     - 0.00
+     - 0.25
+     - 0.38
+     - 0.00
+     - 0.00
+     -
+     - model
+   * - Gain error before trim (LSB)
+     - +128
+     - +144
+     - +138
+     - +109
+     - +104
+     -
+     - model
+   * - INL after trim, end-point (LSB)
+     - 0.78
+     - 0.32
+     - 0.57
+     - 0.94
+     - 0.63
+     - ±1.0
+     - model
+   * - DNL after trim (LSB)
+     - 0.29
+     - 0.23
+     - 0.30
+     - 0.32
+     - 0.36
+     - ±0.6
+     - model
+   * - SNDR, -1 dBFS at 498.5 kHz (dB)
+     - 57.5
+     - **34.0**
+     - 56.0
+     - 56.7
+     - 57.5
+     - at least 55
+     - model
+   * - Trim codes found (TRIMP, TRIMN)
+     - 7, 7
+     - 6, 6
+     - 6, 6
+     - 7, 8
+     - 7, 8
+     -
+     - model
+   * - Eight DC inputs against the end-point line (LSB)
+     - 0.62
+     - 0.69
+     - 1.06
+     - 0.39
+     - 0.39
+     - 2 (tt), 3
+     - schematic + extracted array
+   * - Segment gain error with the model's trim (LSB)
+     - 0.10
+     - 0.16
+     - 0.16
+     - 0.03
+     - 0.03
+     - ±0.5
+     - schematic + extracted array
+   * - Model codes against transistors, DC set (LSB)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - model and schematic + extracted array
+   * - Sampler tracking SNDR, static DAC (dB)
+     - 71.2
+     - **33.8**
+     - **60.0**
+     - 77.9
+     - 69.8
+     - at least 68 (own row)
+     - schematic + extracted array
+
+.. list-table:: Other figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Condition
+     - Netlist
+   * - Power, total
+     - 100.4 uW (limit 350 uW)
+     - tt, 1 MS/s
+     - analog from schematic + extracted array, logic from OpenSTA
+   * - Power, analog (VDD 69.0 uW, VREF 3.8 uW)
+     - 72.8 uW
+     - tt, one frame of a 0.3 V input
+     - schematic + extracted array
+   * - Power, logic
+     - 27.7 uW
+     - tt Liberty, activity of the logic bench at 1 MS/s
+     - Yosys netlist in OpenSTA
+   * - Comparator input-referred noise (``.noise`` estimate)
+     - 257 uV rms (limit 450)
+     - slow_hot
+     - schematic
+   * - Comparator time to resolve 1 mV
+     - 7.47 ns (limit 12)
+     - slow_hot, 6.50 ns at slow_cold
+     - schematic
+   * - Comparator offset at the input, sigma
+     - 18.3 mV (largest of 40 samples 36.6 mV)
+     - tt, 40 fixed-seed mismatch samples
+     - schematic + extracted array
+   * - Offset before trim in the mismatch samples
+     - -13.4 to +21.1 LSB, sigma 7.2 LSB
+     - tt, 40 samples
+     - model
+   * - INL after trim in the mismatch samples
+     - 0.51 to 1.11 LSB, 5 of 40 over 1.0
+     - tt, 40 samples
+     - model
+   * - DNL after trim in the mismatch samples
+     - 0.29 to 1.04 LSB
+     - tt, 40 samples
+     - model
+   * - SNDR in the mismatch samples
+     - 55.7 to 58.4 dB
+     - tt, 40 samples
+     - model
+   * - Hold droop over a conversion, end points
+     - 0.0008 LSB at most
+     - fast_hot_low_supply
+     - schematic + extracted array
+   * - Area of one CDAC array (drawn)
+     - 8,435 um²
+     - two are placed
+     - extracted layout
+   * - Area of the logic (placed and routed)
+     - 76 um x 76 um die
+     - stock flow, sky130hd
+     - routed layout
+   * - Logic timing, worst slack
+     - setup 4.07 ns, hold 0.24 ns, no routing violations
+     - slow and fast Liberty corners, 5% derate
+     - routed layout
+
+The full scale is wider than the ±1.2 V of the input pins: the gain error of +104 to +144
+LSB means that codes 0 and 1023 lie 52 to 72 LSB outside ±1.2 V, so an input that stays
+within the pins' 0.3 to 1.5 V converts to about codes 57 to 967 at tt. The INL, DNL and
+spectrum figures above are read over every code, which the model reaches beyond the
+pins. The offset is near zero without mismatch, and with mismatch it is the comparator's
+(sigma 7.2 LSB).
+
+The SNDR misses at slow_cold, and so does the sampler's own tracking. At ss, 1.62 V and
+-40 C neither device of the sampler's transmission gates conducts well near the 0.9 V
+common mode (54.6 kohm), so a sine near Nyquist lags where it is steepest and the held
+values carry odd harmonics (plot below). DC inputs are not affected: the DC set and the
+segment error hold at slow_cold. Closing the gap needs a boosted or bootstrapped top
+gate, which the present sampler does not have.
+
+.. figure:: linearity.png
+
+   DNL and INL after trim, from a code-density ramp of 24,747 conversions (about 22 hits
+   a code) on the model at tt.
+
+.. figure:: spectrum.png
+
+   Spectrum of a 2048-sample coherent record at -1 dBFS near Nyquist, model at tt.
+
+.. figure:: spectrum_slow_cold.png
+
+   The same record at slow_cold, where the sampler's tracking sets the SNDR.
+
+.. figure:: trim.png
+
+   The production trim search on the model at tt: the segment error of every setting it
+   converted, and the pair it chose.
+
+.. figure:: layout.png
+
+   The drawn CDAC array of one side (``scripts/layout/cdac_array.tcl``), 8,435 um².
+
+Trim procedure
+--------------
+
+The two LSB segments are trimmed once, on the tester, through the TRIMP and TRIMN pins.
+What is trimmed is the segment gain error: the width of code 512 less one LSB, where the
+LSB segment carries into the MSB array. Each code of one side moves it by 0.16 to 0.73 LSB
+(the trim bank's steps are not equal), and the usable range of the two together is about
+6.5 LSB. The procedure sees only codes, as a tester does, and needs no access to the
+top plates.
+
+1. At trim 0, 0 convert a coarse sweep of ±64 LSB about zero input in 1 LSB steps, to find
+   where code 512 lies whatever the comparator offset.
+2. At each trim setting the search asks for, convert a fine ramp in 1/16 LSB steps across
+   codes 497 to 528 with 8 LSB to spare each side (769 conversions). The segment error
+   of that setting is the width of code 512 over the mean width of codes 497 to 528, less
+   one. Those 32 codes hold exactly one carry, so the LSB segment's own gain drops out of
+   the reference.
+3. Measure (0, 0) and (15, 15), then bisect along the diagonal to where the error
+   changes sign. A reading below -0.75 LSB means that code 512 is nearly missing, and it
+   is never chosen.
+4. Measure the 2 x 2 square of codes around that crossing. If no pair in it is within
+   0.12 LSB, move each side alone 3 codes either way; because the sides add, these
+   readings predict every pair nearby.
+5. Measure the chosen pair's four neighbours and keep the best measured setting. Among
+   settings within 0.12 LSB of the best, the one whose codes are closest together wins.
+
+A search takes 10 to 12 settings and about 8,000 conversions, 8 ms at 1 MS/s. The
+procedure is ``eiscap.trim.trim_search`` in the project's Python package, and the model
+bench finds its trim codes with it. On a tester the conversions go into a CSV table with
+the header ``trim_p,trim_n,input_v,code``, and ``eiscap-trim`` (installed with the
+package) makes the same choice from it. ``eiscap-trim --help`` lists what the table must
+hold.
+
+Example, on ``tests/cases/trim_example.csv``, a table written by
+``tests/cases/make_trim_example.py`` from a synthetic converter whose sides reach zero
+error at codes 5.6 and 9.3, with 23.4 LSB of offset and 0.1 LSB of noise::
+
+   $ eiscap-trim tests/cases/trim_example.csv
+   trim_p = 8
+   trim_n = 7
+   segment_error_lsb = 0.099
+   lsb_mv = 2.5314
+   settings = 10
+   conversions = 7819
+   segment_error_lsb.p0_n0 = -1.000
+   segment_error_lsb.p7_n7 = -0.366
+   segment_error_lsb.p7_n8 = 0.101
+   segment_error_lsb.p8_n6 = -0.187
+   segment_error_lsb.p8_n7 = 0.099
+   segment_error_lsb.p8_n8 = 0.447
+   segment_error_lsb.p9_n7 = 0.159
+   segment_error_lsb.p9_n9 = 0.678
+   segment_error_lsb.p11_n11 = 1.497
+   segment_error_lsb.p15_n15 = 3.007
+
+The chosen pair, TRIMP = 8 and TRIMN = 7, is what is written to the pins. A missing file,
+a garbled row, a code out of range or a table without enough conversions around code 512
+stops the script with a one-line message and a non-zero exit.

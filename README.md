@@ -23,55 +23,67 @@ mode, with a 1.2 V reference.
 The whole converter runs on transistors. The capacitor array of each DAC side
 (`cdac_array`) is drawn in Magic from the kit's generators and extracted, and every
 converter bench simulates that extraction with the schematic sampler, drivers,
-preamplifier and latch. The production trim procedure (`doc/trim.rst`) is written and
-tested on a synthetic converter only. The real-number model it is to run on, the
-logic's flow and the datasheet are still to come.
+preamplifier and latch. A real-number SystemVerilog model of the front end, driven by the
+same SAR logic in Icarus, takes its parameters from block simulations at each corner and
+carries the long records: linearity, spectra and the production trim search, whose
+codes are then applied to transistors. The logic goes through the stock OpenROAD flow
+on sky130hd. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 6993b66 with an empty
+Every figure below is from `.ci/run` on a clean clone of commit f39d91c with an empty
 HOME (`signoff run signoff/eiscap.toml`, whose table is left in
-`build/signoff/eiscap/spec/table.md`), unless the row names another run. All are
-simulations of the schematic sampler, drivers, preamplifier and latch with the
-extracted `cdac_array` ("schematic + extracted array"); the array's own rows come
-from its extracted netlist alone. No figure comes from the model yet.
+`build/signoff/eiscap/spec/table.md`). "Model" is the real-number model with
+parameters from block simulations of the schematic blocks with the extracted array,
+"schematic + extracted array" the whole converter on transistors, "schematic" a block
+alone. The array's own rows come from its extracted netlist alone.
 
 | Row | Limit | Result | Worst corner | Netlist |
 |---|---|---|---|---|
 | DC set against the end-point line, tt | at most 2 LSB | 0.62 LSB | tt | schematic + extracted array |
 | DC set against the end-point line, every corner | at most 3 LSB | 1.06 LSB | slow_hot | schematic + extracted array |
-| Segment gain error at mid-scale, nominal trim | at most 0.5 LSB | 0.10 LSB | tt | schematic + extracted array |
+| Segment gain error at mid-scale, trim found on the model | at most 0.5 LSB | 0.16 LSB | slow_hot | schematic + extracted array |
+| Model against transistors on the DC set | at most 1 LSB | 1 LSB | every corner | model and schematic + extracted array |
 | Comparator input-referred noise (`.noise` estimate) | at most 450 uV | 257 uV | slow_hot | schematic |
 | Comparator resolving 1 mV | at most 12 ns | 7.47 ns | slow_hot | schematic |
+| INL after trim, end-point | at most 1.0 LSB | 0.94 LSB | fast_hot | model |
+| DNL after trim | at most 0.6 LSB | 0.36 LSB | fast_hot_low_supply | model |
+| SNDR, -1 dBFS near Nyquist, after trim | at least 55 dB | **34.0 dB, missed** (56.0 to 57.5 elsewhere) | slow_cold | model |
+| SNDR, stretch | at least 58 dB | 34.0 dB (57.5 at tt) | slow_cold | model |
+| INL after trim in 40 mismatch samples, stretch | at most 1.0 LSB | 1.11 LSB, 5 of 40 over | tt | model |
+| Power at 1 MS/s | at most 350 uW | 100.4 uW (analog 72.8, logic 27.7) | tt | schematic + extracted array, logic in OpenSTA |
+| Logic bench failures around the model (Icarus) | 0 | 0 | | RTL |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | RTL |
+| Logic setup slack, slow and fast corners, 5% derate | at least 0 | 4.07 ns | slow | routed layout |
+| Logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.24 ns | fast | routed layout |
+| Logic routing violations | 0 | 0 | | routed layout |
+| Trim search found its codes on the model (project row) | 0 failures | 0 | | model |
 | Sampler bow through the macro, 17 inputs (project row) | at most 0.5 LSB | 0.44 LSB | fast_hot | schematic + extracted array |
 | Hold droop at the end points (project row) | at most 0.1 LSB | 0.0008 LSB | fast_hot_low_supply | schematic + extracted array |
 | Top plates' distance from the rails (project row) | at least 0.1 V | 0.122 V | slow_hot | schematic + extracted array |
-| Tracking SNDR near Nyquist, static DAC (project row) | at least 68 dB | **33.8 dB, missed** (71.2 at tt) | slow_cold | schematic + extracted array |
+| Tracking SNDR near Nyquist, static DAC (project row) | at least 68 dB | **33.8 dB, missed** (60.0 at slow_hot) | slow_cold | schematic + extracted array |
 | DAC settling 25 ns after a mid-scale MSB step (project row) | at most 0.25 LSB | 0.0031 LSB | fast_hot_low_supply | schematic + extracted array |
 | Comparator offset at the input, 40 samples (project row) | at most 100 mV | 36.6 mV (sigma 18.3 mV) | tt | schematic + extracted array |
 | Segment error after the best trim, 40 samples (project row) | at most 0.5 LSB | 0.093 LSB | tt | schematic + extracted array |
 | TOP to LTOP beyond the bridge (`signoff/cdac_array.toml`) | at most 0.5 fF | 0.415 fF | | extracted array |
 | Each bottom plate to TOP beyond its share (`signoff/cdac_array.toml`) | at most 0.1 fF | 0.068 fF | | extracted array |
-| Analog power at 1 MS/s (logic not yet included) | | 72.8 uW | tt | schematic + extracted array |
 
 `signoff run signoff/cdac_array.toml` ends in SIGNOFF PASS: DRC and LVS of the drawn
 array pass, its rows are met and its planted layout fault is caught. The converter's
-sign-off ends in SIGNOFF OPEN, and `signoff/pending` lists what is open with its
-reason.
+sign-off catches its three planted faults (a missing preamplifier load capacitor, a bit-9
+unit of the array drawn as a dummy, and a DRDY that reset does not clear) and ends in
+SIGNOFF OPEN. `signoff/pending` lists the two rows that stay open with their reasons.
 
-The trim codes in these runs are the nominal ones, found by solving the CDAC's AC step
-weights at each corner for zero segment error; the production trim procedure runs on
-the model, which is not built yet. INL, DNL, SNDR, model agreement, total power and
-the logic's timing are not measured yet.
+The SNDR row and the sampler's tracking row miss at slow_cold. At ss and 1.62 V the
+sampler's standard-Vt PMOS and low-Vt NMOS both conduct poorly near mid-rail, and the
+low-Vt PMOS that would close the gap bows the transfer or leaks (`doc/sampler.rst`, eight
+recorded attempts). DC inputs are not affected, but a sine near Nyquist is, and the
+specification's 55 dB at the worst corner cannot be met at slow_cold without a boosted or
+bootstrapped top gate, which the sampler, a transmission gate with no bootstrapping as the
+plan requires, does not have.
 
-The tracking row misses at slow_cold (33.8 dB) and slow_hot (60.0 dB). At ss and
-1.62 V the sampler's standard-Vt PMOS and low-Vt NMOS both conduct poorly near
-mid-rail, and the low-Vt PMOS that would close the gap bows the transfer or leaks
-(`doc/sampler.rst`, eight recorded attempts). DC inputs are not affected, but the
-specification's SNDR row of 55 dB at the worst corner cannot be met at slow_cold with
-this sampler, which stays a transmission gate with no bootstrapping as the plan
-requires.
+The full scale is wider than the pins' ±1.2 V (gain error +104 to +144 LSB before trim,
+model), so inputs within the pins reach about codes 57 to 967 (`doc/datasheet.rst`).
 
 ## Pins
 
@@ -89,8 +101,10 @@ requires.
 ## Using it
 
 The project needs ngspice 45 with XSPICE `d_cosim` and its Icarus bridge, Icarus
-Verilog, Python 3 with pip, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is
+Verilog, Python 3 with pip, Magic, Yosys, OpenROAD with OpenSTA and the
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool. The set-up installs numpy, pytest and matplotlib
+from PyPI. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. While rows stand in `signoff/pending` it ends with SIGNOFF OPEN.
 
 ```
@@ -99,9 +113,16 @@ make test      # unit tests, the logic's reset test and a logic-only co-simulati
 ```
 
 Both commands install the Python packages they need and build the logic first.
-`make layout` draws the array under `build/layout`, `make sampler` runs the sampler bench
-at the five corners in one call, and `make crossings` runs each block's shortest bench
-at four crossings of the range (`doc/crossings.rst`); CI runs neither of the last two.
+`make layout` draws the array under `build/layout`, `make flow` takes the logic through
+the OpenROAD flow under `build/flow`, `make sampler` runs the sampler bench at the five
+corners in one call, and `make crossings` runs each block's shortest bench at four
+crossings of the range (`doc/crossings.rst`); CI runs neither of the last two.
+`python3 scripts/plots.py RUN --source TEXT` draws the datasheet's plots from a model bench
+run folder, such as `build/signoff/eiscap/spec/model/tt`.
+
+The production trim procedure is in the package (`eiscap.trim.trim_search`), and the
+set-up installs `eiscap-trim`, which picks TRIMP and TRIMN from a tester's CSV table of
+conversions (`eiscap-trim --help`, and the datasheet's trim section).
 CI runs `.ci/run`, which builds everything, runs `make test` and then the whole
 sign-off, and prints `signoff/pending`.
 
@@ -113,6 +134,9 @@ sign-off, and prints `signoff/pending`.
 | `scripts/gen_cdac.py` | types out `spice/cdac_array.spice`, which is generated and committed beside it |
 | `scripts/layout/` | the Magic script that draws `cdac_array` (`make layout` writes it under `build/layout`) and the script of its picture |
 | `rtl/` | `sar_logic.sv` and its `d_cosim` wrapper |
+| `model/` | the real-number model of the front end (`eiscap_model.sv`) and its converter harness |
+| `scripts/flow/` | the OpenROAD flow's configuration, constraints and timing scripts |
+| `scripts/plots.py` | the datasheet's plots from a model bench run |
 | `benches/` | ngspice decks and the command benches that `signoff` runs |
 | `python/eiscap/` | measurement, trim and conversion code used by the benches |
 | `signoff/` | the sign-off configurations (`eiscap.toml` for the converter, `cdac_array.toml` for the drawn array), the locked limits and the pending list |
