@@ -18,15 +18,17 @@ def main():
 
     folder = corner.folder.resolve()
 
-    # The transistor transients are silent, so the model is compared with its noise off
-    converter_model, _ = model.build(corner, folder, quiet=True)
+    converter_model, _ = model.build(corner, folder)
     search = trim.trim_search(converter_model.convert)
     trim_p, trim_n = search.trim_p, search.trim_n
 
     results = converter.convert(corner, inputs, trim_p, trim_n, folder)
     codes = [code for code, _ in results]
     error = endpoint_error(inputs, codes)
-    model_codes = converter_model.convert(trim_p, trim_n, inputs)
+
+    # The transistor transients are silent, so the model is compared with its noise off
+    quiet = model.Model(converter_model.params, folder / "model_quiet", quiet=True)
+    model_codes = quiet.convert(trim_p, trim_n, inputs)
 
     figures = {"trim_p": trim_p, "trim_n": trim_n, "model_segment_error_lsb": search.error}
     for index, (code, model_code, point_error) in enumerate(zip(codes, model_codes, error.errors)):

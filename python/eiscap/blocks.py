@@ -74,10 +74,10 @@ def instances(sampler_vref="vref", preamp_sample="sample", latch=True):
     return lines
 
 
-def check_order(deck):
-    """Raise unless the deck's instances are a leading part of CELL_ORDER, in that order."""
+def check_order(deck, least=4):
+    """Raise unless the deck's instances are a leading part of CELL_ORDER, at least least of them."""
     cells = [line.split()[-1] for line in deck.splitlines() if line.startswith("X")]
-    if not cells or tuple(cells) != CELL_ORDER[:len(cells)] or len(cells) < 4:
+    if len(cells) < least or tuple(cells) != CELL_ORDER[:len(cells)]:
         raise BenchError(f"a model deck places {cells}, not the fixed order {list(CELL_ORDER)}")
     return deck
 
@@ -327,6 +327,8 @@ def parameters(corner, folder):
     folder = Path(folder)
     weights_p, weights_n = step_weights(corner, folder / "weights")
     cap_p, cap_n = top_capacitance(corner, folder / "capacitance")
+    # the sweep's deck holds the sampler alone, the first cell of the order
+    check_order(sampler_measure.on_resistance_deck(corner), least=1)
     ron = sampler_measure.on_resistance(corner, folder / "ron")
     held, slope, codes = held_transfer(corner, weights_p, weights_n, folder / "held")
     offset, noise = comparator(corner, folder / "comparator")
