@@ -111,7 +111,7 @@ cycles (625 ns).
 Performance
 -----------
 
-Every figure in this section comes from ``.ci/run`` on a clean clone of commit f39d91c
+Every figure in this section comes from ``.ci/run`` on a clean clone of commit 7b950bc
 with an empty HOME, in its ``signoff run signoff/eiscap.toml`` (the table is left in
 ``build/signoff/eiscap/spec/table.md``). The netlist column says what was simulated:
 "model" is the real-number model with parameters from block simulations of the
@@ -181,7 +181,7 @@ of it.
      - model
    * - Eight DC inputs against the end-point line (LSB)
      - 0.62
-     - 0.69
+     - 0.81
      - 1.06
      - 0.39
      - 0.39

@@ -156,6 +156,18 @@ The trim search could not measure a converter with missing codes
    reads its linearity at trim 8, 8 when the search fails, and prints trim_failed, held
    at zero by a row of its own, so a search that fails never passes unseen.
 
+The full scale is wider than the plan's aim (open)
+   Cause: Cx was sized at 12 units when the extracted array put full scale at 1.258 V
+   at fast_hot (``doc/layout.rst``). The model's ramps now read a gain error of +104 to
+   +144 LSB before trim, a full scale of ±1.32 V at fast_hot_low_supply to ±1.37 V at
+   slow_cold, and the DC set on transistors agrees (+1.195 V reads 965 at tt, for ±1.35
+   V), so more of TOP's capacitance samples the input than when Cx was sized. Which
+   change since then moved it (the sampler's second cut came after) was not isolated. Inputs inside the pins reach only codes 57 to
+   967 at tt, and a -1 dBFS sine gives up about 0.6 dB of SNDR. Not fixed: 8 units of
+   Cx would put full scale near 1.24 V at fast_hot_low_supply, but lighter Cx plates
+   change the edges that the Cx drivers were matched to (R12), so the change needs the
+   drivers retuned and the top-plate margin rerun with it.
+
 The ideal model's noise flipped codes in the logic bench
    Cause: the ideal parameter file kept a temperature, so the model added kT/C noise
    (about 0.04 LSB rms) and inputs 10 uV from a code edge landed on either side. The

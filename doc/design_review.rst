@@ -6,7 +6,7 @@ came later from another reading of the plan and the specification. Neither of th
 simulated anything. A third round (R9 to R15) read the first landing with its
 simulations and waveforms. Each finding was fixed in the plan or in the design, and
 the table gives the test or run that now covers it. Figures are from ``.ci/run`` on a
-clean clone of commit f39d91c unless a row says otherwise.
+clean clone of commit 7b950bc unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ clean clone of commit f39d91c unless a row says otherwise.
        the comparator and logic benches.
      - One conversion took 13.2 s of CPU. The whole ``.ci/run``, now with the model
        bench at five corners and 40 mismatch samples, the model trim in ``dc_set`` and
-       ``midscale``, the flow and three planted faults, took 21 min 58 s on 8 cores on a
+       ``midscale``, the flow and three planted faults, took 22 min 9 s on 8 cores on a
        clean clone (``doc/timing.rst``).
    * - R7
      - Extra coupling between TOP and LTOP moves the mid-scale width by -1.43 LSB/fF,

@@ -92,7 +92,7 @@ the trim the model found, and prints the largest code difference as
 Results
 -------
 
-From ``.ci/run`` on a clean clone of commit f39d91c (the model bench of
+From ``.ci/run`` on a clean clone of commit 7b950bc (the model bench of
 ``signoff run signoff/eiscap.toml``). The trim codes are those the production search
 found on the model, and INL and DNL are read by code density from a ramp of 24,747
 conversions, about 22 hits a code, against the line through the first and last

@@ -31,5 +31,5 @@ search, two ramps and a 2048-sample record, about 40,000 conversions) takes abou
 on one core. ``dc_set`` and ``midscale`` each run the same block simulations and trim
 search before their conversions. With the model at five corners and 40 mismatch
 samples, the flow (about 75 s on two threads) and three planted faults, the whole
-``.ci/run`` on a clean clone of commit f39d91c took 21 min 58 s on 8 cores, of which the
-converter's ``spec`` check took 1091 s and its ``faults`` check 200 s.
+``.ci/run`` on a clean clone of commit 7b950bc took 22 min 9 s on 8 cores, of which the
+converter's ``spec`` check took 1100 s and its ``faults`` check 202 s.

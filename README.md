@@ -31,7 +31,7 @@ on sky130hd. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit f39d91c with an empty
+Every figure below is from `.ci/run` on a clean clone of commit 7b950bc with an empty
 HOME (`signoff run signoff/eiscap.toml`, whose table is left in
 `build/signoff/eiscap/spec/table.md`). "Model" is the real-number model with
 parameters from block simulations of the schematic blocks with the extracted array,
