@@ -163,10 +163,15 @@ The full scale is wider than the plan's aim (open)
    slow_cold, and the DC set on transistors agrees (+1.195 V reads 965 at tt, for ±1.35
    V), so more of TOP's capacitance samples the input than when Cx was sized. Which
    change since then moved it (the sampler's second cut came after) was not isolated. Inputs inside the pins reach only codes 57 to
-   967 at tt, and a -1 dBFS sine gives up about 0.6 dB of SNDR. Not fixed: 8 units of
-   Cx would put full scale near 1.24 V at fast_hot_low_supply, but lighter Cx plates
-   change the edges that the Cx drivers were matched to (R12), so the change needs the
-   drivers retuned and the top-plate margin rerun with it.
+   967 at tt. Tried and not kept: 8 units of Cx (4 from each bit, the map kept
+   point-symmetric, the Cx drivers scaled to their lighter plates) passed the array's
+   DRC, LVS and rows (0.082 fF to TOP beyond the binary share) and ``cdac_step`` at every
+   corner, and the model read a gain error of +53 LSB at tt and +33 LSB at
+   fast_hot_low_supply (full scale ±1.26 and ±1.24 V). SNDR rose only from 57.5 to 57.9
+   dB at tt and stayed at 57.6 dB at fast_hot_low_supply, while the DNL there read 0.65
+   LSB at code 960, over the 0.6 LSB row. The ramp then gives about 20 hits a code, and
+   whether that figure is the converter's or the count's was not separated (a longer
+   ramp would tell). The array stays at 12 units.
 
 The ideal model's noise flipped codes in the logic bench
    Cause: the ideal parameter file kept a temperature, so the model added kT/C noise
