@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from eiscap import converter  # noqa: E402
+from eiscap.model import compile_model  # noqa: E402
 from eiscap.bench import ROOT, CLOCK_PERIOD, FRAME_CYCLES, BenchError, Corner, copy_logic, print_figures, run_deck  # noqa: E402
 from eiscap.logic_power import LogicPowerError, logic_power_uw  # noqa: E402
 
@@ -23,16 +24,12 @@ LOGIC_SCOPE = "logic_tb/logic_core"
 
 def logic_activity(folder):
     """Run the logic bench with a VCD of the logic and return its path."""
-    folder.mkdir(parents=True, exist_ok=True)
-    program = folder / "logic_tb.vvp"
+    program = compile_model(folder, "logic_tb", LOGIC_BENCH)
     vcd = folder / "logic.vcd"
-    steps = [[os.environ.get("IVERILOG", "iverilog"), "-g2012", "-s", "logic_tb", "-o", str(program)]
-             + [str(ROOT / source) for source in LOGIC_BENCH],
-             [os.environ.get("VVP", "vvp"), "-n", str(program), f"+params={ROOT / LOGIC_PARAMS}", f"+vcd={vcd}"]]
-    for command in steps:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
-        if result.returncode != 0:
-            raise BenchError(f"{command[0]} failed for the logic's activity: {(result.stdout + result.stderr)[-300:]}")
+    command = [os.environ.get("VVP", "vvp"), "-n", str(program), f"+params={ROOT / LOGIC_PARAMS}", f"+vcd={vcd}"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        raise BenchError(f"vvp failed for the logic's activity: {(result.stdout + result.stderr)[-300:]}")
     if "failures = 0" not in result.stdout or not vcd.is_file():
         raise BenchError("the logic bench did not pass, so its activity is not that of working conversions")
     return vcd

@@ -166,11 +166,15 @@ def dac_difference(code, weights_p, weights_n, vref):
     return total * vref
 
 
+def volts_per_code(weights_p, weights_n, vref):
+    """TOPP - TOPN moved by one code of the MSB array, from bit 9 of both sides."""
+    return (weights_p[9] + weights_n[9]) / 512 * vref
+
+
 def final_code(vin, weights_p, weights_n, vref):
     """The code a conversion of vin ends on, from the step weights and the held gain."""
     gain = 1 - CX_UNITS_PER_BIT9_UNIT * (weights_p[9] + weights_n[9]) / 2
-    per_code = (weights_p[9] + weights_n[9]) / 512 * vref
-    return int(min(1023, max(0, round(512 - gain * vin / per_code))))
+    return int(min(1023, max(0, round(512 - gain * vin / volts_per_code(weights_p, weights_n, vref)))))
 
 
 def _pwl(points):
@@ -238,7 +242,7 @@ def held_transfer(corner, weights_p, weights_n, folder, max_step=HELD_MAX_STEP):
     """
     codes = [final_code(vin, weights_p[HELD_TRIM], weights_n[HELD_TRIM], corner.vref) for vin in HELD_INPUTS]
     figures = run_deck(folder, "held", held_deck(corner, codes, max_step), timeout=3000)
-    per_code = (weights_p[HELD_TRIM][9] + weights_n[HELD_TRIM][9]) / 512 * corner.vref
+    per_code = volts_per_code(weights_p[HELD_TRIM], weights_n[HELD_TRIM], corner.vref)
     held, slope = [], []
     for frame, code in enumerate(codes):
         residue = figures[f"held_{frame}"]
@@ -330,12 +334,12 @@ def parameters(corner, folder):
     # the sweep's deck holds the sampler alone, the first cell of the order
     check_order(sampler_measure.on_resistance_deck(corner), least=1)
     ron = sampler_measure.on_resistance(corner, folder / "ron")
-    held, slope, codes = held_transfer(corner, weights_p, weights_n, folder / "held")
+    held, slope, _ = held_transfer(corner, weights_p, weights_n, folder / "held")
     offset, noise = comparator(corner, folder / "comparator")
     return {"vref": corner.vref, "kelvin": corner.temp + 273.15,
             "weights_p": numpy.array(weights_p), "weights_n": numpy.array(weights_n),
             "cap_p": cap_p, "cap_n": cap_n, "ron": ron,
-            "held_inputs": HELD_INPUTS.copy(), "held": held, "droop": slope, "held_codes": codes,
+            "held_inputs": HELD_INPUTS.copy(), "held": held, "droop": slope,
             "held_read_s": READ_AFTER, "offset": offset, "noise": noise}
 
 

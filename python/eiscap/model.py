@@ -5,22 +5,22 @@ import subprocess
 from pathlib import Path
 
 from .bench import ROOT, BenchError
+from .trim import TRIM_CODES
 
 SOURCES = ("rtl/sar_logic.sv", "model/eiscap_model.sv", "model/model_converter.sv")
 TOP = "model_converter"
-TRIM_CODES = 16
 
 
-def compile_model(folder):
-    """Compile the logic and the model into folder and return the .vvp path."""
+def compile_model(folder, top=TOP, sources=SOURCES):
+    """Compile the sources with top as the root into folder and return the .vvp path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    output = folder / "model_converter.vvp"
-    command = [os.environ.get("IVERILOG", "iverilog"), "-g2012", "-Wall", "-s", TOP, "-o", str(output)]
-    command += [str(ROOT / source) for source in SOURCES]
+    output = folder / f"{top}.vvp"
+    command = [os.environ.get("IVERILOG", "iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(output)]
+    command += [str(ROOT / source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
-        raise BenchError(f"iverilog failed on the model: {(result.stderr or result.stdout).strip()[:400]}")
+        raise BenchError(f"iverilog failed on {top}: {(result.stderr or result.stdout).strip()[:400]}")
     return output
 
 
