@@ -20,8 +20,20 @@ CORNERS = tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply
 
 all: setup rtl cdac-check layout
 
-# The Python packages the benches and tests import
+# The Python packages the benches and tests import. pip installs the eiscap package into the
+# user's one Python, so a second checkout's set-up, or a deleted copy, can take it over while
+# our stamp still stands. The stamp only counts while eiscap imports from this checkout.
+PACKAGE_HOME = $(CURDIR)/python/eiscap
+PACKAGE_FOUND = $(shell $(PYTHON) -c 'import os, eiscap; print(os.path.dirname(os.path.realpath(eiscap.__file__)))' 2>/dev/null)
+
 setup: $(BUILD)/python-setup.stamp
+	@test "$$($(PYTHON) -c 'import os, eiscap; print(os.path.dirname(os.path.realpath(eiscap.__file__)))')" = "$(PACKAGE_HOME)" || \
+		{ echo "the eiscap package does not import from $(PACKAGE_HOME) after the set-up" >&2; exit 1; }
+	@command -v eiscap-trim >/dev/null && eiscap-trim --help >/dev/null || { echo "eiscap-trim does not run after the set-up" >&2; exit 1; }
+
+ifneq ($(PACKAGE_FOUND),$(PACKAGE_HOME))
+.PHONY: $(BUILD)/python-setup.stamp
+endif
 
 $(BUILD)/python-setup.stamp: pyproject.toml
 	@mkdir -p $(@D)
