@@ -111,8 +111,9 @@ logic: $(BUILD)/logic/logic_tb.vvp $(BUILD)/logic/reset_tb.vvp
 		cat $(BUILD)/logic/logic_tb.log >&2; echo "logic bench failed to run (vvp status $$bench)" >&2; status=1; \
 	fi; \
 	$(VVP) -n $(BUILD)/logic/reset_tb.vvp > $(BUILD)/logic/reset_tb.log 2>&1; reset=$$?; \
-	if [ $$reset -eq 0 ] && grep -q '^unknown_outputs = [0-9][0-9]*$$' $(BUILD)/logic/reset_tb.log; then \
-		grep -E '^unknown_outputs = ' $(BUILD)/logic/reset_tb.log; \
+	if [ $$reset -eq 0 ] && grep -q '^unknown_outputs = [0-9][0-9]*$$' $(BUILD)/logic/reset_tb.log \
+			&& grep -q '^frame_errors = [0-9][0-9]*$$' $(BUILD)/logic/reset_tb.log; then \
+		grep -E '^(unknown_outputs|frame_errors) = ' $(BUILD)/logic/reset_tb.log; \
 	else \
 		cat $(BUILD)/logic/reset_tb.log >&2; echo "reset test failed to run (vvp status $$reset)" >&2; status=1; \
 	fi; \

@@ -5,7 +5,10 @@
 // DOUT and DRDY high, and one cycle to restore the MSB trial state. Raising the
 // trial code on DP raises TOPP, so we keep a trial bit when the comparator finds
 // TOPP below TOPN (COMP low) and report DOUT = 1023 - D, which rises with
-// VINP - VINN. DN is always the complement of DP.
+// VINP - VINN. DN is always the complement of DP. Reset takes effect at once and
+// holds the restore state with SAMPLE low, so the sampler's bootstrap capacitors
+// stay charged however long it lasts; its release passes two flops, and the next
+// rising edge starts a whole frame with all four tracking cycles.
 module sar_logic (
     input  logic       CLK,
     input  logic       RST_N,
@@ -23,6 +26,10 @@ module sar_logic (
     localparam logic [3:0] LAST_DECISION = 4'd13;
     localparam logic [3:0] READY_CYCLE = 4'd14;
 
+    localparam logic [3:0] RESTORE_CYCLE = 4'd15;
+
+    logic [1:0] release_sync;
+    logic       running;
     logic [3:0] cycle;
     logic [3:0] next_cycle;
     logic [3:0] bit_index;
@@ -46,10 +53,23 @@ module sar_logic (
         end
     end
 
+    // Reset release
     always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
-            cycle <= 4'd0;
-            SAMPLE <= 1'b1;
+        if (!RST_N)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign running = release_sync[1];
+
+    // The counter waits in the restore cycle, so the first edge after release
+    // starts cycle 0 with SAMPLE rising. A counter held at 0 with SAMPLE low
+    // would give the first frame only three cycles of tracking.
+    always_ff @(posedge CLK or negedge running) begin
+        if (!running) begin
+            cycle <= RESTORE_CYCLE;
+            SAMPLE <= 1'b0;
             latch_enable <= 1'b0;
             DP <= TRIAL_STATE;
             DOUT <= 10'd0;

@@ -8,15 +8,19 @@ from .bench import CLOCK_PERIOD, FRAME_CYCLES, ROOT, TRANSIENT_OPTIONS, BenchErr
 COMMON_MODE = 0.9
 TOP_LEVEL = ("spice/cdac.spice", "spice/sar_logic.spice", "spice/eiscap.spice")
 
-# Frame timing: the clock rises at FIRST_EDGE + k * CLOCK_PERIOD and reset is released
-# in the low phase before the first of those edges, so the frame starts cleanly.
-FIRST_EDGE = 72.5e-9
-RESET_RELEASE = 50e-9
+# Frame timing: the clock first rises at CLOCK_START and reset is released 5 ns before
+# that, in the low phase. The logic's synchroniser takes two edges, and the third starts
+# cycle 0 of the first frame, so cycle k ends at FIRST_EDGE + k * CLOCK_PERIOD.
+# A longer reset is released whole clock periods later and moves every edge with it.
+CLOCK_START = 10e-9
+RESET_RELEASE = CLOCK_START - 5e-9
+SYNC_EDGES = 2
+FIRST_EDGE = CLOCK_START + (SYNC_EDGES + 1) * CLOCK_PERIOD
 
 
-def edge(cycle):
+def edge(cycle, reset_cycles=0):
     """Time of the rising edge that ends the given cycle of the first frame."""
-    return FIRST_EDGE + cycle * CLOCK_PERIOD
+    return FIRST_EDGE + (cycle + reset_cycles) * CLOCK_PERIOD
 
 
 def read_cases(path):
@@ -31,19 +35,34 @@ def read_cases(path):
         raise BenchError(f"{path}: unreadable row ({error})") from None
 
 
-def conversion_deck(corner, vin, trim_p, trim_n, title="one conversion", frames=1, measures=(), stop=None):
+def input_change(frames, reset_cycles=0):
+    """Time at which a deck with a previous input moves to the last frame's input.
+
+    The move comes in cycle 8 of the frame before, while its plates hold, so the input
+    has long settled when the last frame starts to track.
+    """
+    return edge((frames - 2) * FRAME_CYCLES + 8, reset_cycles) + 2e-9
+
+
+def conversion_deck(corner, vin, trim_p, trim_n, title="one conversion", frames=1, measures=(), stop=None,
+                    previous=None, reset_cycles=0, max_step=None):
     """Frames after reset with a DC differential input, reading DOUT and the residue of the last.
 
     With an earlier stop the deck ends inside the frame, runs only the given measures and
-    reads neither DOUT nor the residue.
+    reads neither DOUT nor the residue. With previous, the frames before the last convert
+    that input instead. reset_cycles holds reset for that many more clock periods.
     """
+    if previous is not None and frames < 2:
+        raise BenchError("a previous input needs at least two frames")
+    if reset_cycles < 0 or reset_cycles != int(reset_cycles):
+        raise BenchError(f"reset_cycles must be a whole number of periods, got {reset_cycles}")
     vdd = corner.vdd
     last = (frames - 1) * FRAME_CYCLES
-    t_dout = edge(last + 13) + 0.75 * CLOCK_PERIOD
-    t_residue = edge(last + 14) - 2e-9
+    t_dout = edge(last + 13, reset_cycles) + 0.75 * CLOCK_PERIOD
+    t_residue = edge(last + 14, reset_cycles) - 2e-9
     readout = stop is None
     if readout:
-        stop = edge(last + 14)
+        stop = edge(last + 14, reset_cycles)
     lines = [f"eiscap {title}", corner.includes(*TOP_LEVEL), TRANSIENT_OPTIONS]
 
     lines.append("* supplies and reference through their source impedances")
@@ -51,12 +70,20 @@ def conversion_deck(corner, vin, trim_p, trim_n, title="one conversion", frames=
               f"Vref vref_source 0 {corner.vref}", "Rref vref_source vref 20"]
 
     lines.append("* inputs, clock and static pins")
-    lines += [f"Vinp vinp_source 0 {COMMON_MODE + vin / 2:.9f}", "Rinp vinp_source vinp 100",
-              f"Vinn vinn_source 0 {COMMON_MODE - vin / 2:.9f}", "Rinn vinn_source vinn 100"]
+    for side, sign in (("p", 1), ("n", -1)):
+        level = COMMON_MODE + sign * vin / 2
+        if previous is None:
+            source = f"{level:.9f}"
+        else:
+            move = input_change(frames, reset_cycles)
+            before = COMMON_MODE + sign * previous / 2
+            source = f"pwl(0 {before:.9f} {move:.6e} {before:.9f} {move + 10e-9:.6e} {level:.9f})"
+        lines += [f"Vin{side} vin{side}_source 0 {source}", f"Rin{side} vin{side}_source vin{side} 100"]
     high = CLOCK_PERIOD / 2 - 1e-9
-    lines += [f"Vclk clk_source 0 pulse(0 {vdd} {FIRST_EDGE - CLOCK_PERIOD:.4g} 1n 1n {high:.4g} {CLOCK_PERIOD:.4g})",
+    release = RESET_RELEASE + reset_cycles * CLOCK_PERIOD
+    lines += [f"Vclk clk_source 0 pulse(0 {vdd} {CLOCK_START:.4g} 1n 1n {high:.4g} {CLOCK_PERIOD:.4g})",
               "Rclk clk_source clk 50"]
-    lines += [f"Vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 1e-9:.4g} {vdd})",
+    lines += [f"Vrst rst_source 0 pwl(0 0 {release:.6g} 0 {release + 1e-9:.6g} {vdd})",
               "Rrst rst_source rst_n 1k"]
     pins = []
     for side, code in (("p", trim_p), ("n", trim_n)):
@@ -72,7 +99,7 @@ def conversion_deck(corner, vin, trim_p, trim_n, title="one conversion", frames=
 
     lines += [".control", "set num_threads=1", "set numdgt=10",
               "save " + " ".join(outputs) + " xadc.topp xadc.topn",
-              f"tran 0.2n {stop:.6g}"]
+              f"tran 0.2n {stop:.6g}" + ("" if max_step is None else f" 0 {max_step:.3g}")]
     if readout:
         for name in outputs:
             lines.append(f"meas tran {name}_level find v({name}) at={t_dout:.6g}")

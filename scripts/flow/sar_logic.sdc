@@ -43,8 +43,10 @@ set_output_delay -clock LATCH -min -12.0 $analog_outputs
 set_output_delay -clock CLK -max [expr {$period / 2}] $macro_outputs
 set_output_delay -clock CLK -min 0.0 $macro_outputs
 
-# RST_N is asynchronous to CLK. Its release keeps a bound on the path to the
-# reset pins, measured without clock latency, and no hold check.
+# RST_N is asynchronous to CLK and reaches only the two flops that synchronise its
+# release. The path to their reset pins keeps a bound, measured without clock
+# latency, and no hold check. The rest of the logic is reset from the second flop,
+# so its recovery and removal are timed against CLK like any other path.
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 

@@ -11,17 +11,18 @@
 vclk clk_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 rclk clk_source clk 50
 cclk clk 0 20f
-vreset reset_source 0 pwl(0 0 110n 0 111n {vdd})
+vreset reset_source 0 pwl(0 0 20n 0 21n {vdd})
 rreset reset_source rst_n 1k
 creset rst_n 0 20f
 
 * Inputs, one for each frame at the centre of codes 640, 192, 1019, 512 and 3.
-* Frame f starts at 93.75 ns + f x 1 us.
+* Reset is released before the first clock edge, and after two edges through the
+* logic's synchroniser frame f starts at 156.25 ns + f x 1 us.
 vin vin 0 pwl(0 {128.5*lsb}
-+ 1103.75n {128.5*lsb} 1104.75n {-319.5*lsb}
-+ 2103.75n {-319.5*lsb} 2104.75n {507.5*lsb}
-+ 3103.75n {507.5*lsb} 3104.75n {0.5*lsb}
-+ 4103.75n {0.5*lsb} 4104.75n {-508.5*lsb})
++ 1166.25n {128.5*lsb} 1167.25n {-319.5*lsb}
++ 2166.25n {-319.5*lsb} 2167.25n {507.5*lsb}
++ 3166.25n {507.5*lsb} 3167.25n {0.5*lsb}
++ 4166.25n {0.5*lsb} 4167.25n {-508.5*lsb})
 
 xlogic clk rst_n comp sample latch
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
@@ -47,7 +48,7 @@ bcode code 0 v = (v(dout9) > {vdd/2} ? 512 : 0) + (v(dout8) > {vdd/2} ? 256 : 0)
 .control
 set num_threads=1
 save code drdy
-tran 0.2n 5.1u
+tran 0.2n 5.2u
 
 * Read each frame in the middle of its cycle 14
 * The interpolated code can be off by a rounding error, so compare within 0.5.
@@ -60,7 +61,7 @@ let expected[4] = 3
 let errors = 0
 let frame = 0
 repeat 5
-  let read_time = 93.75e-9 + 62.5e-9 * (16 * frame + 14) + 31.25e-9
+  let read_time = 156.25e-9 + 62.5e-9 * (16 * frame + 14) + 31.25e-9
   let code_read = -1
   let ready_read = -1
   meas tran code_read find v(code) at=$&read_time

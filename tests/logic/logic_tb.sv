@@ -13,6 +13,7 @@ module logic_tb;
     localparam int RANDOM_INPUTS = 24;
     localparam int SWEEP_CODES = 1024;
     localparam int RESET_CASES = 10;
+    localparam int SYNC_EDGES = 2;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'bx;
@@ -47,6 +48,8 @@ module logic_tb;
     bit         watching = 0;
     int         frame = 0;
     int         cycle = 0;
+    bit         idle = 0;
+    int         release_edges = 0;
     real        frame_input;
     int         plan_frame = -1;
     logic [9:0] trials [10];
@@ -157,12 +160,14 @@ module logic_tb;
             if (reset)
                 where = {where, " in reset"};
             check_known(where);
-            expect_bit(SAMPLE, cycle < 4, where, "SAMPLE");
-            expect_bit(DRDY, cycle == 14 && !reset, where, "DRDY");
-            expect_bit(LATCH, !high && deciding(cycle) && !reset, where, "LATCH");
+            if (idle)
+                where = {where, " before the first frame"};
+            expect_bit(SAMPLE, !idle && cycle < 4, where, "SAMPLE");
+            expect_bit(DRDY, !idle && cycle == 14 && !reset, where, "DRDY");
+            expect_bit(LATCH, !high && !idle && deciding(cycle) && !reset, where, "LATCH");
             expect_word(DN, ~DP, where, "DN against ~DP");
             expect_word(DOUT, expected_dout, where, "DOUT");
-            if (cycle < 4 || cycle == 15) begin
+            if (idle || cycle < 4 || cycle == 15) begin
                 expect_word(DP, TRIAL_STATE, where, "DP");
             end else begin
                 checks++;
@@ -198,19 +203,26 @@ module logic_tb;
     // Runs before the logic's own update at the same edge, which lands in the NBA region
     always @(posedge CLK)
         if (armed) begin
-            expect_count(latches_in_cycle, deciding(cycle) && RST_N === 1'b1,
+            expect_count(latches_in_cycle, !idle && deciding(cycle) && RST_N === 1'b1,
                         $sformatf("frame %0d cycle %0d end", frame, cycle), "LATCH pulses in the cycle");
             latches_in_cycle = 0;
             if (RST_N === 1'b1) begin
-                if (cycle == 15) begin
+                if (idle) begin
+                    if (release_edges == SYNC_EDGES) begin
+                        idle = 0;
+                        start_frame();
+                    end else begin
+                        release_edges++;
+                    end
+                end else if (cycle == 15) begin
                     end_of_frame();
                     start_frame();
                 end else begin
                     cycle++;
                 end
-                if (cycle == 4)
+                if (!idle && cycle == 4)
                     plan(vin);
-                if (cycle == 14) begin
+                if (!idle && cycle == 14) begin
                     expected_dout = ~final_code;
                     load_time = $realtime;
                     loads++;
@@ -218,14 +230,17 @@ module logic_tb;
             end
         end
 
-    // Reset starts a frame whose cycle 0 lasts until the first edge after release
+    // Reset holds the restore state with SAMPLE low. After release the logic waits
+    // for the synchroniser's edges, and the edge after them starts cycle 0.
     always @(negedge RST_N) begin
         if (armed)
             resets_after_start++;
         if (!armed)
             watching <= #1 1'b1;
         armed = 1;
-        start_frame();
+        idle = 1;
+        release_edges = 0;
+        cycle = 15;
         latches_in_cycle = 0;
         expected_dout = 10'd0;
     end
@@ -287,7 +302,7 @@ module logic_tb;
         do begin
             @(posedge CLK);
             #1;
-        end while (cycle != target);
+        end while (idle || cycle != target);
     endtask
 
     function real uniform_input();
@@ -298,7 +313,7 @@ module logic_tb;
     endfunction
 
     task check_reset_state(input string where);
-        expect_bit(SAMPLE, 1'b1, where, "SAMPLE");
+        expect_bit(SAMPLE, 1'b0, where, "SAMPLE");
         expect_bit(LATCH, 1'b0, where, "LATCH");
         expect_bit(DRDY, 1'b0, where, "DRDY");
         expect_word(DP, TRIAL_STATE, where, "DP");

@@ -34,12 +34,15 @@ module power_tb;
         decisions = {decisions[0] ^ decisions[2] ^ decisions[3] ^ decisions[5], decisions[15:1]};
     end
 
-    // The dump starts one frame after reset and spans whole frames, so the
-    // average over it is the power at 1 MS/s
+    // The dump starts at the second frame after reset and spans whole frames, so
+    // the average over it is the power at 1 MS/s
     initial begin
         if (!$value$plusargs("vcd=%s", vcd))
             $fatal(1, "no +vcd=FILE given");
+        @(posedge CLK);
+        @(negedge CLK);
         #(HALF_PERIOD / 2) RST_N = 1'b1;
+        @(posedge SAMPLE);
         repeat (FRAME_CYCLES) @(posedge CLK);
         $dumpfile(vcd);
         $dumpvars(0, dut);

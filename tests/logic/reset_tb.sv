@@ -5,6 +5,7 @@ module reset_tb;
 
     localparam real HALF_PERIOD = 31.25;
     localparam int FRAMES = 2;
+    localparam int SYNC_EDGES = 2;
     localparam logic [9:0] TRIAL_STATE = 10'b1000000000;
 
     // Decisions for the two frames after release, bit 9 first. Because a bit
@@ -54,6 +55,22 @@ module reset_tb;
         end
     endtask
 
+    // Restore state, held in reset and for the synchroniser's edges after release
+    task automatic check_idle(input string where);
+        check_known(where);
+        frame_check(SAMPLE === 1'b0, {where, ": SAMPLE"}, -1, 15);
+        frame_check(LATCH === 1'b0, {where, ": LATCH"}, -1, 15);
+        frame_check(DRDY === 1'b0, {where, ": DRDY"}, -1, 15);
+        frame_check(DP === TRIAL_STATE && DN === ~TRIAL_STATE, {where, ": DP or DN not in trial state"}, -1, 15);
+        frame_check(DOUT === 10'd0, {where, ": DOUT"}, -1, 15);
+    endtask
+
+    task automatic idle_cycle(input int edge_count);
+        #(HALF_PERIOD / 2) check_idle($sformatf("release edge %0d, high phase", edge_count));
+        #(HALF_PERIOD) check_idle($sformatf("release edge %0d, low phase", edge_count));
+        #(HALF_PERIOD / 2);
+    endtask
+
     // Expected outputs in the two phases of one cycle
     task automatic check_cycle(input int frame, input int cycle);
         logic [9:0] pattern;
@@ -93,20 +110,22 @@ module reset_tb;
         // Reset for four cycles
         #5 RST_N = 1'b0;
         COMP = 1'b1;
-        #1 check_known("reset asserted");
+        #1 check_idle("reset asserted");
         repeat (2) @(posedge CLK);
-        #(HALF_PERIOD / 2) check_known("reset, high phase");
-        #(HALF_PERIOD) check_known("reset, low phase");
+        #(HALF_PERIOD / 2) check_idle("reset, high phase");
+        #(HALF_PERIOD) check_idle("reset, low phase");
         repeat (2) @(posedge CLK);
-        #(HALF_PERIOD + 10) check_known("reset, before release");
+        #(HALF_PERIOD + 10) check_idle("reset, before release");
 
-        // Release in the low phase, then two full frames
+        // Release in the low phase, the synchroniser's edges, then two whole frames
         RST_N = 1'b1;
         latch_pulses = 0;
-        #1 check_known("reset released");
+        #1 check_idle("reset released");
         @(posedge CLK);
+        for (int edge_count = 1; edge_count <= SYNC_EDGES; edge_count++)
+            idle_cycle(edge_count);
         for (int frame = 0; frame < FRAMES; frame++)
-            for (int cycle = (frame == 0) ? 1 : 0; cycle < 16; cycle++)
+            for (int cycle = 0; cycle < 16; cycle++)
                 check_cycle(frame, cycle);
 
         $display("unknown_outputs = %0d", unknown_outputs);
@@ -116,7 +135,7 @@ module reset_tb;
 
     // Watchdog
     initial begin
-        #(2 * HALF_PERIOD * 16 * (FRAMES + 2));
+        #(2 * HALF_PERIOD * 16 * (FRAMES + 3));
         $fatal(1, "reset test did not finish");
     end
 
