@@ -30,6 +30,24 @@ ccomp comp 0 5f
 * latch ground current, which is its tail current while it integrates
 vlatchss latchss 0 0
 
+* Load noise. The kit's poly resistors make no noise in .noise, so each load gets a
+* plain resistor of its operating value across a 0 V source, whose noise current an
+* F source copies across the load. The value comes from a copy of the load resistor
+* held at the load's own voltage, read at the operating point.
+ecopyvdd copyvdd 0 vdd 0 1
+ecopyp copyp 0 outp 0 1
+ecopyn copyn 0 outn 0 1
+xsensep copyvdd sensep 0 sky130_fd_pr__res_high_po_0p35 l=26
+xsensen copyvdd sensen 0 sky130_fd_pr__res_high_po_0p35 l=26
+vsensep sensep copyp 0
+vsensen sensen copyn 0
+vnoisep noisep 0 0
+vnoisen noisen 0 0
+rnoisep noisep 0 30k
+rnoisen noisen 0 30k
+fnoisep vdd outp vnoisep 1
+fnoisen vdd outn vnoisen 1
+
 * absolute temperature as a node voltage
 btemp kelvin 0 v=temper+273.15
 rtemp kelvin 0 1g noisy=0
@@ -40,6 +58,13 @@ set num_threads=1
 * channel noise factor, and the output fall that starts regeneration
 let gamma = 1
 let window = 0.4
+
+* load resistance at the operating point
+op
+let loadp = (v(vdd) - v(outp)) / i(vsensep)
+let loadn = (v(vdd) - v(outn)) / i(vsensen)
+alter rnoisep = $&loadp
+alter rnoisen = $&loadn
 
 * preamplifier gain and bandwidth
 ac dec 50 1k 10g
@@ -93,6 +118,10 @@ echo latch_gain = $&integgain
 echo latch_node_ff = $&cnodeff
 let tintps = tint * 1e12
 echo latch_integration_ps = $&tintps
+let loadpk = op1.loadp / 1e3
+let loadnk = op1.loadn / 1e3
+echo load_p_kohm = $&loadpk
+echo load_n_kohm = $&loadnk
 .endc
 
 .end

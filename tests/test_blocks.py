@@ -53,6 +53,26 @@ def test_a_deck_out_of_order_or_short_fails(cells):
         blocks.check_order(deck)
 
 
+def test_kit_devices_may_only_follow_the_blocks():
+    blocks_only = ["Xs a b sampler", "Xp a b cdac", "Xn a b cdac", "Xa a b preamp"]
+    kit = "Xk a b 0 sky130_fd_pr__res_high_po_0p35 l=26"
+    assert blocks.check_order("\n".join(blocks_only + [kit]))
+    with pytest.raises(BenchError, match="after a kit device"):
+        blocks.check_order("\n".join(blocks_only[:2] + [kit] + blocks_only[2:]))
+    with pytest.raises(BenchError, match="fixed order"):
+        blocks.check_order("\n".join([kit]))
+
+
+def test_comparator_deck_adds_the_noise_of_both_loads(tmp_path):
+    deck = blocks.comparator_deck(corner(tmp_path))
+    lines = deck.splitlines()
+    for side in ("p", "n"):
+        assert f"Fnoise{side} vdd pre{side} Vnoise{side} 1" in lines
+        assert f"alter rnoise{side} = $&load{side}" in lines
+    # the operating resistance is set before the noise run reads it
+    assert lines.index("alter rnoisen = $&loadn") < next(i for i, line in enumerate(lines) if line.startswith("noise "))
+
+
 # Held transfer from the deck's figures
 def fake_held(monkeypatch, residues, early_offset=0.0):
     def run_deck(folder, name, text, timeout):

@@ -75,8 +75,23 @@ def instances(sampler_vref="vref", preamp_sample="sample", latch=True):
 
 
 def check_order(deck, least=4):
-    """Raise unless the deck's instances are a leading part of CELL_ORDER, at least least of them."""
-    cells = [line.split()[-1] for line in deck.splitlines() if line.startswith("X")]
+    """Raise unless the deck's instances are a leading part of CELL_ORDER, at least least of them.
+
+    Kit devices that a deck places for its own measurement may follow the blocks, never
+    come before or between them.
+    """
+    cells = []
+    kit_devices = False
+    for line in deck.splitlines():
+        if not line.startswith("X"):
+            continue
+        name = [field for field in line.split() if "=" not in field][-1]
+        if name.startswith("sky130_fd_pr__"):
+            kit_devices = True
+        elif kit_devices:
+            raise BenchError(f"a model deck places {name} after a kit device of its own")
+        else:
+            cells.append(name)
     if len(cells) < least or tuple(cells) != CELL_ORDER[:len(cells)]:
         raise BenchError(f"a model deck places {cells}, not the fixed order {list(CELL_ORDER)}")
     return deck
@@ -256,6 +271,35 @@ def held_transfer(corner, weights_p, weights_n, folder, max_step=HELD_MAX_STEP):
 
 
 # Comparator offset and noise
+PREAMP_LOAD = "sky130_fd_pr__res_high_po_0p35 l=26"
+
+
+def load_noise():
+    """Thermal noise of the preamp's poly loads, which the kit's resistor model leaves out.
+
+    A plain resistor across a 0 V source makes the noise current, and an F source copies
+    it across each load. A copy of the load resistor held at the load's own voltage
+    gives the value, which load_noise_values sets at the operating point. These parts
+    come after every block instance, so that the mismatch draws of the blocks stay those
+    of the other decks.
+    """
+    lines = ["Ecopyvdd copyvdd 0 vdd 0 1"]
+    for side in ("p", "n"):
+        lines += [f"Ecopy{side} copy{side} 0 pre{side} 0 1",
+                  f"Xsense{side} copyvdd sense{side} 0 {PREAMP_LOAD}",
+                  f"Vsense{side} sense{side} copy{side} 0",
+                  f"Vnoise{side} noise{side} 0 0", f"Rnoise{side} noise{side} 0 30k",
+                  f"Fnoise{side} vdd pre{side} Vnoise{side} 1"]
+    return lines
+
+
+def load_noise_values():
+    """Control lines that set each noise resistor to its load's resistance at the operating point."""
+    return ["op",
+            "let loadp = (v(vdd) - v(prep)) / i(vsensep)", "let loadn = (v(vdd) - v(pren)) / i(vsensen)",
+            "alter rnoisep = $&loadp", "alter rnoisen = $&loadn"]
+
+
 def comparator_deck(corner):
     """Preamp .noise with a latch estimate, then the offset at the top plates by bisection.
 
@@ -274,9 +318,11 @@ def comparator_deck(corner):
              "Btemp kelvin 0 v=temper+273.15", "Rtemp kelvin 0 1g noisy=0"]
     lines += _static_code(TRIAL_CODE, vdd) + _static_trim(HELD_TRIM, HELD_TRIM, vdd)
     lines += instances(preamp_sample="psample")
+    lines += load_noise()
     lines += [".control", "set num_threads=1", "set numdgt=10",
-              "let gamma = 1", "let window = 0.4",
-              "ac dec 50 1k 10g", "let gainvec = mag(v(prep) - v(pren))", "meas ac gain find gainvec at=1k",
+              "let gamma = 1", "let window = 0.4"]
+    lines += load_noise_values()
+    lines += ["ac dec 50 1k 10g", "let gainvec = mag(v(prep) - v(pren))", "meas ac gain find gainvec at=1k",
               "noise v(prep,pren) vtopp dec 50 1 100g",
               # latch integration, as in the comparator noise bench
               "tran 5p 15n",
