@@ -3,21 +3,17 @@
 
 import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from eiscap.flow import FlowError, corner_figures, route_violations  # noqa: E402
+from eiscap.flow import FLOW_DIR, FlowError, corner_figures, route_violations, run_flow, run_tool  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-FLOW_DIR = ROOT / "scripts" / "flow"
 WORK = ROOT / "build" / "flow"
-STAGES = WORK / "results" / "sky130hd" / "sar_logic" / "base"
 THREADS = 2
-FLOW_TIMEOUT = 1500
 TIMING_TIMEOUT = 300
 
 # Liberty and extraction rules of each corner, slow with maximum RC and fast with minimum
@@ -34,24 +30,9 @@ def environment(name):
     return Path(value)
 
 
-def run(command, log, timeout, env=None):
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=env, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{command[0]} ran past {timeout} s, see {log}") from None
-    if result.returncode != 0:
-        raise FlowError(f"{command[0]} failed (exit {result.returncode}), see {log}")
-    errors = [line for line in Path(log).read_text().splitlines() if line.startswith("[ERROR")]
-    if errors:
-        raise FlowError(f"{errors[0]} in {log}")
-
-
 def main():
     flow_home = environment("FLOW_HOME")
     pdk_root = environment("PDK_ROOT")
-    if not (flow_home / "Makefile").is_file():
-        raise FlowError(f"{flow_home} holds no ORFS Makefile")
     for tool in ("make", "openroad", "yosys"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
@@ -59,9 +40,7 @@ def main():
 
     # Flow, from an empty work folder so that no stage is reused
     shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"WORK_HOME={WORK}",
-         f"NUM_CORES={THREADS}", "route"], WORK / "flow.log", FLOW_TIMEOUT)
+    stages = run_flow(flow_home, WORK, THREADS)
     violations = route_violations(WORK / "reports" / "sky130hd" / "sar_logic" / "base" / "5_route_drc.rpt",
                                   WORK / "logs" / "sky130hd" / "sar_logic" / "base" / "5_2_route.log")
 
@@ -71,13 +50,13 @@ def main():
     figures = {}
     for corner, (liberty, rc) in CORNERS.items():
         env = dict(os.environ,
-                   EISCAP_ROUTED_ODB=str(STAGES / "5_route.odb"),
+                   EISCAP_ROUTED_ODB=str(stages / "5_route.odb"),
                    EISCAP_CORNER=corner,
                    EISCAP_CORNER_LIB=str(pdk_root / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / liberty),
                    EISCAP_RCX_RULES=str(pdk_root / f"sky130A/libs.tech/openlane/rules.openrcx.sky130A.{rc}.calibre"),
                    EISCAP_FLOW_SDC=str(FLOW_DIR / "sar_logic.sdc"),
                    EISCAP_TIMING_DIR=str(timing))
-        run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", str(THREADS),
+        run_tool(["openroad", "-no_init", "-no_splash", "-exit", "-threads", str(THREADS),
              str(FLOW_DIR / "routed_timing.tcl")], timing / f"{corner}.log", TIMING_TIMEOUT, env)
         read = corner_figures(timing / f"figures_{corner}.txt")
         figures.update({name.replace("_ns", f"_{corner}_ns"): value for name, value in read.items()})

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power at 1 MS/s: analog supply and reference currents of one frame on transistors, and the logic from OpenSTA."""
+"""Power at 1 MS/s: analog supply and reference currents of one frame on transistors, and the routed logic from OpenSTA."""
 
 import os
 import subprocess
@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from eiscap import converter  # noqa: E402
 from eiscap.model import compile_model  # noqa: E402
 from eiscap.bench import ROOT, CLOCK_PERIOD, FRAME_CYCLES, BenchError, Corner, copy_logic, print_figures, run_deck  # noqa: E402
-from eiscap.logic_power import LogicPowerError, logic_power_uw  # noqa: E402
+from eiscap.flow import FlowError, run_flow  # noqa: E402
+from eiscap.logic_power import LogicPowerError, routed_power_uw  # noqa: E402
 
 INPUT = 0.3
 
@@ -20,6 +21,7 @@ INPUT = 0.3
 LOGIC_BENCH = ("rtl/sar_logic.sv", "model/eiscap_model.sv", "tests/logic/logic_tb.sv")
 LOGIC_PARAMS = "tests/cases/model_ideal.params"
 LOGIC_SCOPE = "logic_tb/logic_core"
+FLOW_THREADS = 2
 
 
 def logic_activity(folder):
@@ -53,7 +55,12 @@ def main():
     figures = run_deck(corner.folder, "power", deck)
     converter.decode(figures, corner.vdd)
 
-    logic_uw = logic_power_uw(logic_activity(corner.folder / "logic"), LOGIC_SCOPE, corner.folder / "logic")
+    # The bench routes the logic in its own folder, because benches share no results
+    if not os.environ.get("FLOW_HOME"):
+        raise BenchError("FLOW_HOME is not set")
+    stages = run_flow(os.environ["FLOW_HOME"], corner.folder.resolve() / "flow", FLOW_THREADS)
+    logic_uw = routed_power_uw(stages / "5_route.odb", logic_activity(corner.folder / "logic"), LOGIC_SCOPE,
+                               corner.folder / "logic")
     results = {name: figures[name] for name in ("vdd_uw", "vref_uw", "analog_uw")}
     results.update({"logic_uw": logic_uw, "total_uw": figures["analog_uw"] + logic_uw})
     print_figures(results)
@@ -62,6 +69,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, LogicPowerError, ValueError, OSError, subprocess.SubprocessError) as failure:
+    except (BenchError, FlowError, LogicPowerError, ValueError, OSError, subprocess.SubprocessError) as failure:
         print(f"power failed: {failure}", file=sys.stderr)
         sys.exit(1)

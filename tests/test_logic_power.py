@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from eiscap.logic_power import LogicPowerError, logic_power_uw, read_total_uw
+from eiscap.logic_power import LogicPowerError, check_parasitics, logic_power_uw, read_total_uw
 
 ROOT = Path(__file__).resolve().parents[1]
 SCOPE = "power_tb/dut"
@@ -59,3 +59,19 @@ def test_total_is_read_in_microwatts():
 def test_unreadable_report_fails(report):
     with pytest.raises(LogicPowerError):
         read_total_uw(report)
+
+
+# parasitics of the routed netlist
+@pytest.mark.parametrize("found, unloaded", [(0, 0), (8, 8), (3, 8)])
+def test_unannotated_drivers_that_drive_nothing_pass(found, unloaded):
+    check_parasitics(f"Found {found} unannotated drivers.\ndrivers without loads = {unloaded}\n")
+
+
+@pytest.mark.parametrize("report", ["Found 9 unannotated drivers.\ndrivers without loads = 8\n",
+                                    "Found 1 unannotated drivers.\ndrivers without loads = 0\n",
+                                    "drivers without loads = 8\n",
+                                    "Found 8 unannotated drivers.\n",
+                                    "Found x unannotated drivers.\ndrivers without loads = 8\n"])
+def test_missing_parasitics_or_an_unreadable_report_fails(report):
+    with pytest.raises(LogicPowerError):
+        check_parasitics(report)
