@@ -48,11 +48,17 @@ def main():
     corner = Corner()
     folder = corner.folder.resolve()
 
+    # where the floating top plates sit when the long reset ends
+    release = converter.RESET_RELEASE + LONG_RESET_CYCLES * converter.CLOCK_PERIOD
+    drift = [f"meas tran reset_topp find v(xadc.topp) at={release:.6e}",
+             f"meas tran reset_topn find v(xadc.topn) at={release:.6e}",
+             "echo \"figure reset_topp = $&reset_topp\"", "echo \"figure reset_topn = $&reset_topn\""]
+
     cases = {
         "ordinary": converter.conversion_deck(corner, INPUT, TRIM, TRIM, "second of two frames", frames=2,
                                               previous=PREVIOUS, measures=reads(2, 0), max_step=MAX_STEP),
         "after_reset": converter.conversion_deck(corner, INPUT, TRIM, TRIM, "first frame after a long reset",
-                                                 reset_cycles=LONG_RESET_CYCLES, measures=reads(1, LONG_RESET_CYCLES),
+                                                 reset_cycles=LONG_RESET_CYCLES, measures=reads(1, LONG_RESET_CYCLES) + drift,
                                                  max_step=MAX_STEP),
     }
     jobs = []
@@ -69,7 +75,8 @@ def main():
         code, residue = converter.decode(runs[name], corner.vdd)
         values[name] = float(measure.fractional_codes(numpy.array([code]), numpy.array([residue]), step)[0])
 
-    print_figures({"ordinary_code": values["ordinary"], "after_reset_code": values["after_reset"],
+    print_figures({"reset_topp_v": runs["after_reset"]["reset_topp"], "reset_topn_v": runs["after_reset"]["reset_topn"],
+                   "ordinary_code": values["ordinary"], "after_reset_code": values["after_reset"],
                    "step_uv": step * 1e6, "reset_frame_lsb": abs(values["after_reset"] - values["ordinary"])})
 
 
