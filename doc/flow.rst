@@ -76,7 +76,9 @@ face the comparator and the DAC are timed against it rather than against CLK.
      - 100 fF
    * - RST_N
      - none
-     - at most 5 ns to every reset pin, without clock latency, no hold check
+     - at most 5 ns to the reset pins of the two synchroniser flops, without clock
+       latency, no hold check. The rest of the logic is reset from the second flop, and
+       its recovery and removal are timed against CLK.
      - ``buf_4``
    * - CLK
      - clock
@@ -96,8 +98,9 @@ path to the gate.
 Results
 -------
 
-From ``make flow`` on this machine (about 70 s of wall time on two threads, most of it
-in detailed routing and the two timing sessions):
+From ``python3 benches/flow.py`` on this machine on 2026-12-25, with the synchronised
+reset release (71 s of wall time on two threads, most of it in detailed routing and the
+two timing sessions):
 
 .. list-table::
    :header-rows: 1
@@ -106,17 +109,17 @@ in detailed routing and the two timing sessions):
      - slow
      - fast
    * - Worst setup slack
-     - 4.07 ns (RST_N to the reset pins)
-     - 4.62 ns
+     - 4.42 ns (DP[9] to the DN[9] pin)
+     - 4.98 ns (RST_N to the first synchroniser flop)
    * - Worst hold slack
-     - 0.81 ns
-     - 0.24 ns
+     - 0.20 ns (removal, second synchroniser flop to DOUT[4])
+     - 0.10 ns (removal, second synchroniser flop)
    * - LATCH gate setup slack
-     - 29.90 ns
-     - 30.68 ns
+     - 29.95 ns
+     - 30.69 ns
    * - LATCH gate hold slack
-     - 0.81 ns
-     - 0.24 ns
+     - 0.77 ns
+     - 0.22 ns
    * - Violations after detailed routing
      - 0
      -
@@ -124,12 +127,20 @@ in detailed routing and the two timing sessions):
 Logic power
 -----------
 
-``eiscap.logic_power.logic_power_uw(vcd, scope, folder)`` maps ``rtl/sar_logic.sv`` with
-Yosys onto ``sky130_fd_sc_hd__tt_025C_1v80``, reads the same SDC (for the clock and the
-port loads) and the activity of an Icarus VCD into OpenSTA, and returns the total of
+The power bench routes the logic itself in its own run folder (benches share no
+results), then ``eiscap.logic_power.routed_power_uw(odb, vcd, scope, folder)`` runs
+``scripts/flow/routed_power.tcl`` in OpenROAD. It reads the detailed-routed database with
+the typical Liberty (``sky130_fd_sc_hd__tt_025C_1v80``), extracts the wires with OpenRCX
+at the kit's nominal rules, sources the SDC with the clock tree propagated, reads the
+logic bench's VCD (scope ``logic_tb/logic_core``) and returns the total of
 ``report_power`` in uW. It raises when a tool fails, when no pin takes its activity from
-the VCD (a wrong scope) or when the report cannot be read. ``tests/logic/power_tb.sv``
-dumps four conversions at 1 MS/s with decisions from an LFSR, and on that VCD
-(scope ``power_tb/dut``) the logic takes 32.9 uW, most of it in the registers and the
-50 fF and 100 fF port loads. The netlist is Yosys' own, not the routed one, so clock
-tree and wire capacitance are left out.
+the VCD, when the report cannot be read, or when a driver has no extracted parasitics
+unless it drives nothing. Eight outputs drive nothing in the routed netlist (four spare
+adder outputs, three of the tree's dummy load cells and one tie output), and those are
+the only unannotated drivers.
+
+On the same VCD the routed logic takes 61.0 uW and Yosys' netlist alone 29.1 uW (run by
+hand on 2026-12-25 with the two functions, ``routed_power_uw`` on the database of the
+flow run above and ``logic_power_uw``). The difference is the clock tree and the wires.
+``logic_power_uw`` stays in the package for quick estimates, and the power bench uses
+only the routed figure.
