@@ -183,3 +183,15 @@ The spectrum counted DC and Nyquist at half their power
    Cause: ``bin_powers`` halved the two edge bins twice over, which a Parseval test on
    a known record showed. Fix: each edge bin is taken once, and a tone exactly at
    Nyquist is refused. A test that had encoded the wrong 60.0 dB now expects 56.99 dB.
+
+The power testbench lost its reset
+----------------------------------
+
+Once the reset release went through two synchroniser flops, the power testbench never
+finished. It started with ``RST_N = 1'b0`` as a declaration and released reset before the
+first clock edge. An initialiser makes no event in Icarus, so the synchroniser was
+never cleared, and it clocked itself from unknown to ``11``. The logic's own reset line
+then rose from unknown to 1 without ever being 0, and the counter stayed unknown, so
+SAMPLE never rose. A real reset always has a falling edge, so the testbench now holds
+RST_N low over a clock edge and releases it in a low phase. The logic bench, the reset
+test and the model's harness already did.
