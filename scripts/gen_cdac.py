@@ -12,10 +12,11 @@ MSB_UNITS = {9: 32, 8: 16, 7: 8, 6: 4, 5: 2}
 LSB_UNITS = {4: 32, 3: 16, 2: 8, 1: 4, 0: 2}
 TRIM_UNITS = {3: 8, 2: 4, 1: 2, 0: 1}
 
-# Cx units taken from bits 9 and 8, whose trial states are opposite on each side.
-# 12 units cover the sampler, preamp and extracted wiring load on TOP at cap low.
-# Ten gave 1.218 V of full scale at fast_hot, too close to the 1.21 V aim.
-CX_UNITS = {9: 6, 8: 6}
+# Cx units taken from bits 9 and 8, whose trial states are opposite on each side, so an
+# equal split adds no offset and Cx moves in steps of two units. The fixed unit on TOP
+# takes back one unit of the input's share, which puts full scale between the steps.
+CX_UNITS = {9: 4, 8: 4}
+FIXED_UNITS = 1
 
 
 def junction(width, ext=0.29):
@@ -48,6 +49,12 @@ def build():
         out += capacitors(f"Cm{bit}", units - CX_UNITS.get(bit, 0), "TOP", f"B{bit}")
     for bit, units in CX_UNITS.items():
         out += capacitors(f"Cx{bit}", units, "TOP", f"X{bit}")
+
+    out.append("")
+    out.append("* fixed unit, never driven")
+    out.append("* The top plate goes to TOP, so the bottom plate's parasitic to substrate")
+    out.append("* lies between VSS and VSS and does not load TOP.")
+    out += capacitors("Cf", FIXED_UNITS, "TOP", "VSS")
 
     out.append("")
     out.append("* bridge, bottom plate on TOP so its parasitic only costs gain")

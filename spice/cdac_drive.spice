@@ -125,15 +125,15 @@ XIp0n B0 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 as=0.1218 ad=0.1218 ps=
 * Cx plates: on VIN while xs is high, then a three-state driver follows the bit
 XSx9n X9 xs VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low Vt so mid-rail VIN still passes at ss, 1.62 V
 XSx9p X9 xsb VIN VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XTx9pe xp9 xs VREF VREF sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ enable, wide so the data device sets the edge
-XTx9p X9 p9 xp9 VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 6 units with the enable in series, so wider than its share to keep up with B9
-XTx9n X9 n9 xn9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 6 units with the enable in series, long so X9 does not lead B9
-XTx9ne xn9 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ enable
+XTx9pe xp9 xs VREF VREF sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ enable, wide so the data device sets the edge
+XTx9p X9 p9 xp9 VREF sky130_fd_pr__pfet_01v8_lvt w=0.68 l=0.35 as=0.1972 ad=0.1972 ps=1.94 pd=1.94 $ 4 units with the enable in series, so wider than its share to keep up with B9
+XTx9n X9 n9 xn9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 4 units with the enable in series, long so X9 does not lead B9
+XTx9ne xn9 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 as=0.1972 ad=0.1972 ps=1.94 pd=1.94 $ enable
 XSx8n X8 xs VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSx8p X8 xsb VIN VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XTx8pe xp8 xs VREF VREF sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
-XTx8p X8 p8 xp8 VREF sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ 6 units with the enable in series, so wider than its share to keep up with B8
-XTx8n X8 n8 xn8 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ edges matched to B8
-XTx8ne xn8 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XTx8pe xp8 xs VREF VREF sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XTx8p X8 p8 xp8 VREF sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 as=0.319 ad=0.319 ps=2.78 pd=2.78 $ 4 units with the enable in series, so wider than its share to keep up with B8
+XTx8n X8 n8 xn8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 4 units, made longer rather than narrower than 0.42 um, edges matched to B8
+XTx8ne xn8 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 as=0.1972 ad=0.1972 ps=1.94 pd=1.94
 
 .ends cdac_drive

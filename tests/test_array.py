@@ -24,7 +24,7 @@ def table(top, ltop=None):
 
 
 def schematic():
-    units = {"B9": 26, "B8": 10, "B7": 8, "B6": 4, "B5": 2, "X9": 6, "X8": 6}
+    units = {"B9": 28, "B8": 12, "B7": 8, "B6": 4, "B5": 2, "X9": 4, "X8": 4}
     return table({port: 9.0 * count for port, count in units.items()} | {"LTOP": 20.0})
 
 
@@ -64,8 +64,8 @@ def test_extra_on_one_msb_plate():
     # 0.62 fF on B8 raises the share by 0.62 / 558 of each plate's model capacitance
     figures, worst, excess = array.couplings(scaled({"B8": 0.62}), schematic())
     assert worst == "B8"
-    assert excess["B8"] == pytest.approx(0.62 * (1 - 90 / 558), abs=1e-9)
-    assert figures["plate_top_excess_ff"] == pytest.approx(0.62 * (1 - 90 / 558), abs=1e-9)
+    assert excess["B8"] == pytest.approx(0.62 * (1 - 108 / 558), abs=1e-9)
+    assert figures["plate_top_excess_ff"] == pytest.approx(0.62 * (1 - 108 / 558), abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [("B2", "B0"), ("B0", "B2")])
@@ -83,6 +83,17 @@ def test_ground_sums_only_ground_ports():
     figures, _, _ = array.couplings(extracted, schematic())
     assert figures["top_ground_ff"] == pytest.approx(8.0, abs=1e-9)
     assert figures["ltop_ground_ff"] == pytest.approx(2.5, abs=1e-9)
+
+
+def test_fixed_unit_counts_only_its_wiring():
+    # the fixed unit's 9 fF from TOP to VSS is in both netlists, and 0.7 fF of its wiring is not
+    model = schematic()
+    model["TOP"]["VSS"] = 9.0
+    extracted = scaled({})
+    extracted["TOP"]["VSS"] = 9.7
+    figures, _, _ = array.couplings(extracted, model)
+    assert figures["top_ground_ff"] == pytest.approx(0.7, abs=1e-9)
+    assert figures["plate_top_excess_ff"] == pytest.approx(0.0, abs=1e-9)
 
 
 # bad input

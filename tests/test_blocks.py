@@ -25,9 +25,9 @@ def test_dac_difference_adds_the_sides():
     assert blocks.dac_difference(513, light_n, IDEAL, 1.2) == pytest.approx(1.5 / 1024 * 1.2)
 
 
-@pytest.mark.parametrize("vin, code", [(0.0, 512), (0.3, 408), (-0.3, 616), (2.0, 0), (-2.0, 1023)])
+@pytest.mark.parametrize("vin, code", [(0.0, 512), (0.3, 400), (-0.3, 624), (2.0, 0), (-2.0, 1023)])
 def test_final_code_falls_as_the_input_rises(vin, code):
-    # held gain 1 - 12/32 * 0.5 = 0.8125, 2.34375 mV of difference a code
+    # held gain 1 - 8/32 * 0.5 = 0.875, 2.34375 mV of difference a code
     assert blocks.final_code(vin, IDEAL, IDEAL, 1.2) == code
 
 

@@ -40,8 +40,8 @@ READ_AFTER = SET_AFTER + 150e-9
 RESTORE_AFTER = READ_AFTER + 10e-9
 INPUT_MOVES_AFTER = RESTORE_AFTER + 5e-9
 
-# Cx is 12 units against 32 in bit 9, so the held gain is 1 - 12 / 32 of the bit-9 share
-CX_UNITS_PER_BIT9_UNIT = 12 / 32
+# Cx is 8 units against 32 in bit 9, so the held gain is 1 - 8 / 32 of the bit-9 share
+CX_UNITS_PER_BIT9_UNIT = 8 / 32
 FINAL_CODE_RESIDUE_LIMIT = 24
 
 # Nothing moves fast between the edges, and the edges are breakpoints of the PWL sources,

@@ -8,18 +8,19 @@ file mkdir $out
 cd $out
 
 # Unit map of the MSB sub-array, top row first: digits are bits, X and Y the Cx units
-# of bits 9 and 8, and a dot an empty site. The map is point-symmetric, so each capacitor
-# has its centroid at the centre. Edge sites couple more to the TOP strips in extraction,
-# so the pairs were also dealt out to give every bit the same mean coupling per unit.
+# of bits 9 and 8, F the fixed unit from TOP to VSS, and a dot an empty site. Apart from
+# F and the dot the map is point-symmetric, so each bit has its centroid at the centre.
+# Edge sites couple more to the TOP strips in extraction, so the pairs were also dealt
+# out to give every bit the same mean coupling per unit.
 set msb_map {
-    "X9Y68X99"
-    "895YY889"
+    "X9Y68999"
+    "895Y8889"
     "79996879"
-    "999X.779"
+    "999XF779"
     "977.X999"
     "97869997"
-    "988YY598"
-    "99X86Y9X"
+    "9888Y598"
+    "99986Y9X"
 }
 
 # LSB sub-array: the same pattern with bits 4 to 0, then two columns of trim units (a to d
@@ -36,7 +37,7 @@ set lsb_map {
     "44431344d."
 }
 
-set net_of {9 B9 8 B8 7 B7 6 B6 5 B5 X X9 Y X8 4 B4 3 B3 2 B2 1 B1 0 B0 a t3 b t2 c t1 d t0 D VSS}
+set net_of {9 B9 8 B8 7 B7 6 B6 5 B5 X X9 Y X8 F VSS 4 B4 3 B3 2 B2 1 B1 0 B0 a t3 b t2 c t1 d t0 D VSS}
 
 # Bus row below the arrays, for each bottom-plate net
 set bus_row {B9 0 B8 1 B7 2 B6 3 B5 4 X9 5 X8 6 B4 0 B3 1 B2 2 B1 3 B0 4 t3 5 t2 6 t1 7 t0 8}
