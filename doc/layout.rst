@@ -2,8 +2,8 @@ CDAC array layout
 =================
 
 ``cdac_array`` is one side of the capacitor DAC as drawn: every MIM unit of the side
-with its dummies, the bridge, the trim bank with its four switch pairs, the LTOP reset
-switch and all the routing between them. Both sides use the same cell. The bottom-plate
+with its dummies, the fixed unit on TOP, the bridge, the trim bank with its four switch
+pairs, the LTOP reset switch and all the routing between them. Both sides use the same cell. The bottom-plate
 drivers, the Cx input switches and the sample phases stay in the schematic
 ``cdac_drive``, and ``spice/cdac.spice`` joins the two.
 
@@ -34,8 +34,10 @@ sub-array, and the rails run along the bottom edge.
      - Contents
      - Why it is there
    * - MSB sub-array
-     - bits 9 to 5 and the 12 Cx units (6 of bit 9, 6 of bit 8), 62 units on 64 sites
-     - point-symmetric map, so every bit has its centroid at the centre
+     - bits 9 to 5 with the 8 Cx units (4 of bit 9, 4 of bit 8), and the fixed unit,
+       63 units on 64 sites
+     - point-symmetric map, so every bit has its centroid at the centre. The fixed unit
+       and the empty site are the one pair left over, at the centre.
    * - Dummy columns
      - 8 units each, both plates on VSS
      - the edge columns of the MSB sub-array see the same neighbours as the rest, and
@@ -60,6 +62,14 @@ sub-array, and the rails run along the bottom edge.
      - four trim pairs and the LTOP reset pair, NMOS and PMOS 0.42/0.15 um
      - under LSB columns where no track runs, close to the trim units
 
+The fixed unit sits in the MSB sub-array like any other unit. Its top plate is on TOP
+through the column's strip, and its bottom plate goes to the first VSS track of its
+channel. The other way round, the metal3 bottom plate would be on TOP. That plate has
+the larger parasitic to substrate, which would add undriven capacitance beyond the one
+unit that full scale was set with, and it lies beside the plates and tabs of the
+neighbouring units, so it would couple TOP to their bottom-plate nets outside the
+plate_top budget. On VSS its parasitic costs nothing.
+
 Every channel starts and ends with a VSS track, and the gaps between the MSB rows are
 covered by VSS metal3, so the bottom-plate tracks are shielded from the TOP strips.
 The extraction still adds about 7.5% to the capacitance of every MSB unit at tt,
@@ -77,8 +87,8 @@ way and subtracts it, so the MIM model's own capacitance drops out. The trim and
 reset switches are held off.
 
 Run: ``signoff run signoff/cdac_array.toml`` on this commit, extracted layout. DRC and
-LVS pass, the planted fault below is caught, and the area is 8,435 um² a side
-(172.1 um x 49.0 um).
+LVS pass (151 devices), the planted fault below is caught, and the area is 8,405 um² a
+side (171.5 um x 49.0 um).
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +98,10 @@ LVS pass, the planted fault below is caught, and the area is 8,435 um² a side
      - slow_cold
      - fast_hot
      - Limit
-   * - TOP to ground (top_ground_ff)
-     - 16.72
-     - 16.72
-     - 16.72
+   * - TOP to ground beyond the MIM models (top_ground_ff)
+     - 17.20
+     - 17.20
+     - 17.20
      -
    * - LTOP to ground (ltop_ground_ff)
      - 48.60
@@ -104,9 +114,9 @@ LVS pass, the planted fault below is caught, and the area is 8,435 um² a side
      - 0.415
      - at most 0.5
    * - Worst bottom plate to TOP beyond its share (plate_top_excess_ff)
-     - 0.067 (B9)
-     - 0.068 (B9)
-     - 0.068 (B9)
+     - 0.058 (B9)
+     - 0.058 (B9)
+     - 0.059 (B9)
      - at most 0.1
    * - Wiring share of the MSB plates to TOP (plate_top_share_pct, %)
      - 7.50
@@ -123,7 +133,7 @@ from its edge sites, against 7.7% for the other LSB bits, which is about 0.08 LS
 DNL and is left as it is.
 
 The planted fault ``tests/faults/cdac_array_b5_under_top.patch`` runs a second B5 pin
-strap along the top edge, under the TOP bar. The plate_top row then reads 1.33 fF
+strap along the top edge, under the TOP bar. The plate_top row then reads 1.34 fF
 and fails.
 
 The converter on the extracted array
@@ -134,7 +144,9 @@ every converter bench simulates the extracted array, and ``spice/cdac.spice`` no
 longer carries estimated wire loads.
 
 The bridge is sized so that the nominal trim codes sit near the middle of 0 to 15.
-The table gives, at each corner, the trim code where the segment error of one side
+The two tables below were made with 12 units of Cx, before Cx went to 4 + 4 units with
+a fixed unit (see the sections on sizing and on full scale further down). The table
+gives, at each corner, the trim code where the segment error of one side
 crosses zero (from the AC step weights of ``python/eiscap/trim.py``) and the nominal
 pair that the converter benches use, with the drivers of commit 01719ee. Full scale
 is 512 times the LSB found from the codes of the two end points of the DC set
@@ -251,11 +263,14 @@ fast_hot_low_supply, in that order, and full scale is from the end points.
      - Zero crossings at 7.0, 6.2, 6.3, 7.3 and 9.5.
    * - 5.22 um, 12 units
      - Zero crossings at 7.24, 6.56, 6.63, 7.58 and 9.84, and full scale 1.295,
-       1.326, 1.306 and 1.258 V at the first four corners. This is the present
-       design.
-
-Cx therefore stays at 12 units. Ten units would have brought the full scale closer to
-±1.2 V, but with only a few millivolts to spare at the fast corners.
+       1.326, 1.306 and 1.258 V at the first four corners. Kept until the model's
+       ramps read a full scale of ±1.32 to ±1.37 V with the sampler's second cut.
+   * - 5.22 um, 8 units
+     - A trial on the model, not kept. Full scale ±1.26 V at tt and ±1.24 V at
+       fast_hot_low_supply, and about ±1.28 V at slow_cold by the arithmetic of R18
+       in the design review, over the ±1.27 V aim.
+   * - 5.22 um, 8 units and a fixed unit
+     - The present design. Full scale ±1.24 to ±1.26 V on the model (next section).
 
 Failures met
 ------------

@@ -10,17 +10,18 @@ cd $out
 # Unit map of the MSB sub-array, top row first: digits are bits, X and Y the Cx units
 # of bits 9 and 8, F the fixed unit from TOP to VSS, and a dot an empty site. Apart from
 # F and the dot the map is point-symmetric, so each bit has its centroid at the centre.
-# Edge sites couple more to the TOP strips in extraction, so the pairs were also dealt
-# out to give every bit the same mean coupling per unit.
+# A unit's wiring coupling to TOP depends on its site and on the order of the tracks in
+# its channel, so the pairs were swapped on the extracted array until every bit came
+# within 0.03 fF of twice the next one (B9 with X9 against B8 with X8).
 set msb_map {
-    "X9Y68999"
-    "895Y8889"
-    "79996879"
-    "999XF779"
-    "977.X999"
-    "97869997"
-    "9888Y598"
-    "99986Y9X"
+    "99Y69998"
+    "877Y8889"
+    "9X996997"
+    "999XF578"
+    "875.X999"
+    "799699X9"
+    "9888Y778"
+    "89996Y99"
 }
 
 # LSB sub-array: the same pattern with bits 4 to 0, then two columns of trim units (a to d
