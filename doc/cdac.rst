@@ -48,12 +48,13 @@ falling and the rising plate of one side at one decision.
 Results
 -------
 
-Figures from ``signoff sim CONFIG cdac_step --corner CORNER``, where CONFIG includes
-``signoff/eiscap.toml`` (commit c2d5844, with ``cdac_array`` extracted from its layout)
-and adds the ``cdac_step`` bench. The sampler is the first cut. Delays are in ns from
-the code edge to half swing, for the first decision (bit 9 dropped, bit 8 tried), each
-taken on the side where the plate moves that way. ``excursion_v`` includes the restore
-cycle, and the column before it covers the ten decisions alone.
+Figures from ``EISCAP_WORKERS=1 signoff sim signoff/eiscap.toml cdac_step --corner
+tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply -j 2 --samples 0`` on this commit,
+with the sampler's second cut, the schematic drivers and preamp, and ``cdac_array``
+extracted from its layout (Cx at 4 + 4 units with one fixed unit on TOP). Delays are in
+ns from the code edge to half swing, for the first decision (bit 9 dropped, bit 8
+tried), each taken on the side where the plate moves that way. ``excursion_v`` includes
+the restore cycle.
 
 .. list-table::
    :header-rows: 1
@@ -66,87 +67,92 @@ cycle, and the column before it covers the ten decisions alone.
      - Largest rise
      - Largest fall
      - skew_ns
-     - Excursion at a decision (V)
      - excursion_v
      - rail_margin_v
      - settle_lsb
    * - tt
-     - 1.98
-     - 1.12
-     - 1.32
-     - 1.97
+     - 2.21
+     - 1.19
+     - 1.60
+     - 2.42
      - 1.86
      - 2.46
-     - 0.91
-     - 0.040
-     - 0.075
-     - 0.282
+     - 1.23
+     - 0.068
+     - 0.269
      - 0.0006
    * - slow_cold
-     - 2.56
-     - 1.67
-     - 2.13
-     - 2.75
-     - 3.10
-     - 3.39
-     - 1.14
-     - 0.051
-     - 0.097
-     - 0.118
+     - 2.84
+     - 1.73
+     - 2.61
+     - 3.45
+     - 3.27
+     - 3.45
+     - 1.72
+     - 0.083
+     - 0.124
      - 0.0006
    * - slow_hot
-     - 2.93
-     - 1.37
-     - 1.61
-     - 2.91
+     - 3.25
+     - 1.42
+     - 1.96
+     - 3.58
      - 2.35
      - 3.66
-     - 1.99
-     - 0.045
-     - 0.068
+     - 2.16
+     - 0.076
      - 0.122
-     - 0.0002
+     - 0.0006
    * - fast_hot
-     - 1.49
-     - 0.90
+     - 1.68
      - 0.97
-     - 1.36
+     - 1.18
+     - 1.67
      - 1.41
-     - 1.85
-     - 1.00
-     - 0.035
-     - 0.065
-     - 0.293
-     - 0.0004
+     - 1.90
+     - 1.02
+     - 0.064
+     - 0.274
+     - 0.0008
    * - fast_hot_low_supply
-     - 1.49
-     - 0.91
-     - 0.99
-     - 1.36
+     - 1.67
+     - 0.97
+     - 1.19
+     - 1.67
      - 1.42
-     - 1.88
-     - 1.00
-     - 0.034
-     - 0.099
-     - -0.077
-     - 0.0030
+     - 1.92
+     - 1.04
+     - 0.063
+     - 0.120
+     - 0.0029
+
+The skew at slow_cold and slow_hot is larger than with 12 units of Cx (1.14 and 1.99 ns
+in the table of the first cut). It is set on the N side at the first decision, where B8
+falls about 2 ns after B9 rises. Bits 9 and 8 now have 28 and 12 units of their own
+instead of 26 and 10, and their output devices were sized for the old counts. In a
+trial copy with those devices scaled to the new counts (bit 9 pull-up 2.8 um and
+pull-down 0.81 um, bit 8 pull-up 1.8 um and pull-down 0.66 um) and the earlier MSB map,
+the skew at slow_cold fell to 1.01 ns and ``excursion_v`` rose from 0.082 to 0.094 V.
+That change is not in the drivers yet. The excursions and rail margins are no worse
+than before, and no row reads the skew.
+
+The first cut of this table (commit c2d5844, first-cut sampler, 12 units of Cx) gave
+a skew of 0.91, 1.14, 1.99, 1.00 and 1.00 ns and ``excursion_v`` of 0.075, 0.097, 0.068,
+0.065 and 0.099 V at the five corners in the order above.
 
 At the low supply the highest top plate is the sampled input itself (VINP = 1.498 V for
-+1.195 V), so ``rail_margin_v`` cannot exceed about 0.12 V at 1.62 V. It is met at
-slow_cold and slow_hot with 18 and 22 mV to spare. At fast_hot_low_supply it failed,
-and the cause was the sampler, not the drivers: TOPP climbed by about 0.43 mV/ns through
-the hold of the +1.195 V conversion, as the off PMOS switch of the first-cut sampler
-leaked (R9), and after the restore cycle the top plates stood up to 1.70 V. With the
-sampler's second cut (``doc/sampler.rst``) the same bench in ``.ci/run`` on a clean
-clone of commit 6993b66 gives ``rail_margin_v`` of 0.276, 0.124, 0.124, 0.285 and 0.122 V
-at tt, slow_cold, slow_hot, fast_hot and fast_hot_low_supply, and the highest top plate
-at fast_hot_low_supply is the sampled 1.498 V itself (schematic blocks, extracted
-array). The drivers are unchanged.
++1.195 V), so ``rail_margin_v`` cannot exceed about 0.12 V at 1.62 V, and the 0.120 to
+0.124 V of the three low-supply corners is that limit. With the first-cut sampler it
+failed at fast_hot_low_supply, because TOPP climbed by about 0.43 mV/ns through the hold
+as the off PMOS switch leaked (R9) and the top plates stood up to 1.70 V after the
+restore cycle. The sampler's second cut (``doc/sampler.rst``) removed the leak.
 
-The largest excursion is no longer at a decision but in the restore cycle after the
-kept end point, where every plate but B9 falls at once on the P side and drags B9 and
-TOPP down for a few ns. At a decision TOP now moves by at most 51 mV beyond its levels,
-always inward. ``dc_set`` with these drivers is given in the attempts below.
+The largest excursion is not at a decision but in the restore cycle after the kept end
+point, where every plate but B9 falls at once on the P side and drags B9 and TOPP down
+for a few ns. At the decisions alone (read from the same runs' waveforms) TOP moves by
+at most 44, 54, 50, 39 and 30 mV beyond its levels at the five corners, always inward,
+against 40 to 51 mV with 12 units of Cx. ``dc_set`` with the first-cut drivers is given
+in the attempts below.
 
 Attempts
 --------
@@ -232,11 +238,40 @@ cycle.
      - 0.071
    * - 7
      - extracted
-     - X9 and X8 pull-ups at 1.0 and 1.6 um (kept)
+     - X9 and X8 pull-ups at 1.0 and 1.6 um, kept while Cx was 12 units
      - 0.118
      - 0.097
      - 1.14
      - 0.065
+   * - 8
+     - extracted, Cx 4 + 4 and a fixed unit
+     - Cx drivers at two thirds of their width (X9 pull-up 0.68 um, X8 1.1 um),
+       bits 9 and 8 now 28 and 12 units on unchanged drivers, second-cut sampler
+     - 0.124
+     - 0.082
+     - 1.62
+     - not run
+   * - 9
+     - the same
+     - X8 pull-up at 1.3 um, as X8 rose last (3.51 ns, now 3.29 ns)
+     - 0.124
+     - 0.082
+     - 1.62
+     - not run
+   * - 9t
+     - the same
+     - trial copy: bit 9 and bit 8 output devices scaled to 28 and 12 units
+     - 0.124
+     - 0.094
+     - 1.01
+     - not run
+   * - 10
+     - extracted, MSB map re-dealt
+     - attempt 9 on the present map (kept)
+     - 0.124
+     - 0.083
+     - 1.72
+     - 0.064
 
 ``dc_set`` stays met. With attempt 5 on the schematic array it gave 0.94 LSB at tt
 and 1.20 LSB at slow_cold, and the tt run with the drivers as found gave the same codes

@@ -183,3 +183,35 @@ The spectrum counted DC and Nyquist at half their power
    Cause: ``bin_powers`` halved the two edge bins twice over, which a Parseval test on
    a known record showed. Fix: each edge bin is taken once, and a tone exactly at
    Nyquist is refused. A test that had encoded the wrong 60.0 dB now expects 56.99 dB.
+
+Full scale between the steps of Cx
+   Cause: Cx is split equally between bits 9 and 8 so that it adds no offset, which
+   makes it move in steps of two units. With the undriven TOP capacitance at 4 to 6
+   units across the corners, the arithmetic of R18 in the design review puts slow_cold
+   near ±1.28 V with 8 units and the fast corners near ±1.20 V with 6 units. Fix: 4 + 4
+   units of Cx and one fixed unit from TOP to VSS a side, which samples the input like
+   the TOP parasitic and so counts as one unit less of Cx without touching the trial
+   states. The model reads a full scale of ±1.217 to ±1.257 V before trim (CDAC array
+   layout, Full scale), which closes the open note on the full scale above.
+
+Every multiple of 32 came out a quarter of an LSB wide
+   Cause: on the first 4 + 4 map the extraction put bit 9 (B9 with X9) 0.062 fF under
+   its binary share and bit 8 (B8 with X8) 0.040 fF over, so bit 9 was 0.14 fF, about
+   0.24 LSB a side, short of twice bit 8. The trim zeroes the width of code 512, so the
+   other carries of the LSB segment into bit 5 were left 0.2 to 0.36 LSB wide on the
+   model (DNL 0.49 LSB at slow_hot, every worst code a multiple of 32). The 12-unit map
+   had the same pattern, with bit 9 about 0.19 LSB short, and the 0.65 LSB that the
+   8-unit trial read at code 960 was at one of these carries. Fix: point-symmetric pairs of the MSB map
+   were swapped and each map scored on the extracted array, until every bit was within
+   0.03 fF of twice the next one. At tt the model's DNL fell from 0.40 to 0.27 LSB and
+   SNDR rose from 58.1 to 59.0 dB. At tt, slow_cold and slow_hot the multiples of 32 no
+   longer stand out, while the fast corners keep about 0.17 LSB there, which the array
+   does not explain.
+
+Bits 9 and 8 lag with two more units each (open)
+   Cause: bits 9 and 8 keep 28 and 12 units of their own with Cx at 4 + 4 units, on
+   output devices sized for 26 and 10. On the N side B8 now falls about 2 ns after B9
+   rises at the first decision, and ``skew_ns`` rose from 1.14 to 1.72 ns at slow_cold
+   (CDAC drivers, Results). The excursions and rail margins did not get worse. A trial
+   with those devices scaled to the new counts gave 1.01 ns, but it is not in the
+   drivers yet.

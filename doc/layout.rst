@@ -75,8 +75,13 @@ covered by VSS metal3, so the bottom-plate tracks are shielded from the TOP stri
 The extraction still adds about 7.5% to the capacitance of every MSB unit at tt,
 between its own top-plate metal4 and its bottom plate (6.2% at cap high and 9.2% at
 cap low, because the MIM value moves and the wiring does not). That share is the same
-for every MSB unit, so it scales each bit without changing the ratios, and the MSB map
-was dealt out so that every bit also sees the same mean coupling from the edge sites.
+for every MSB unit, so it scales each bit without changing the ratios. What is left
+depends on the site and on the order of the tracks in the unit's channel, which the
+map decides. The point-symmetric pairs of the MSB map were therefore swapped, each map
+scored on the extracted array, until every bit came within 0.03 fF of twice the next
+one (bit 9 counts B9 and X9, bit 8 counts B8 and X8). The first 4 + 4 map left bit 9
+0.14 fF short of twice bit 8, about 0.24 LSB a side, which the model showed as an
+extra 0.2 to 0.36 LSB at every multiple of 32 codes once the trim had zeroed code 512.
 
 Extracted figures
 -----------------
@@ -99,9 +104,9 @@ side (171.5 um x 49.0 um).
      - fast_hot
      - Limit
    * - TOP to ground beyond the MIM models (top_ground_ff)
-     - 17.20
-     - 17.20
-     - 17.20
+     - 17.60
+     - 17.60
+     - 17.60
      -
    * - LTOP to ground (ltop_ground_ff)
      - 48.60
@@ -114,15 +119,20 @@ side (171.5 um x 49.0 um).
      - 0.415
      - at most 0.5
    * - Worst bottom plate to TOP beyond its share (plate_top_excess_ff)
-     - 0.058 (B9)
-     - 0.058 (B9)
-     - 0.059 (B9)
+     - 0.042 (B9)
+     - 0.042 (B9)
+     - 0.043 (B9)
      - at most 0.1
    * - Wiring share of the MSB plates to TOP (plate_top_share_pct, %)
      - 7.50
      - 6.17
-     - 9.23
+     - 9.22
      -
+
+Bit by bit at tt, the wiring leaves bit 9 0.003 fF over twice bit 8, bit 8 within
+0.001 fF of twice bit 7, bit 7 0.025 fF under twice bit 6 and bit 6 0.002 fF under
+twice bit 5. One LSB is about 0.58 fF of MSB capacitance, so the largest of these is
+0.04 LSB.
 
 LTOP carries far more than the 6 fF that the schematic's wire loads assumed. The
 extraction puts 23.8 fF directly between LTOP and ground, and the rest reaches ground
@@ -133,7 +143,7 @@ from its edge sites, against 7.7% for the other LSB bits, which is about 0.08 LS
 DNL and is left as it is.
 
 The planted fault ``tests/faults/cdac_array_b5_under_top.patch`` runs a second B5 pin
-strap along the top edge, under the TOP bar. The plate_top row then reads 1.34 fF
+strap along the top edge, under the TOP bar. The plate_top row then reads 1.42 fF
 and fails.
 
 The converter on the extracted array
@@ -270,7 +280,95 @@ fast_hot_low_supply, in that order, and full scale is from the end points.
        fast_hot_low_supply, and about ±1.28 V at slow_cold by the arithmetic of R18
        in the design review, over the ±1.27 V aim.
    * - 5.22 um, 8 units and a fixed unit
-     - The present design. Full scale ±1.24 to ±1.26 V on the model (next section).
+     - The present design. Full scale ±1.217 to ±1.257 V on the model (next section).
+
+Full scale
+----------
+
+Full scale is set by the part of TOP's capacitance that samples the input and is not
+driven afterwards: the TOP wiring to ground, the fixed unit, and the sampler and
+preamplifier on TOP. The Cx units take that part back, because their bottom plates sit
+on VIN while SAMPLE is high, so they hold no input charge, and then move with their
+bits. Roughly, full scale is VREF x Cd / (Cd - Cx + Cp), where Cd is the capacitance
+the DAC drives and Cp the undriven part. Cx must be split equally between bits 9 and 8,
+whose trial states are opposite on each side, so that it adds no differential offset,
+and it therefore moves in steps of two units. The fixed unit adds one unit to Cp, so
+8 units of Cx with the fixed unit work like 7 units of Cx alone, while the trial states
+stay balanced.
+
+The table gives the model's figures before trim at trim 8, 8 and after the production
+trim, from ``EISCAP_WORKERS=2 signoff sim signoff/eiscap.toml model --corner CORNER -j 1
+--samples 0`` on this commit (the model, with its parameters from the schematic blocks
+and the extracted array). Full scale is 1.2 V x (1022 + gain error) / 1022, because the
+gain error is the span from transition 1 to transition 1023 less 1022 LSB of 2.34 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim (P, N)
+     - Offset before trim (LSB)
+     - Gain error before trim (LSB)
+     - Full scale (V)
+     - INL (LSB)
+     - DNL (LSB)
+     - SNDR (dB)
+   * - tt
+     - 7, 7
+     - 0.25
+     - +35.0
+     - ±1.241
+     - 0.67
+     - 0.27
+     - 59.0
+   * - slow_cold
+     - 6, 6
+     - 0.38
+     - +48.3
+     - ±1.257
+     - 0.26
+     - 0.24
+     - 33.9
+   * - slow_hot
+     - 6, 6
+     - 0.25
+     - +43.5
+     - ±1.251
+     - 0.46
+     - 0.33
+     - 56.5
+   * - fast_hot
+     - 8, 7
+     - 0.25
+     - +18.0
+     - ±1.221
+     - 0.77
+     - 0.38
+     - 57.9
+   * - fast_hot_low_supply
+     - 7, 8
+     - 0.25
+     - +14.5
+     - ±1.217
+     - 0.51
+     - 0.43
+     - 58.7
+
+With 12 units of Cx the same bench read a gain error of +104 to +144 LSB, a full scale
+of ±1.32 to ±1.37 V. The offset ramp has 4 hits a code, so its offset is read in steps
+of 0.125 LSB. Most of what it shows is half the untrimmed width error of code 512 at
+trim 8, 8. With the tt parameter file, the comparator noise and kT/C set to zero and a
+16-hit ramp, the offset is 0.22 LSB at trim 8, 8 and -0.06 LSB at trim 7, 7.
+
+The window of ±1.21 to ±1.27 V leaves about 7 mV at fast_hot_low_supply and 13 mV at
+slow_cold. That is about 3 fF more undriven capacitance on TOP at fast_hot_low_supply,
+or about 7 fF less at slow_cold, so full scale must be read again whenever the sampler
+or the preamplifier input changes.
+
+At fast_hot and fast_hot_low_supply the codes at multiples of 32 read about 0.17 LSB
+wider than the average on the model, although the AC step weights of the MSB array are
+binary within 0.05 LSB there. The array does not explain it, and it was the same on the
+first 4 + 4 map.
 
 Failures met
 ------------
