@@ -126,14 +126,15 @@ the restore cycle.
      - 0.120
      - 0.0029
 
-The skew at slow_cold and slow_hot is larger than with 12 units of Cx (1.14 and 1.99 ns
-in the table of the first cut). It is set on the N side at the first decision, where B8
+The skew at slow_cold and slow_hot is larger than with 12 units of Cx (1.16 ns at
+slow_cold with the same sampler, attempt 7 below, and 1.99 ns at slow_hot in the first
+cut). It is set on the N side at the first decision, where B8
 falls about 2 ns after B9 rises. Bits 9 and 8 now have 28 and 12 units of their own
 instead of 26 and 10, and their output devices were sized for the old counts. In a
 trial copy with those devices scaled to the new counts (bit 9 pull-up 2.8 um and
-pull-down 0.81 um, bit 8 pull-up 1.8 um and pull-down 0.66 um) and the earlier MSB map,
-the skew at slow_cold fell to 1.01 ns and ``excursion_v`` rose from 0.082 to 0.094 V.
-That change is not in the drivers yet. The excursions and rail margins are no worse
+pull-down 0.81 um, bit 8 pull-up 1.8 um and pull-down 0.66 um), the skew fell to 1.01 ns
+at slow_cold and 1.87 ns at slow_hot, while ``excursion_v`` rose from 0.083 to 0.096 V
+at slow_cold and stayed at 0.075 V at slow_hot. That change is not in the drivers yet. The excursions and rail margins are no worse
 than before, and no row reads the skew.
 
 The first cut of this table (commit c2d5844, first-cut sampler, 12 units of Cx) gave
@@ -243,6 +244,13 @@ cycle.
      - 0.097
      - 1.14
      - 0.065
+   * - 7
+     - extracted
+     - attempt 7 again with the sampler's second cut
+     - 0.124
+     - 0.101
+     - 1.16
+     - not run
    * - 8
      - extracted, Cx 4 + 4 and a fixed unit
      - Cx drivers at two thirds of their width (X9 pull-up 0.68 um, X8 1.1 um),
@@ -272,6 +280,13 @@ cycle.
      - 0.083
      - 1.72
      - 0.064
+   * - 10t
+     - extracted, MSB map re-dealt
+     - trial copy: attempt 9t on the present map (slow_hot skew 1.87 ns)
+     - 0.124
+     - 0.096
+     - 1.01
+     - not run
 
 ``dc_set`` stays met. With attempt 5 on the schematic array it gave 0.94 LSB at tt
 and 1.20 LSB at slow_cold, and the tt run with the drivers as found gave the same codes

@@ -211,7 +211,7 @@ Every multiple of 32 came out a quarter of an LSB wide
 Bits 9 and 8 lag with two more units each (open)
    Cause: bits 9 and 8 keep 28 and 12 units of their own with Cx at 4 + 4 units, on
    output devices sized for 26 and 10. On the N side B8 now falls about 2 ns after B9
-   rises at the first decision, and ``skew_ns`` rose from 1.14 to 1.72 ns at slow_cold
+   rises at the first decision, and ``skew_ns`` rose from 1.16 to 1.72 ns at slow_cold
    (CDAC drivers, Results). The excursions and rail margins did not get worse. A trial
    with those devices scaled to the new counts gave 1.01 ns, but it is not in the
    drivers yet.

@@ -131,9 +131,9 @@ XTx9n X9 n9 xn9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=
 XTx9ne xn9 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 as=0.1972 ad=0.1972 ps=1.94 pd=1.94 $ enable
 XSx8n X8 xs VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSx8p X8 xsb VIN VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XTx8pe xp8 xs VREF VREF sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-XTx8p X8 p8 xp8 VREF sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ 4 units with the enable in series, so wider than its share to keep up with B8
+XTx8pe xp8 xs VREF VREF sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ enable, as for X9
+XTx8p X8 p8 xp8 VREF sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ 4 units with the enable in series, wider than its share because X8 rose last at slow_cold
 XTx8n X8 n8 xn8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 4 units, made longer rather than narrower than 0.42 um, edges matched to B8
-XTx8ne xn8 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 as=0.1972 ad=0.1972 ps=1.94 pd=1.94
+XTx8ne xn8 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 as=0.1972 ad=0.1972 ps=1.94 pd=1.94 $ enable, as for X9
 
 .ends cdac_drive
