@@ -360,10 +360,28 @@ of 0.125 LSB. Most of what it shows is half the untrimmed width error of code 51
 trim 8, 8. With the tt parameter file, the comparator noise and kT/C set to zero and a
 16-hit ramp, the offset is 0.22 LSB at trim 8, 8 and -0.06 LSB at trim 7, 7.
 
+The transistors agree. ``EISCAP_WORKERS=2 signoff sim signoff/eiscap.toml dc_set
+--corner CORNER -j 1 --samples 0`` on this commit (schematic blocks, extracted array)
+converts ±1.1953 V to codes 1005 and 18 at tt and to 1015 and 8 at
+fast_hot_low_supply, a full scale of ±1.240 and ±1.216 V, and the DC set is within 0.30
+and 0.27 LSB of its end-point line.
+
 The window of ±1.21 to ±1.27 V leaves about 7 mV at fast_hot_low_supply and 13 mV at
 slow_cold. That is about 3 fF more undriven capacitance on TOP at fast_hot_low_supply,
 or about 7 fF less at slow_cold, so full scale must be read again whenever the sampler
 or the preamplifier input changes.
+
+The trim range holds with mismatch. The ``weights`` bench over 40 samples at tt
+(``EISCAP_WORKERS=2 signoff sim signoff/eiscap.toml weights --corner tt -j 2 --samples
+40``, this commit, extracted array) picks trim codes 6 to 8 on both sides and leaves at
+most 0.099 LSB of segment error after the best trim, against 0.5 LSB in its row. The
+sigma of the untrimmed mid-scale DNL is 0.16 LSB and that of bit 9 against twice bit 8
+is 544 ppm on the P side.
+
+The planted fault ``tests/faults/cdac_array_bit9_unit_dummy.patch`` types one bit 9
+site as a dummy. On the model the trim search then fails, codes 512 to 526 are
+missing, and DNL reads 1 LSB with INL 8.0 LSB at tt and at fast_hot_low_supply (the
+same model command on a patched copy).
 
 At fast_hot and fast_hot_low_supply the codes at multiples of 32 read about 0.17 LSB
 wider than the average on the model, although the AC step weights of the MSB array are
