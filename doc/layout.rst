@@ -2,8 +2,8 @@ CDAC array layout
 =================
 
 ``cdac_array`` is one side of the capacitor DAC as drawn: every MIM unit of the side
-with its dummies, the bridge, the trim bank with its four switch pairs, the LTOP reset
-switch and all the routing between them. Both sides use the same cell. The bottom-plate
+with its dummies, the fixed unit on TOP, the bridge, the trim bank with its four switch
+pairs, the LTOP reset switch and all the routing between them. Both sides use the same cell. The bottom-plate
 drivers, the Cx input switches and the sample phases stay in the schematic
 ``cdac_drive``, and ``spice/cdac.spice`` joins the two.
 
@@ -34,8 +34,10 @@ sub-array, and the rails run along the bottom edge.
      - Contents
      - Why it is there
    * - MSB sub-array
-     - bits 9 to 5 and the 12 Cx units (6 of bit 9, 6 of bit 8), 62 units on 64 sites
-     - point-symmetric map, so every bit has its centroid at the centre
+     - bits 9 to 5 with the 8 Cx units (4 of bit 9, 4 of bit 8), and the fixed unit,
+       63 units on 64 sites
+     - point-symmetric map, so every bit has its centroid at the centre. The fixed unit
+       and the empty site are the one pair left over, at the centre.
    * - Dummy columns
      - 8 units each, both plates on VSS
      - the edge columns of the MSB sub-array see the same neighbours as the rest, and
@@ -60,13 +62,26 @@ sub-array, and the rails run along the bottom edge.
      - four trim pairs and the LTOP reset pair, NMOS and PMOS 0.42/0.15 um
      - under LSB columns where no track runs, close to the trim units
 
+The fixed unit sits in the MSB sub-array like any other unit. Its top plate is on TOP
+through the column's strip, and its bottom plate goes to the first VSS track of its
+channel. The other way round, the metal3 bottom plate would be on TOP. That plate has
+the larger parasitic to substrate, which would add undriven capacitance beyond the one
+unit that full scale was set with, and it lies beside the plates and tabs of the
+neighbouring units, so it would couple TOP to their bottom-plate nets outside the
+plate_top budget. On VSS its parasitic costs nothing.
+
 Every channel starts and ends with a VSS track, and the gaps between the MSB rows are
 covered by VSS metal3, so the bottom-plate tracks are shielded from the TOP strips.
 The extraction still adds about 7.5% to the capacitance of every MSB unit at tt,
 between its own top-plate metal4 and its bottom plate (6.2% at cap high and 9.2% at
 cap low, because the MIM value moves and the wiring does not). That share is the same
-for every MSB unit, so it scales each bit without changing the ratios, and the MSB map
-was dealt out so that every bit also sees the same mean coupling from the edge sites.
+for every MSB unit, so it scales each bit without changing the ratios. What is left
+depends on the site and on the order of the tracks in the unit's channel, which the
+map decides. The point-symmetric pairs of the MSB map were therefore swapped, each map
+scored on the extracted array, until every bit came within 0.03 fF of twice the next
+one (bit 9 counts B9 and X9, bit 8 counts B8 and X8). The first 4 + 4 map left bit 9
+0.14 fF short of twice bit 8, about 0.24 LSB a side, which the model showed as an
+extra 0.2 to 0.36 LSB at every multiple of 32 codes once the trim had zeroed code 512.
 
 Extracted figures
 -----------------
@@ -77,8 +92,8 @@ way and subtracts it, so the MIM model's own capacitance drops out. The trim and
 reset switches are held off.
 
 Run: ``signoff run signoff/cdac_array.toml`` on this commit, extracted layout. DRC and
-LVS pass, the planted fault below is caught, and the area is 8,435 um² a side
-(172.1 um x 49.0 um).
+LVS pass (151 devices), the planted fault below is caught, and the area is 8,405 um² a
+side (171.5 um x 49.0 um).
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +103,10 @@ LVS pass, the planted fault below is caught, and the area is 8,435 um² a side
      - slow_cold
      - fast_hot
      - Limit
-   * - TOP to ground (top_ground_ff)
-     - 16.72
-     - 16.72
-     - 16.72
+   * - TOP to ground beyond the MIM models (top_ground_ff)
+     - 17.60
+     - 17.60
+     - 17.60
      -
    * - LTOP to ground (ltop_ground_ff)
      - 48.60
@@ -104,15 +119,20 @@ LVS pass, the planted fault below is caught, and the area is 8,435 um² a side
      - 0.415
      - at most 0.5
    * - Worst bottom plate to TOP beyond its share (plate_top_excess_ff)
-     - 0.067 (B9)
-     - 0.068 (B9)
-     - 0.068 (B9)
+     - 0.042 (B9)
+     - 0.042 (B9)
+     - 0.043 (B9)
      - at most 0.1
    * - Wiring share of the MSB plates to TOP (plate_top_share_pct, %)
      - 7.50
      - 6.17
-     - 9.23
+     - 9.22
      -
+
+Bit by bit at tt, the wiring leaves bit 9 0.003 fF over twice bit 8, bit 8 within
+0.001 fF of twice bit 7, bit 7 0.025 fF under twice bit 6 and bit 6 0.002 fF under
+twice bit 5. One LSB is about 0.58 fF of MSB capacitance, so the largest of these is
+0.04 LSB.
 
 LTOP carries far more than the 6 fF that the schematic's wire loads assumed. The
 extraction puts 23.8 fF directly between LTOP and ground, and the rest reaches ground
@@ -123,7 +143,7 @@ from its edge sites, against 7.7% for the other LSB bits, which is about 0.08 LS
 DNL and is left as it is.
 
 The planted fault ``tests/faults/cdac_array_b5_under_top.patch`` runs a second B5 pin
-strap along the top edge, under the TOP bar. The plate_top row then reads 1.33 fF
+strap along the top edge, under the TOP bar. The plate_top row then reads 1.42 fF
 and fails.
 
 The converter on the extracted array
@@ -134,7 +154,9 @@ every converter bench simulates the extracted array, and ``spice/cdac.spice`` no
 longer carries estimated wire loads.
 
 The bridge is sized so that the nominal trim codes sit near the middle of 0 to 15.
-The table gives, at each corner, the trim code where the segment error of one side
+The two tables below were made with 12 units of Cx, before Cx went to 4 + 4 units with
+a fixed unit (see the sections on sizing and on full scale further down). The table
+gives, at each corner, the trim code where the segment error of one side
 crosses zero (from the AC step weights of ``python/eiscap/trim.py``) and the nominal
 pair that the converter benches use, with the drivers of commit 01719ee. Full scale
 is 512 times the LSB found from the codes of the two end points of the DC set
@@ -251,11 +273,120 @@ fast_hot_low_supply, in that order, and full scale is from the end points.
      - Zero crossings at 7.0, 6.2, 6.3, 7.3 and 9.5.
    * - 5.22 um, 12 units
      - Zero crossings at 7.24, 6.56, 6.63, 7.58 and 9.84, and full scale 1.295,
-       1.326, 1.306 and 1.258 V at the first four corners. This is the present
-       design.
+       1.326, 1.306 and 1.258 V at the first four corners. Kept until the model's
+       ramps read a full scale of ±1.32 to ±1.37 V with the sampler's second cut.
+   * - 5.22 um, 8 units
+     - A trial on the model, not kept. Full scale ±1.26 V at tt and ±1.24 V at
+       fast_hot_low_supply, and about ±1.28 V at slow_cold by the arithmetic of R18
+       in the design review, over the ±1.27 V aim.
+   * - 5.22 um, 8 units and a fixed unit
+     - The present design. Full scale ±1.217 to ±1.257 V on the model (next section).
 
-Cx therefore stays at 12 units. Ten units would have brought the full scale closer to
-±1.2 V, but with only a few millivolts to spare at the fast corners.
+Full scale
+----------
+
+Full scale is set by the part of TOP's capacitance that samples the input and is not
+driven afterwards: the TOP wiring to ground, the fixed unit, and the sampler and
+preamplifier on TOP. The Cx units take that part back, because their bottom plates sit
+on VIN while SAMPLE is high, so they hold no input charge, and then move with their
+bits. Roughly, full scale is VREF x Cd / (Cd - Cx + Cp), where Cd is the capacitance
+the DAC drives and Cp the undriven part. Cx must be split equally between bits 9 and 8,
+whose trial states are opposite on each side, so that it adds no differential offset,
+and it therefore moves in steps of two units. The fixed unit adds one unit to Cp, so
+8 units of Cx with the fixed unit work like 7 units of Cx alone, while the trial states
+stay balanced.
+
+The table gives the model's figures before trim at trim 8, 8 and after the production
+trim, from ``EISCAP_WORKERS=2 signoff sim signoff/eiscap.toml model --corner CORNER -j 1
+--samples 0`` on this commit (the model, with its parameters from the schematic blocks
+and the extracted array). Full scale is 1.2 V x (1022 + gain error) / 1022, because the
+gain error is the span from transition 1 to transition 1023 less 1022 LSB of 2.34 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim (P, N)
+     - Offset before trim (LSB)
+     - Gain error before trim (LSB)
+     - Full scale (V)
+     - INL (LSB)
+     - DNL (LSB)
+     - SNDR (dB)
+   * - tt
+     - 7, 7
+     - 0.25
+     - +35.0
+     - ±1.241
+     - 0.67
+     - 0.27
+     - 59.0
+   * - slow_cold
+     - 6, 6
+     - 0.38
+     - +48.3
+     - ±1.257
+     - 0.26
+     - 0.24
+     - 33.9
+   * - slow_hot
+     - 6, 6
+     - 0.25
+     - +43.5
+     - ±1.251
+     - 0.46
+     - 0.33
+     - 56.5
+   * - fast_hot
+     - 8, 7
+     - 0.25
+     - +18.0
+     - ±1.221
+     - 0.77
+     - 0.38
+     - 57.9
+   * - fast_hot_low_supply
+     - 7, 8
+     - 0.25
+     - +14.5
+     - ±1.217
+     - 0.51
+     - 0.43
+     - 58.7
+
+With 12 units of Cx the same bench read a gain error of +104 to +144 LSB, a full scale
+of ±1.32 to ±1.37 V. The offset ramp has 4 hits a code, so its offset is read in steps
+of 0.125 LSB. Most of what it shows is half the untrimmed width error of code 512 at
+trim 8, 8. With the tt parameter file, the comparator noise and kT/C set to zero and a
+16-hit ramp, the offset is 0.22 LSB at trim 8, 8 and -0.06 LSB at trim 7, 7.
+
+The transistors agree. ``EISCAP_WORKERS=2 signoff sim signoff/eiscap.toml dc_set
+--corner CORNER -j 1 --samples 0`` on this commit (schematic blocks, extracted array)
+converts ±1.1953 V to codes 1005 and 18 at tt and to 1015 and 8 at
+fast_hot_low_supply, a full scale of ±1.240 and ±1.216 V, and the DC set is within 0.30
+and 0.27 LSB of its end-point line.
+
+The window of ±1.21 to ±1.27 V leaves about 7 mV at fast_hot_low_supply and 13 mV at
+slow_cold. That is about 3 fF more undriven capacitance on TOP at fast_hot_low_supply,
+or about 7 fF less at slow_cold, so full scale must be read again whenever the sampler
+or the preamplifier input changes.
+
+The trim range holds with mismatch. The ``weights`` bench over 40 samples at tt
+(``EISCAP_WORKERS=2 signoff sim signoff/eiscap.toml weights --corner tt -j 2 --samples
+40``, this commit, extracted array) picks trim codes 6 to 8 on both sides and leaves at
+most 0.099 LSB of segment error after the best trim, against 0.5 LSB in its row. The
+sigma of the untrimmed mid-scale DNL is 0.16 LSB and that of bit 9 against twice bit 8
+is 544 ppm on the P side.
+
+The planted fault ``tests/faults/cdac_array_bit9_unit_dummy.patch`` types one bit 9
+site as a dummy. On the model the trim search then fails, codes 512 to 526 are
+missing, and DNL reads 1 LSB with INL 8.0 LSB at tt and at fast_hot_low_supply (the
+same model command on a patched copy).
+
+At fast_hot and fast_hot_low_supply the codes at multiples of 32 read about 0.17 LSB
+wider than the average on the model, although the AC step weights of the MSB array are
+binary within 0.05 LSB there. The array does not explain it, and it was the same on the
+first 4 + 4 map.
 
 Failures met
 ------------
