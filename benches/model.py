@@ -15,13 +15,15 @@ FULL_SCALE = 2.4
 CODES = 1024
 LSB = FULL_SCALE / CODES
 
-# Slow ramps past full scale, which is wider than the ±1.2 V the input pins allow
-# (about ±1.35 V at tt), so the model is taken beyond the pins to reach both end codes.
-# The code-density figures need at least 16 hits a code, the offset and gain far fewer.
-RAMP_END = 1.45
-RAMP_HITS = 20
-UNTRIMMED_HITS = 4
+# Ramps run past the widest full scale seen so far (±1.37 V) and the 100 mV bound on the
+# comparator offset at the input, so both end codes are reached in every mismatch sample.
+RAMP_END = 1.5
+RAMP_HITS = 4
 UNTRIMMED = (8, 8)
+
+# Static linearity: a quiet ramp brackets each transition to a quarter LSB, and each
+# round of bisection halves the brackets, so five leave an error under 0.01 LSB.
+REFINE_ROUNDS = 5
 
 # Coherent sine at -1 dBFS near Nyquist, 1021 cycles in 2048 samples at 1 MS/s
 SINE_SAMPLES = 2048
@@ -30,10 +32,10 @@ SINE_PEAK = FULL_SCALE / 2 * 10 ** (-1 / 20)
 SINE_FREQUENCY = SINE_CYCLES / SINE_SAMPLES * 1e6
 
 
-def ramp(converter, trim_p, trim_n, hits):
-    """Ramp inputs and their codes, hits conversions a code on average."""
-    count = int(round(2 * RAMP_END / LSB * hits))
-    codes = converter.ramp(trim_p, trim_n, -RAMP_END, RAMP_END, count)
+def quiet_ramp(converter, trim_p, trim_n):
+    """Ramp inputs and the codes of a silent converter, RAMP_HITS conversions a nominal LSB."""
+    count = int(round(2 * RAMP_END / LSB * RAMP_HITS))
+    codes = converter.ramp(trim_p, trim_n, -RAMP_END, RAMP_END, count, quiet=True)
     return numpy.linspace(-RAMP_END, RAMP_END, count), numpy.array(codes)
 
 
@@ -60,27 +62,40 @@ def main():
         trim_p, trim_n, trim_error, trim_failed = search.trim_p, search.trim_n, search.error, 0
         trim_conversions = len(search.records)
 
-    inputs, codes = ramp(converter, *UNTRIMMED, UNTRIMMED_HITS)
+    # gain and full scale before trim
+    inputs, codes = quiet_ramp(converter, *UNTRIMMED)
     before = linearity.ramp_offset_gain(inputs, codes, LSB)
+    span = linearity.full_scale(before.first_transition_v, before.last_transition_v)
 
-    inputs, codes = ramp(converter, trim_p, trim_n, RAMP_HITS)
-    after = linearity.density_linearity(codes)
-    save(folder / "ramp.csv", "input_v,code", zip(inputs.tolist(), codes.tolist()))
+    # static linearity after trim, noise and kT/C off
+    inputs, codes = quiet_ramp(converter, trim_p, trim_n)
+    brackets = linearity.bracket_transitions(inputs, codes)
+    brackets = linearity.refine_transitions(lambda points: converter.convert(trim_p, trim_n, points, quiet=True),
+                                            brackets, REFINE_ROUNDS)
+    static = linearity.transition_linearity(brackets)
+    save(folder / "transitions.csv", "code,transition_v,bracket_v",
+         [(code, float(static.transitions[code]), float(brackets.high[code] - brackets.low[code]))
+          for code in range(1, CODES)])
 
     record = converter.sine(trim_p, trim_n, SINE_PEAK, SINE_FREQUENCY, SINE_SAMPLES)
     sndr = spectrum.sndr_db(record, SINE_CYCLES)
     save(folder / "sine.csv", "code", [(code,) for code in record])
 
+    held_lsb = LSB * float(numpy.polyfit(parameters["held_inputs"], parameters["held"], 1)[0])
     figures = {"trim_p": trim_p, "trim_n": trim_n, "trim_failed": trim_failed, "trim_conversions": trim_conversions}
     if not trim_failed:
         figures["trim_error_lsb"] = trim_error
     figures.update({
         "offset_lsb": before.offset_lsb, "gain_error_lsb": before.gain_error_lsb,
+        "full_scale_v": span.smaller_v, "full_scale_max_v": span.larger_v,
+        "full_scale_negative_v": span.negative_v, "full_scale_positive_v": span.positive_v,
         "offset_top_mv": parameters["offset"] * 1e3, "noise_top_uv": parameters["noise"] * 1e6,
-        "held_gain": float(numpy.polyfit(parameters["held_inputs"], parameters["held"], 1)[0]),
+        "held_gain": held_lsb / LSB,
+        "held_table_inl_lsb": linearity.inl_endpoint(parameters["held_inputs"], parameters["held"], held_lsb),
         "droop_max_uv_per_us": float(numpy.max(numpy.abs(parameters["droop"]))),
-        "inl_lsb": after.worst_inl, "inl_code": after.worst_inl_code,
-        "dnl_lsb": after.worst_dnl, "dnl_code": after.worst_dnl_code, "ramp_hits_per_code": after.hits_per_code,
+        "inl_lsb": static.worst_inl, "inl_code": static.worst_inl_code,
+        "dnl_lsb": static.worst_dnl, "dnl_code": static.worst_dnl_code,
+        "inl_estimate_error_lsb": static.estimate_error_lsb, "dnl_estimate_error_lsb": static.estimate_error_lsb,
         "sndr_db": sndr,
     })
     print_figures(figures)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sampler held transfer, droop and top-plate margin through the whole macro, at one corner."""
+"""Sampler held transfer, droop and top-plate margin through the whole macro, and the model on the same inputs, at one corner."""
 
 import os
 import sys
@@ -9,10 +9,10 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from eiscap import converter, inl_endpoint, trim  # noqa: E402
+from eiscap import converter, inl_endpoint, model, trim  # noqa: E402
 from eiscap import sampler as measure  # noqa: E402
 from eiscap.bench import BenchError, Corner, copy_logic, print_figures, run_decks  # noqa: E402
-from eiscap.linearity import endpoint_line  # noqa: E402
+from eiscap.linearity import agreement, endpoint_line  # noqa: E402
 
 FULL_SCALE = 2.4
 CODES = 1024
@@ -94,13 +94,23 @@ def main():
     margin = min(min(runs[index]["low_p"], runs[index]["low_n"],
                      corner.vdd - runs[index]["high_p"], corner.vdd - runs[index]["high_n"]) for index in ends)
 
+    # the model on the same inputs and trim, silent, read the same way
+    front_end, _ = model.build(corner, folder / "model", quiet=True)
+    model_codes, model_residues = front_end.convert_residues(trim_p, trim_n, INPUTS)
+    model_values = measure.fractional_codes(model_codes, model_residues, step)
+    sweep = agreement(values, model_values)
+
     line = gain * (INPUTS - INPUTS[0]) + weighted[0]
     figures = {"trim_p": trim_p, "trim_n": trim_n, "step_uv": step * 1e6,
                "gain_codes_per_v": gain, "held_inl_lsb": held_inl, "converter_inl_lsb": converter_inl}
     for index in range(len(INPUTS)):
         figures[f"point_{index}_lsb"] = weighted[index] - line[index]
+    for index in range(len(INPUTS)):
+        figures[f"model_point_{index}_lsb"] = sweep.differences[index]
     figures.update({"sampler_inl_lsb": inl, "droop_lsb": droop, "top_margin_v": margin,
-                    "sampler_ron_max_ohm": float(numpy.max(ron[:, 1:]))})
+                    "sampler_ron_max_ohm": float(numpy.max(ron[:, 1:])),
+                    "model_inl_lsb": inl_endpoint(INPUTS, model_values, 1.0),
+                    "model_sweep_lsb": sweep.worst, "model_sweep_input_v": float(INPUTS[sweep.worst_index])})
     print_figures(figures)
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from eiscap import spectrum  # noqa: E402
+from eiscap import model, spectrum  # noqa: E402
 from eiscap.bench import TRANSIENT_OPTIONS, BenchError, Corner, print_figures, run_deck  # noqa: E402
 
 COMMON_MODE = 0.9
@@ -88,6 +88,11 @@ def main():
     held = [figures[f"held_{sample}"] for sample in range(SAMPLES)]
     print_figures({"held_amplitude_v": spectrum.tone_amplitude(held, CYCLES),
                    "tracking_sndr_db": spectrum.sndr_db(held, CYCLES)})
+
+    # the model's front end on the same sine and sampling instants
+    front_end = model.tracking_agreement(corner, corner.folder.resolve() / "model", held, AMPLITUDE, FREQUENCY,
+                                         sampling_edge(0), WARM_UP, PERIOD, TRIM)
+    print_figures({"tracking_agreement_lsb": front_end.rms, "tracking_agreement_max_lsb": front_end.worst})
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the Eiscap front end: sampler, both CDAC sides and the comparator.
-// Each top plate tracks its input through the sampler's on-resistance, and the held
-// difference is the transistors' held transfer at that input plus its drift over the hold.
+// Each top plate tracks its input through the sampler's on-resistance and the source's,
+// and the held difference is the transistors' held transfer at that input plus its drift
+// over the hold.
 // At every LATCH edge the comparator sees that value plus the step weights of the code on
 // DP and DN, and decides with its offset and a seeded Gaussian noise. All parameters come
 // from a file written by the model bench from block simulations at one corner and sample.
@@ -30,6 +31,7 @@ module eiscap_model (
     localparam int HELD_INPUT = 3;
     localparam int HELD_VALUE = 4;
     localparam int HELD_SLOPE = 5;
+    localparam int HELD_TRIAL = 6;
 
     // Parameters from the block simulations
     real vref;
@@ -40,15 +42,17 @@ module eiscap_model (
     real cap_n;
     int  ron_points;
     int  held_points;
-    real curve [6 * MAX_POINTS];
+    real curve [7 * MAX_POINTS];
     real held_read_ns;
     real offset;
     real noise;
+    real source_ohm;
 
     // State
     real top_p;
     real top_n;
     real held;
+    real held_trial;
     real droop;
     real hold_time;
     real track_time;
@@ -132,9 +136,21 @@ module eiscap_model (
         read_number(file, "offset", offset);
         expect_name(file, "noise");
         read_number(file, "noise", noise);
-        if ($fscanf(file, "%s", name) == 1) begin
-            $display("model error: %s after the last parameter", name);
-            $fatal(1);
+
+        // optional, for files written before they existed
+        source_ohm = 0.0;
+        for (int i = 0; i < held_points; i++)
+            curve[HELD_TRIAL * MAX_POINTS + i] = curve[HELD_VALUE * MAX_POINTS + i];
+        while ($fscanf(file, "%s", name) == 1) begin
+            if (name == "held_trial") begin
+                for (int i = 0; i < held_points; i++)
+                    read_number(file, "held_trial", curve[HELD_TRIAL * MAX_POINTS + i]);
+            end else if (name == "source_ohm") begin
+                read_number(file, "source_ohm", source_ohm);
+            end else begin
+                $display("model error: %s after the last parameter", name);
+                $fatal(1);
+            end
         end
         $fclose(file);
     endtask
@@ -193,6 +209,11 @@ module eiscap_model (
         return total * vref;
     endfunction
 
+    // TOPP - TOPN with the code now on DP and DN, without noise or offset
+    function real residue();
+        return held + droop * ($realtime - hold_time - held_read_ns) * 1e-9 + dac_difference();
+    endfunction
+
     initial begin
         string path;
         int seed;
@@ -209,6 +230,7 @@ module eiscap_model (
         top_p = 0.9;
         top_n = 0.9;
         held = 0.0;
+        held_trial = 0.0;
         droop = 0.0;
         hold_time = 0.0;
         COMP = 1'b0;
@@ -227,22 +249,28 @@ module eiscap_model (
         real step;
         step = ($realtime - track_time) * 1e-9;
         if (step > 0.0) begin
-            top_p = follow(top_p, last_p, VINP, step, interpolate(VINP, ron_points, RON_INPUT, RON_P, 1) * cap_p);
-            top_n = follow(top_n, last_n, VINN, step, interpolate(VINN, ron_points, RON_INPUT, RON_N, 1) * cap_n);
+            top_p = follow(top_p, last_p, VINP, step,
+                           (interpolate(VINP, ron_points, RON_INPUT, RON_P, 1) + source_ohm) * cap_p);
+            top_n = follow(top_n, last_n, VINN, step,
+                           (interpolate(VINN, ron_points, RON_INPUT, RON_N, 1) + source_ohm) * cap_n);
         end
         last_p = VINP;
         last_n = VINN;
         track_time = $realtime;
     endtask
 
-    // Level-sensitive, so that the first frame, whose SAMPLE is high from reset, tracks too
+    // Level-sensitive, so that the first frame, whose SAMPLE is high from reset, tracks too.
+    // Every look waits for #0, so that a testbench that sets the input at the same instant
+    // has done so before the plates read it.
     always begin
         wait (SAMPLE === 1'b1);
+        #0;
         last_p = VINP;
         last_n = VINN;
         track_time = $realtime;
         while (SAMPLE === 1'b1) begin
             #(TRACK_STEP_NS);
+            #0;
             if (SAMPLE === 1'b1)
                 advance();
         end
@@ -256,6 +284,7 @@ module eiscap_model (
         if (!quiet)
             tracked += gaussian() * $sqrt(BOLTZMANN * kelvin * (1.0 / cap_p + 1.0 / cap_n));
         held = interpolate(tracked, held_points, HELD_INPUT, HELD_VALUE, 0);
+        held_trial = interpolate(tracked, held_points, HELD_INPUT, HELD_TRIAL, 0);
         droop = interpolate(tracked, held_points, HELD_INPUT, HELD_SLOPE, 1);
         hold_time = $realtime;
     end

@@ -5,12 +5,18 @@
 //   dc    TRIMP TRIMN VIN                 one conversion of a differential DC input
 //   ramp  TRIMP TRIMN FROM TO COUNT       COUNT conversions, one DC input a frame
 //   sine  TRIMP TRIMN PEAK FREQUENCY COUNT  COUNT conversions of a running sine
-// The codes go to +codes=FILE, one a line, in the order of the jobs.
+//   track TRIMP TRIMN PEAK FREQUENCY COUNT HOLD
+//                                         as sine, from the next frame, with the sine's
+//                                         time at that frame's hold set to HOLD ns
+// The codes go to +codes=FILE, one a line, in the order of the jobs. With +values=FILE
+// each frame also gives its final residue (TOPP - TOPN with the final code on the DAC,
+// no noise or offset) and its held value in the trial state, in volts.
 module model_converter;
 
     localparam real HALF_PERIOD = 31.25;
     localparam real COMMON_MODE = 0.9;
     localparam real SINE_STEP_NS = 1.0;
+    localparam real TRACK_NS = 8 * HALF_PERIOD;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
@@ -53,25 +59,29 @@ module model_converter;
 
     // One frame: the input and trim for it are set while the previous frame is held,
     // and its code is read while DRDY is high
-    task convert(input int codes);
+    task convert(input int codes, input int values);
         @(posedge DRDY);
         #1;
         $fdisplay(codes, "%0d", DOUT);
+        if (values != 0)
+            $fdisplay(values, "%.9e %.9e", front_end.residue(), front_end.held_trial);
     endtask
 
     initial begin
         string jobs_path;
         string codes_path;
+        string values_path;
         string kind;
         int jobs;
         int codes;
+        int values;
         int trim_p;
         int trim_n;
         int count;
         int conversions;
         real first;
         real second;
-        real value;
+        real hold;
 
         if (!$value$plusargs("jobs=%s", jobs_path) || !$value$plusargs("codes=%s", codes_path)) begin
             $display("model error: +jobs=FILE and +codes=FILE are needed");
@@ -82,6 +92,14 @@ module model_converter;
         if (jobs == 0 || codes == 0) begin
             $display("model error: cannot open %s or %s", jobs_path, codes_path);
             $fatal(1);
+        end
+        values = 0;
+        if ($value$plusargs("values=%s", values_path)) begin
+            values = $fopen(values_path, "w");
+            if (values == 0) begin
+                $display("model error: cannot open %s", values_path);
+                $fatal(1);
+            end
         end
 
         // reset released in a low phase, so the first frame is a full one
@@ -98,23 +116,33 @@ module model_converter;
             TRIMN = trim_n;
             if (kind == "dc") begin
                 set_input(first);
-                convert(codes);
+                convert(codes, values);
                 conversions++;
-            end else if (kind == "ramp" || kind == "sine") begin
+            end else if (kind == "ramp" || kind == "sine" || kind == "track") begin
                 if ($fscanf(jobs, "%f %d", second, count) != 2 || count < 2) begin
                     $display("model error: %s job after %0d conversions is garbled", kind, conversions);
                     $fatal(1);
                 end
-                if (kind == "sine") begin
+                if (kind == "track" && $fscanf(jobs, "%f", hold) != 1) begin
+                    $display("model error: track job after %0d conversions has no hold time", conversions);
+                    $fatal(1);
+                end
+                if (kind != "ramp") begin
                     sine_peak = first;
                     sine_frequency = second;
-                    sine_start = $realtime;
+                    // a track job starts with the next frame, whatever frame is under way
+                    if (kind == "track") begin
+                        @(posedge SAMPLE);
+                        sine_start = $realtime + TRACK_NS - hold;
+                    end else begin
+                        sine_start = $realtime;
+                    end
                     sine_on = 1;
                 end
                 for (int i = 0; i < count; i++) begin
                     if (kind == "ramp")
                         set_input(first + (second - first) * i / (count - 1));
-                    convert(codes);
+                    convert(codes, values);
                     conversions++;
                 end
                 sine_on = 0;
@@ -124,6 +152,8 @@ module model_converter;
             end
         end
         $fclose(codes);
+        if (values != 0)
+            $fclose(values);
         $display("conversions = %0d", conversions);
         $finish;
     end

@@ -25,16 +25,33 @@ def test_dac_difference_adds_the_sides():
     assert blocks.dac_difference(513, light_n, IDEAL, 1.2) == pytest.approx(1.5 / 1024 * 1.2)
 
 
-@pytest.mark.parametrize("vin, code", [(0.0, 512), (0.3, 408), (-0.3, 616), (2.0, 0), (-2.0, 1023)])
+@pytest.mark.parametrize("vin, code", [(0.001, 511), (-0.001, 512), (0.301, 407), (-0.301, 616), (2.0, 0), (-2.0, 1023)])
 def test_final_code_falls_as_the_input_rises(vin, code):
-    # held gain 1 - 12/32 * 0.5 = 0.8125, 2.34375 mV of difference a code
-    assert blocks.final_code(vin, IDEAL, IDEAL, 1.2) == code
+    # held gain 0.8125, 2.34375 mV of difference a code: 0.301 V holds 104.4 codes
+    assert blocks.final_code(vin, IDEAL, IDEAL, 1.2, 0.8125) == code
+
+
+def test_final_code_follows_the_gain():
+    assert blocks.final_code(0.301, IDEAL, IDEAL, 1.2, 0.5) == 447
+    assert blocks.final_code(0.301, IDEAL, IDEAL, 1.2, 1.0) == 383
+
+
+def test_final_code_leaves_a_residue_under_one_code():
+    step = blocks.volts_per_code(IDEAL, IDEAL, 1.2)
+    for vin in numpy.linspace(-1.1, 1.1, 37):
+        code = blocks.final_code(vin, IDEAL, IDEAL, 1.2, 0.82)
+        residue = 0.82 * vin + blocks.dac_difference(code, IDEAL, IDEAL, 1.2)
+        assert -step <= residue < step
+
+
+def test_held_gain_takes_the_mean_cx_share():
+    assert blocks.held_gain(0.17, 0.19) == pytest.approx(0.82)
 
 
 # Deck order
 def test_every_deck_keeps_the_cell_order(tmp_path):
     here = corner(tmp_path)
-    for deck in (blocks.weights_deck(here), blocks.capacitance_deck(here), blocks.comparator_deck(here),
+    for deck in (blocks.weights_deck(here), blocks.weights_deck(here, [8]), blocks.capacitance_deck(here), blocks.comparator_deck(here),
                  blocks.held_deck(here, [512] * blocks.HELD_FRAMES)):
         assert blocks.check_order(deck)
 
@@ -53,36 +70,100 @@ def test_a_deck_out_of_order_or_short_fails(cells):
         blocks.check_order(deck)
 
 
+# Step weights and the Cx share from the deck's figures
+def fake_weights(monkeypatch, trims, cx=(0.17, 0.18)):
+    def run_deck(folder, name, text, timeout):
+        figures = {"cx_p": cx[0], "cx_n": cx[1]}
+        for trim in trims:
+            for side, scale in (("p", 1.0), ("n", 1.1)):
+                figures[f"w{side}_{trim}_base_re"] = 0.01
+                figures[f"w{side}_{trim}_base_im"] = 0.0
+                for bit in range(10):
+                    figures[f"w{side}_{trim}_{bit}_re"] = 0.01 + scale * (trim + 1) * IDEAL[bit]
+                    figures[f"w{side}_{trim}_{bit}_im"] = 0.0
+        return figures
+    monkeypatch.setattr(blocks, "run_deck", run_deck)
+
+
+def test_weights_of_one_trim_fill_every_row(monkeypatch, tmp_path):
+    fake_weights(monkeypatch, [8])
+    weights = blocks.step_weights(corner(tmp_path), tmp_path, trims=[8])
+    assert len(weights.weights_p) == 16
+    assert weights.weights_p[0] == pytest.approx([9 * w for w in IDEAL])
+    assert weights.weights_n[15] == pytest.approx([9.9 * w for w in IDEAL])
+    assert (weights.cx_share_p, weights.cx_share_n) == (0.17, 0.18)
+
+
+def test_weights_of_every_trim_keep_their_rows(monkeypatch, tmp_path):
+    fake_weights(monkeypatch, range(16))
+    weights = blocks.step_weights(corner(tmp_path), tmp_path)
+    assert weights.weights_p[3] == pytest.approx([4 * w for w in IDEAL])
+    assert weights.weights_p[12] == pytest.approx([13 * w for w in IDEAL])
+
+
+@pytest.mark.parametrize("cx", [(0.0, 0.17), (0.17, 0.6)])
+def test_a_cx_share_outside_a_fraction_fails(monkeypatch, tmp_path, cx):
+    fake_weights(monkeypatch, [8], cx)
+    with pytest.raises(BenchError, match="Cx shares"):
+        blocks.step_weights(corner(tmp_path), tmp_path, trims=[8])
+
+
 # Held transfer from the deck's figures
-def fake_held(monkeypatch, residues, early_offset=0.0):
+def fake_held(monkeypatch, residues, early_offset=0.0, trial=None):
     def run_deck(folder, name, text, timeout):
         figures = {}
         for frame, residue in enumerate(residues):
             figures[f"held_{frame}"] = residue
             figures[f"early_{frame}"] = residue - early_offset
+            figures[f"trial_{frame}"] = 0.0 if trial is None else trial[frame]
         return figures
     monkeypatch.setattr(blocks, "run_deck", run_deck)
 
 
+def weights(cx=0.1875):
+    return blocks.StepWeights([IDEAL] * 16, [IDEAL] * 16, cx, cx)
+
+
 def test_held_value_is_the_residue_less_the_dac(monkeypatch, tmp_path):
     residues = [0.001 * (frame - 8) for frame in range(blocks.HELD_FRAMES)]
-    fake_held(monkeypatch, residues, early_offset=1e-6)
-    weights = [IDEAL] * 16
-    held, slope, codes = blocks.held_transfer(corner(tmp_path), weights, weights, tmp_path)
-    for frame, code in enumerate(codes):
+    trial = [0.1 * frame for frame in range(blocks.HELD_FRAMES)]
+    fake_held(monkeypatch, residues, early_offset=1e-6, trial=trial)
+    result = blocks.held_transfer(corner(tmp_path), weights(), tmp_path)
+    for frame, code in enumerate(result.codes):
         expected = residues[frame] - (code - 512) * 2 / 1024 * 1.2
-        assert held[frame] == pytest.approx(expected, abs=1e-12)
+        assert result.held[frame] == pytest.approx(expected, abs=1e-12)
     # a positive input ends on a low code, so its held difference is positive
-    assert held[-1] > 0 > held[0]
-    assert numpy.allclose(slope, 1e-6 / (blocks.READ_AFTER - blocks.DROOP_FROM))
+    assert result.held[-1] > 0 > result.held[0]
+    assert numpy.allclose(result.droop, 1e-6 / (blocks.READ_AFTER - blocks.DROOP_FROM))
+    assert result.trial == pytest.approx(trial)
+
+
+def test_held_codes_come_from_the_cx_share(monkeypatch, tmp_path):
+    fake_held(monkeypatch, [0.0] * blocks.HELD_FRAMES)
+    light = blocks.held_transfer(corner(tmp_path), weights(0.1), tmp_path).codes
+    heavy = blocks.held_transfer(corner(tmp_path), weights(0.3), tmp_path).codes
+    # a larger share holds less of the input, so the end codes sit nearer mid-scale
+    assert light[0] > heavy[0] > 512 > heavy[-1] > light[-1]
+    gain = blocks.held_gain(0.1, 0.1)
+    assert light[-1] == blocks.final_code(blocks.HELD_INPUTS[-1], IDEAL, IDEAL, 1.2, gain)
 
 
 def test_a_residue_far_from_zero_fails(monkeypatch, tmp_path):
     residues = [0.0] * blocks.HELD_FRAMES
-    residues[3] = 0.2
+    residues[3] = 0.02
     fake_held(monkeypatch, residues)
     with pytest.raises(BenchError, match="held frame 3"):
-        blocks.held_transfer(corner(tmp_path), [IDEAL] * 16, [IDEAL] * 16, tmp_path)
+        blocks.held_transfer(corner(tmp_path), weights(), tmp_path)
+
+
+def test_the_held_deck_drives_sample_with_the_logic_edges(tmp_path):
+    deck = blocks.held_deck(corner(tmp_path), [512] * blocks.HELD_FRAMES)
+    sample = next(line for line in deck.splitlines() if line.startswith("Vsample"))
+    assert sample.split()[1] == "sample"
+    times = [float(value) for value in sample[sample.index("(") + 1:-1].split()[::2]]
+    edges = [later - earlier for earlier, later in zip(times, times[1:]) if later - earlier < 1e-9]
+    assert edges and all(edge == pytest.approx(100e-12) for edge in edges)
+    assert "trial_15" in deck
 
 
 # Parameter file
@@ -91,7 +172,8 @@ def parameters():
     return {"vref": 1.2, "kelvin": 300.15, "weights_p": numpy.array([IDEAL] * 16),
             "weights_n": numpy.array([IDEAL] * 16), "cap_p": 7e-13, "cap_n": 6.9e-13,
             "ron": numpy.array([[0.3, 100.0, 110.0], [1.5, 200.0, 210.0]]), "held_inputs": inputs,
-            "held": 0.82 * inputs, "droop": numpy.zeros(16), "held_read_s": 2.125e-7, "offset": -3e-5, "noise": 2e-4}
+            "held": 0.82 * inputs, "droop": numpy.zeros(16), "held_read_s": 2.125e-7, "offset": -3e-5, "noise": 2e-4,
+            "held_trial": 0.81 * inputs, "source_ohm": 100}
 
 
 def test_parameter_file_reads_back(tmp_path):
@@ -103,6 +185,15 @@ def test_parameter_file_reads_back(tmp_path):
     assert values["ron"][1] == pytest.approx([1.5, 200.0, 210.0])
     assert len(values["held"]) == 16
     assert values["held_read"] == [[pytest.approx(212.5)]]
+    assert values["held_trial"][0] == pytest.approx(0.81 * numpy.linspace(-1.2, 1.2, 16))
+    assert values["source_ohm"] == [[100]]
+
+
+def test_a_trial_table_of_the_wrong_length_is_refused(tmp_path):
+    wrong = parameters()
+    wrong["held_trial"] = wrong["held_trial"][:15]
+    with pytest.raises(BenchError, match="trial-state"):
+        blocks.write_parameters(wrong, tmp_path / "model.params")
 
 
 @pytest.mark.parametrize("line", ["weights_p_0 1 2 x", "Held 1 2", "noise", "offset nan"])

@@ -492,3 +492,149 @@ def test_too_few_hits_names_the_bound():
 def test_bad_ramps_raise(change):
     with pytest.raises(ValueError):
         density_linearity(change(ramp_codes(counts_with({}))))
+
+
+# Static linearity from located transitions
+
+from eiscap.linearity import (  # noqa: E402
+    agreement,
+    bracket_transitions,
+    full_scale,
+    refine_transitions,
+    transition_linearity,
+)
+
+LSB_V = 2.4 / 1024
+
+
+def converter_with(widths):
+    """A quiet converter whose code k (1..1022) is widths.get(k, 1) LSB wide, transition 1 at -511 LSB."""
+    edges = numpy.concatenate(([0.0], numpy.cumsum([widths.get(code, 1.0) for code in range(1, 1023)])))
+    edges = (edges - 511) * LSB_V
+
+    def convert(inputs):
+        return numpy.searchsorted(edges, numpy.asarray(inputs, dtype=float), side="right").tolist()
+    return convert, edges
+
+
+def located(widths, step_lsb=0.25, rounds=5):
+    convert, edges = converter_with(widths)
+    inputs = numpy.arange(-530.1 * LSB_V, 530 * LSB_V, step_lsb * LSB_V)
+    brackets = bracket_transitions(inputs, convert(inputs))
+    return transition_linearity(refine_transitions(convert, brackets, rounds)), edges
+
+
+def test_even_converter_has_no_dnl_or_inl():
+    result, edges = located({})
+    assert result.worst_dnl < 0.01
+    assert result.worst_inl < 0.01
+    assert result.lsb_v == pytest.approx(LSB_V, rel=1e-4)
+    assert numpy.allclose(result.transitions[1:], edges, atol=0.005 * LSB_V)
+
+
+@pytest.mark.parametrize("wide, narrow", [(300, 700), (700, 300)])
+def test_transition_dnl_sits_on_its_code(wide, narrow):
+    result, _ = located({wide: 1.5, narrow: 0.5})
+    assert result.dnl[wide] == pytest.approx(0.5, abs=0.01)
+    assert result.dnl[narrow] == pytest.approx(-0.5, abs=0.01)
+    assert result.worst_dnl_code in (wide, narrow)
+    # INL at the transition after the wide code is half an LSB up, until the narrow one
+    sign = 1 if wide < narrow else -1
+    assert result.inl[(wide + narrow) // 2] == pytest.approx(0.5 * sign, abs=0.01)
+    assert result.worst_inl == pytest.approx(0.5, abs=0.01)
+
+
+def test_missing_code_has_dnl_minus_one():
+    result, _ = located({512: 0.0, 513: 2.0})
+    assert result.dnl[512] == pytest.approx(-1, abs=0.01)
+    assert result.dnl[513] == pytest.approx(1, abs=0.01)
+    assert result.worst_dnl == pytest.approx(1, abs=0.01)
+
+
+@pytest.mark.parametrize("rounds, bound", [(0, 0.26), (3, 0.032), (5, 0.008)])
+def test_estimate_error_halves_each_round(rounds, bound):
+    result, edges = located({200: 1.3}, rounds=rounds)
+    assert result.estimate_error_lsb < bound
+    assert result.estimate_error_lsb > bound / 2.2
+    assert numpy.max(numpy.abs(result.transitions[1:] - edges)) / LSB_V <= result.estimate_error_lsb / 2 * 1.001
+
+
+def test_a_bracket_wider_than_one_code_shows_in_the_error():
+    result, _ = located({}, step_lsb=2.0, rounds=0)
+    assert result.estimate_error_lsb == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda codes: codes[::-1],
+        lambda codes: numpy.where(numpy.arange(codes.size) == 2000, codes - 3, codes),
+        lambda codes: numpy.minimum(codes, 1022),
+        lambda codes: numpy.maximum(codes, 1),
+        lambda codes: codes[:-1],
+        lambda codes: numpy.where(numpy.arange(codes.size) == 9, math.nan, codes),
+    ],
+    ids=["falling ramp", "a code falls", "never reaches 1023", "never reaches 0", "one code short", "nan code"],
+)
+def test_a_ramp_that_is_not_quiet_and_rising_fails(change):
+    convert, _ = converter_with({})
+    inputs = numpy.arange(-530 * LSB_V, 530 * LSB_V, 0.25 * LSB_V)
+    with pytest.raises(ValueError):
+        bracket_transitions(inputs, change(numpy.array(convert(inputs), dtype=float)))
+
+
+def test_a_converter_that_returns_too_few_codes_fails():
+    convert, _ = converter_with({})
+    inputs = numpy.arange(-530 * LSB_V, 530 * LSB_V, 0.25 * LSB_V)
+    brackets = bracket_transitions(inputs, convert(inputs))
+    with pytest.raises(ValueError):
+        refine_transitions(lambda points: convert(points)[:-1], brackets, 1)
+
+
+# Full scale
+
+def test_ideal_transitions_give_the_ideal_full_scale():
+    span = full_scale(-511 * LSB_V, 511 * LSB_V)
+    assert span.negative_v == pytest.approx(-1.2)
+    assert span.positive_v == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("shift, smaller, larger", [(+0.01, 1.34, 1.36), (-0.01, 1.34, 1.36)])
+def test_full_scale_picks_the_smaller_end_either_side(shift, smaller, larger):
+    # a 2.7 V span, 1.35 V a side, moved by 10 mV
+    lsb = 2.7 / 1024
+    span = full_scale(-1.35 + lsb + shift, 1.35 - lsb + shift)
+    assert span.negative_v == pytest.approx(-1.35 + shift)
+    assert span.positive_v == pytest.approx(1.35 + shift)
+    assert (span.smaller_v, span.larger_v) == (pytest.approx(smaller), pytest.approx(larger))
+
+
+@pytest.mark.parametrize("first, last", [(0.5, -0.5), (0.2, 0.9), (math.nan, 1.0), (-1.0, -0.5)])
+def test_full_scale_of_bad_transitions_fails(first, last):
+    with pytest.raises(ValueError):
+        full_scale(first, last)
+
+
+# Agreement of two readings
+
+def test_agreement_of_known_differences():
+    result = agreement([1.0, 2.0, 3.0, 4.0], [1.1, 1.7, 3.0, 4.2], unit=0.1)
+    assert result.differences == pytest.approx([1.0, -3.0, 0.0, 2.0])
+    assert result.worst == pytest.approx(3.0)
+    assert result.worst_index == 1
+    assert result.rms == pytest.approx(math.sqrt((1 + 9 + 0 + 4) / 4))
+
+
+@pytest.mark.parametrize("first, second, index", [(0.3, -0.5, 1), (-0.5, 0.3, 0)])
+def test_agreement_picks_the_worst_in_either_order(first, second, index):
+    result = agreement([0.0, 0.0], [first, second])
+    assert result.worst == pytest.approx(0.5)
+    assert result.worst_index == index
+
+
+@pytest.mark.parametrize("reference, other, unit", [([1.0, 2.0], [1.0], 1.0), ([], [], 1.0),
+                                                    ([1.0, math.nan], [1.0, 2.0], 1.0), ([1.0], ["x"], 1.0),
+                                                    ([1.0], [1.0], 0.0), ([1.0], [1.0], -1.0)])
+def test_agreement_of_bad_readings_fails(reference, other, unit):
+    with pytest.raises(ValueError):
+        agreement(reference, other, unit)

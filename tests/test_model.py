@@ -83,3 +83,93 @@ def test_a_garbled_parameter_file_fails(tmp_path):
     path.write_text(path.read_text().replace("cap_p", "cap_q"))
     with pytest.raises(BenchError, match="model failed"):
         Model(path, tmp_path / "run").convert(8, 8, [0.0])
+
+
+# Residues, trial-state held values and the tracking record
+FREQUENCY = 15 / 32 * 1e6
+PEAK = 1.0
+
+
+def test_residues_of_the_ideal_converter(ideal):
+    # 0.3 V is 128 codes above mid-scale, so D = 383 leaves exactly one code below zero
+    codes, residues = ideal.convert_residues(8, 8, [0.3, -0.5, 0.0101])
+    assert list(codes) == [640, 298, 516]
+    step = 2.4 / 1024
+    assert residues == pytest.approx([0.3 - 129 * step, -0.5 + 213 * step, 0.0101 - 5 * step], abs=1e-6)
+    assert all(-step <= residue <= 0 for residue in residues)
+
+
+def test_residues_follow_the_held_gain(tmp_path):
+    path = write(tmp_path)
+    text = path.read_text().splitlines()
+    half = [line if not line.startswith("held ") else
+            " ".join(line.split()[:2] + [f"{float(line.split()[2]) / 2:.9e}"] + line.split()[3:]) for line in text]
+    path.write_text("\n".join(half) + "\n")
+    codes, residues = Model(path, tmp_path / "run").convert_residues(8, 8, [0.602])
+    assert list(codes) == [640]
+    assert residues[0] == pytest.approx(0.301 - 129 * 2.4 / 1024, abs=1e-6)
+
+
+def test_the_track_job_samples_the_sine_at_its_holds(ideal):
+    first = 256.5e-9
+    values = ideal.track(8, 8, PEAK, FREQUENCY, 6, first)
+    expected = PEAK * numpy.sin(2 * numpy.pi * FREQUENCY * (first + 1e-6 * numpy.arange(6)))
+    # 0.1 ns of lag through 100 ohm and 1 pF at a slope of at most 2.9 V/us
+    assert values == pytest.approx(expected, abs=4e-4)
+    later = ideal.track(8, 8, PEAK, FREQUENCY, 6, first + 100e-9)
+    assert numpy.max(numpy.abs(later - values)) > 0.1
+
+
+def test_the_source_resistance_adds_lag(tmp_path):
+    path = write(tmp_path)
+    path.write_text(path.read_text() + "source_ohm 1000\n")
+    values = Model(path, tmp_path / "run").track(8, 8, PEAK, FREQUENCY, 4, 256.5e-9)
+    times = 256.5e-9 + 1e-6 * numpy.arange(4)
+    # 1.1 kohm and 1 pF lag the held value by 1.1 ns
+    lagged = PEAK * numpy.sin(2 * numpy.pi * FREQUENCY * (times - 1.1e-9))
+    assert values == pytest.approx(lagged, abs=2e-4)
+
+
+@pytest.mark.parametrize("text", ["", "1e-3\n", "1e-3 x\n2e-3 0.1\n", "1e-3 nan\n2e-3 0.1\n", "1e-3 0.1 5\n2e-3 0.1\n"])
+def test_a_garbled_values_file_fails(tmp_path, text):
+    from eiscap.model import read_values
+    path = tmp_path / "run.values"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        read_values(path, 2)
+
+
+def test_a_missing_values_file_fails(tmp_path):
+    from eiscap.model import read_values
+    with pytest.raises(BenchError, match="missing"):
+        read_values(tmp_path / "absent.values", 2)
+
+
+def test_a_track_job_without_its_hold_fails(ideal):
+    with pytest.raises(BenchError, match="model failed"):
+        ideal.run([f"track 8 8 {PEAK} {FREQUENCY} 4"], 4)
+
+
+def test_tracking_agreement_reads_the_rms_in_lsb(monkeypatch, tmp_path):
+    from eiscap import model as model_runs
+    inputs = numpy.linspace(-1.5, 1.5, 16)
+    ideal_parameters = {
+        "vref": 1.2, "kelvin": 0.0, "weights_p": numpy.array([IDEAL] * 16), "weights_n": numpy.array([IDEAL] * 16),
+        "cap_p": 1e-12, "cap_n": 1e-12, "ron": numpy.array([[0.3, 100.0, 100.0], [1.5, 100.0, 100.0]]),
+        "held_inputs": inputs, "held": inputs, "droop": numpy.zeros(16), "held_read_s": 2.125e-7,
+        "offset": 0.0, "noise": 0.0, "held_trial": inputs}
+    monkeypatch.setattr(blocks, "parameters", lambda corner, folder, trims, with_comparator: ideal_parameters)
+    first = 256.5e-9
+    times = first + 1e-6 * numpy.arange(32)
+    held = PEAK * numpy.sin(2 * numpy.pi * FREQUENCY * times)
+    same = model_runs.tracking_agreement(None, tmp_path / "same", held, PEAK, FREQUENCY, first, 2, 1e-6, 8)
+    assert same.rms < 0.15
+    # one LSB of the DAC at the top plates is 2.34 mV, and every held value 2 LSB high reads 2
+    step = blocks.volts_per_code(IDEAL, IDEAL, 1.2)
+    high = model_runs.tracking_agreement(None, tmp_path / "high", held + 2 * step, PEAK, FREQUENCY, first, 2, 1e-6, 8)
+    assert high.rms == pytest.approx(2.0, abs=0.15)
+    assert numpy.mean(high.differences) == pytest.approx(-2.0, abs=0.15)
+    with pytest.raises(BenchError, match="once a frame"):
+        model_runs.tracking_agreement(None, tmp_path / "slow", held, PEAK, FREQUENCY, first, 2, 2e-6, 8)
+    with pytest.raises(BenchError, match="trim code"):
+        model_runs.tracking_agreement(None, tmp_path / "trim", held, PEAK, FREQUENCY, first, 2, 1e-6, 7)

@@ -10,12 +10,13 @@ still matches the first four.
 import math
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
 
 from . import sampler as sampler_measure
 from .bench import CLOCK_PERIOD, TRANSIENT_OPTIONS, BenchError, run_deck
-from .trim import BITS, TRIM_CODES, _steps, _trim_states
+from .trim import BITS, TRIM_CODES, _trim_states
 
 COMMON_MODE = 0.9
 FULL_SCALE = 2.4
@@ -25,24 +26,30 @@ CELL_ORDER = ("sampler", "cdac", "cdac", "preamp", "latch")
 # Held deck: 16 frames of half a microsecond, each tracking for 4 cycles. The final code
 # goes on where the first decision would move the DAC, and the held difference is read
 # 150 ns later, when the DAC has long settled. The model carries it to each decision
-# with the drift read between 40 ns after the code change and that point.
+# with the drift read between 40 ns after the code change and that point. A read in the
+# trial state, before the code changes, is kept for comparisons with static-DAC benches.
 HELD_FRAMES = 16
 HELD_TRIM = 8
 END_POINT = FULL_SCALE / 2 - 2 * FULL_SCALE / 1024
 HELD_INPUTS = numpy.linspace(-END_POINT, END_POINT, HELD_FRAMES)
 FRAME = 8 * CLOCK_PERIOD
 TRACK = 4 * CLOCK_PERIOD
-EDGE = 1e-9
 START = 2e-9
+TRIAL_READ_AFTER = 20e-9
 SET_AFTER = CLOCK_PERIOD
 DROOP_FROM = SET_AFTER + 40e-9
 READ_AFTER = SET_AFTER + 150e-9
 RESTORE_AFTER = READ_AFTER + 10e-9
 INPUT_MOVES_AFTER = RESTORE_AFTER + 5e-9
 
-# Cx is 12 units against 32 in bit 9, so the held gain is 1 - 12 / 32 of the bit-9 share
-CX_UNITS_PER_BIT9_UNIT = 12 / 32
-FINAL_CODE_RESIDUE_LIMIT = 24
+# SAMPLE gets the 100 ps edges of the logic's output bridges. With a 1 ns edge the
+# sampler's NMOS and PMOS phases part differently, and the held transfer bowed 0.16 LSB
+# more than in the macro at tt.
+LOGIC_EDGE = 100e-12
+FINAL_CODE_RESIDUE_LIMIT = 6
+
+# The benches drive each input through 100 ohm, which adds to the sampler's on-resistance
+SOURCE_OHM = 100
 
 # Nothing moves fast between the edges, and the edges are breakpoints of the PWL sources,
 # so a 2 ns step ceiling keeps the held values within about 10 uV of a 0.2 ns one at a
@@ -63,11 +70,11 @@ def _trim_nodes(side):
     return " ".join(f"t{side}{bit}" for bit in range(3, -1, -1))
 
 
-def instances(sampler_vref="vref", preamp_sample="sample", latch=True):
+def instances(sampler_vref="vref", preamp_sample="sample", latch=True, dac_sample="sample"):
     """The block instances in the fixed order, on the deck's common node names."""
     lines = [f"Xsampler vinp vinn topp topn sample {sampler_vref} vdd 0 sampler",
-             f"Xdacp topp vinp {_code_nodes('p')} sample {_trim_nodes('p')} 0 vref vdd 0 cdac",
-             f"Xdacn topn vinn {_code_nodes('n')} sample {_trim_nodes('n')} rail vref vdd 0 cdac",
+             f"Xdacp topp vinp {_code_nodes('p')} {dac_sample} {_trim_nodes('p')} 0 vref vdd 0 cdac",
+             f"Xdacn topn vinn {_code_nodes('n')} {dac_sample} {_trim_nodes('n')} rail vref vdd 0 cdac",
              f"Xpreamp topp topn prep pren {preamp_sample} vdd 0 preamp"]
     if latch:
         lines.append("Xlatch prep pren latch comp vdd latchss latch")
@@ -99,18 +106,27 @@ def _static_trim(trim_p, trim_n, level):
 
 
 # Step weights
-def weights_deck(corner):
-    """AC deck of both sides' step weights at every trim code, VREF driven with 1 V.
+class StepWeights(NamedTuple):
+    weights_p: list
+    weights_n: list
+    cx_share_p: float
+    cx_share_n: float
+
+
+def weights_deck(corner, trims=range(TRIM_CODES)):
+    """AC deck of both sides' step weights at the given trim codes, VREF driven with 1 V.
 
     The sampler is off and its clamp has a quiet source of its own, so VREF reaches the
     top plates only through the DAC. Both top plates are held at the common mode through
-    1 Tohm, and the preamp, tail on, loads them as in a conversion.
+    1 Tohm, and the preamp, tail on, loads them as in a conversion. A last run puts both
+    DAC sides in their sample phase, sampler still off, and drives the inputs instead, so
+    each top plate moves by the share of its capacitance that Cx holds.
     """
     vdd = corner.vdd
     lines = ["eiscap model block: step weights", corner.includes("spice/cdac.spice"),
              f"Vdd vdd 0 {vdd}", f"Vref vref 0 dc {corner.vref} ac 1", f"Vsref sref 0 {corner.vref}",
-             f"Vrail rail 0 {corner.vref}", "Vsample sample 0 0", "Vpsample psample 0 0",
-             f"Vinp vinp 0 {COMMON_MODE}", f"Vinn vinn 0 {COMMON_MODE}",
+             f"Vrail rail 0 {corner.vref}", "Vsample sample 0 0", "Vpsample psample 0 0", "Vdsample dsample 0 0",
+             f"Vinp vinp 0 dc {COMMON_MODE} ac 0", f"Vinn vinn 0 dc {COMMON_MODE} ac 0 180",
              "Rtopp topp topdc 1e12", "Rtopn topn topdc 1e12", f"Vtop topdc 0 {COMMON_MODE}",
              "Vlatch latch 0 0", "Vlatchss latchss 0 0"]
     # one pair of code sources a bit, P and N stepped together as trim.pair_weights does
@@ -118,18 +134,43 @@ def weights_deck(corner):
     lines += [f"Vdn{bit} dn{bit} dp{bit} 0" for bit in range(BITS)]
     lines += [f"Vt{bit} tp{bit} 0 0" for bit in range(4)]
     lines += [f"Vtn{bit} tn{bit} tp{bit} 0" for bit in range(4)]
-    lines += instances(sampler_vref="sref", preamp_sample="psample")
+    lines += instances(sampler_vref="sref", preamp_sample="psample", dac_sample="dsample")
     lines += [".control", "set num_threads=1", "set numdgt=10"]
-    for trim in range(TRIM_CODES):
+    for trim in trims:
         lines += _trim_states(corner, trim, [("topp", "p"), ("topn", "n")])
+
+    # Cx share
+    lines += [f"alter vdsample dc = {vdd}", "alter @vref[acmag] = 0", "alter @vinp[acmag] = 1",
+              "alter @vinn[acmag] = 1", "ac lin 1 1meg 1meg",
+              "let cx_p = mag(v(topp))", "let cx_n = mag(v(topn))",
+              "echo \"figure cx_p = $&cx_p\"", "echo \"figure cx_n = $&cx_n\""]
     lines += [".endc", ".end", ""]
     return check_order("\n".join(lines))
 
 
-def step_weights(corner, folder):
-    """Step weights (weights_p, weights_n) as [trim][bit] tables, per volt of VREF."""
-    figures = run_deck(folder, "weights", weights_deck(corner), timeout=900)
-    return tuple(_steps(figures, side) for side in "pn")
+def _bit_steps(figures, side, trim):
+    """Each bit's change of its top plate from the all-low state, as magnitudes."""
+    def phasor(state):
+        name = f"w{side}_{trim}_{state}"
+        return complex(figures[f"{name}_re"], figures[f"{name}_im"])
+    return [abs(phasor(bit) - phasor("base")) for bit in range(BITS)]
+
+
+def step_weights(corner, folder, trims=range(TRIM_CODES)):
+    """Step weights as [trim][bit] tables per volt of VREF, and each side's Cx share.
+
+    With fewer trim codes than all, every row of a table holds the first code's weights.
+    """
+    trims = list(trims)
+    figures = run_deck(folder, "weights", weights_deck(corner, trims), timeout=900)
+    tables = []
+    for side in "pn":
+        steps = {trim: _bit_steps(figures, side, trim) for trim in trims}
+        tables.append([steps.get(trim, steps[trims[0]]) for trim in range(TRIM_CODES)])
+    shares = [figures[f"cx_{side}"] for side in "pn"]
+    if not all(0 < share < 0.5 for share in shares):
+        raise BenchError(f"the Cx shares {shares} are not a fraction of the top plates")
+    return StepWeights(tables[0], tables[1], *shares)
 
 
 # Top-plate capacitance
@@ -171,10 +212,23 @@ def volts_per_code(weights_p, weights_n, vref):
     return (weights_p[9] + weights_n[9]) / 512 * vref
 
 
-def final_code(vin, weights_p, weights_n, vref):
-    """The code a conversion of vin ends on, from the step weights and the held gain."""
-    gain = 1 - CX_UNITS_PER_BIT9_UNIT * (weights_p[9] + weights_n[9]) / 2
-    return int(min(1023, max(0, round(512 - gain * vin / volts_per_code(weights_p, weights_n, vref)))))
+def held_gain(cx_share_p, cx_share_n):
+    """Held difference per volt of input, once Cx has left the input for its bits."""
+    return 1 - (cx_share_p + cx_share_n) / 2
+
+
+def final_code(vin, weights_p, weights_n, vref, gain):
+    """The code D a conversion of vin ends on, for a linear held transfer of the given gain.
+
+    The search is the SAR's own: a trial bit stays when TOPP is below TOPN.
+    """
+    held = gain * vin
+    code = 0
+    for bit in range(BITS - 1, -1, -1):
+        trial = code | 1 << bit
+        if held + dac_difference(trial, weights_p, weights_n, vref) < 0:
+            code = trial
+    return code
 
 
 def _pwl(points):
@@ -193,9 +247,9 @@ def held_deck(corner, codes, max_step=HELD_MAX_STEP):
     sample = [(0, vdd)]
     for hold, start in zip(holds, starts):
         if start > START:
-            sample += [(start, 0), (start + EDGE, vdd)]
-        sample += [(hold, vdd), (hold + EDGE, 0)]
-    lines += [f"Vsample sample_source 0 {_pwl(sample)}", "Rsample sample_source sample 50"]
+            sample += [(start, 0), (start + LOGIC_EDGE, vdd)]
+        sample += [(hold, vdd), (hold + LOGIC_EDGE, 0)]
+    lines.append(f"Vsample sample 0 {_pwl(sample)}")
 
     for side, sign in (("p", 1), ("n", -1)):
         points = [(0, COMMON_MODE + sign * HELD_INPUTS[0] / 2)]
@@ -203,7 +257,7 @@ def held_deck(corner, codes, max_step=HELD_MAX_STEP):
             move = holds[frame - 1] + INPUT_MOVES_AFTER
             points += [(move, COMMON_MODE + sign * HELD_INPUTS[frame - 1] / 2),
                        (move + 10e-9, COMMON_MODE + sign * HELD_INPUTS[frame] / 2)]
-        lines += [f"Vin{side} vin{side}_source 0 {_pwl(points)}", f"Rin{side} vin{side}_source vin{side} 100"]
+        lines += [f"Vin{side} vin{side}_source 0 {_pwl(points)}", f"Rin{side} vin{side}_source vin{side} {SOURCE_OHM}"]
 
     for bit in range(BITS):
         for side in ("p", "n"):
@@ -214,8 +268,8 @@ def held_deck(corner, codes, max_step=HELD_MAX_STEP):
             for hold, code in zip(holds, codes):
                 final = code >> bit & 1 if side == "p" else 1 - (code >> bit & 1)
                 if final != trial:
-                    for time, level in ((hold + SET_AFTER, trial), (hold + SET_AFTER + 0.1e-9, final),
-                                        (hold + RESTORE_AFTER, final), (hold + RESTORE_AFTER + 0.1e-9, trial)):
+                    for time, level in ((hold + SET_AFTER, trial), (hold + SET_AFTER + LOGIC_EDGE, final),
+                                        (hold + RESTORE_AFTER, final), (hold + RESTORE_AFTER + LOGIC_EDGE, trial)):
                         points.append((time, vdd * level))
             lines += [f"Vd{side}{bit} d{side}{bit}_source 0 {_pwl(points)}", f"Rd{side}{bit} d{side}{bit}_source d{side}{bit} 50"]
     lines += _static_trim(HELD_TRIM, HELD_TRIM, vdd)
@@ -225,34 +279,42 @@ def held_deck(corner, codes, max_step=HELD_MAX_STEP):
     lines += [".control", "set num_threads=1", "set numdgt=10", "save topp topn",
               f"tran 0.2n {stop:.6e} 0 {max_step:.3g}", "let held = v(topp) - v(topn)"]
     for frame, hold in enumerate(holds):
-        lines += [f"meas tran held_{frame} find held at={hold + READ_AFTER:.6e}",
-                  f"meas tran early_{frame} find held at={hold + DROOP_FROM:.6e}",
-                  f"echo \"figure held_{frame} = $&held_{frame}\"",
-                  f"echo \"figure early_{frame} = $&early_{frame}\""]
+        for name, after in (("trial", TRIAL_READ_AFTER), ("early", DROOP_FROM), ("held", READ_AFTER)):
+            lines += [f"meas tran {name}_{frame} find held at={hold + after:.6e}",
+                      f"echo \"figure {name}_{frame} = $&{name}_{frame}\""]
     lines += [".endc", ".end", ""]
     return check_order("\n".join(lines))
 
 
-def held_transfer(corner, weights_p, weights_n, folder, max_step=HELD_MAX_STEP):
-    """Held difference in the trial state and its drift, for each of the 16 inputs.
+class HeldTransfer(NamedTuple):
+    held: numpy.ndarray
+    droop: numpy.ndarray
+    trial: numpy.ndarray
+    codes: list
+
+
+def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP):
+    """Held difference referred to the trial state, its drift, and the trial-state reading, for the 16 inputs.
 
     The deck reads TOPP - TOPN with the final code on the DAC. Taking off what the DAC
     moved (from the step weights at the deck's trim code) leaves the value the comparator
     would see in the trial state, which the model adds its own DAC to.
     """
-    codes = [final_code(vin, weights_p[HELD_TRIM], weights_n[HELD_TRIM], corner.vref) for vin in HELD_INPUTS]
+    weights_p, weights_n = weights.weights_p[HELD_TRIM], weights.weights_n[HELD_TRIM]
+    gain = held_gain(weights.cx_share_p, weights.cx_share_n)
+    codes = [final_code(vin, weights_p, weights_n, corner.vref, gain) for vin in HELD_INPUTS]
     figures = run_deck(folder, "held", held_deck(corner, codes, max_step), timeout=3000)
-    per_code = volts_per_code(weights_p[HELD_TRIM], weights_n[HELD_TRIM], corner.vref)
-    held, slope = [], []
+    per_code = volts_per_code(weights_p, weights_n, corner.vref)
+    held, slope, trial = [], [], []
     for frame, code in enumerate(codes):
         residue = figures[f"held_{frame}"]
         if abs(residue) > FINAL_CODE_RESIDUE_LIMIT * per_code:
             raise BenchError(f"held frame {frame}: residue of {residue / per_code:.1f} codes at D = {code}, "
                              "so the final code is not where the weights put it")
-        shift = dac_difference(code, weights_p[HELD_TRIM], weights_n[HELD_TRIM], corner.vref)
-        held.append(residue - shift)
+        held.append(residue - dac_difference(code, weights_p, weights_n, corner.vref))
         slope.append((residue - figures[f"early_{frame}"]) / (READ_AFTER - DROOP_FROM))
-    return numpy.array(held), numpy.array(slope), codes
+        trial.append(figures[f"trial_{frame}"])
+    return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes)
 
 
 # Comparator offset and noise
@@ -326,24 +388,31 @@ def comparator(corner, folder):
 
 
 # All of them, written for the model
-def parameters(corner, folder):
-    """Run every block simulation at the corner and return the model's parameters."""
+def parameters(corner, folder, trims=range(TRIM_CODES), with_comparator=True):
+    """Run the block simulations at the corner and return the model's parameters.
+
+    A record with a static DAC in its trial state needs the weights of one trim code and
+    no comparator, which saves most of the time; offset and noise are then zero.
+    """
     folder = Path(folder)
-    weights_p, weights_n = step_weights(corner, folder / "weights")
+    weights = step_weights(corner, folder / "weights", trims)
     cap_p, cap_n = top_capacitance(corner, folder / "capacitance")
     # the sweep's deck holds the sampler alone, the first cell of the order
     check_order(sampler_measure.on_resistance_deck(corner), least=1)
     ron = sampler_measure.on_resistance(corner, folder / "ron")
-    held, slope, _ = held_transfer(corner, weights_p, weights_n, folder / "held")
-    offset, noise = comparator(corner, folder / "comparator")
+    held = held_transfer(corner, weights, folder / "held")
+    offset, noise = comparator(corner, folder / "comparator") if with_comparator else (0.0, 0.0)
     return {"vref": corner.vref, "kelvin": corner.temp + 273.15,
-            "weights_p": numpy.array(weights_p), "weights_n": numpy.array(weights_n),
+            "weights_p": numpy.array(weights.weights_p), "weights_n": numpy.array(weights.weights_n),
             "cap_p": cap_p, "cap_n": cap_n, "ron": ron,
-            "held_inputs": HELD_INPUTS.copy(), "held": held, "droop": slope,
-            "held_read_s": READ_AFTER, "offset": offset, "noise": noise}
+            "held_inputs": HELD_INPUTS.copy(), "held": held.held, "droop": held.droop,
+            "held_read_s": READ_AFTER, "offset": offset, "noise": noise,
+            "held_trial": held.trial, "source_ohm": SOURCE_OHM, "cx_share": (weights.cx_share_p, weights.cx_share_n)}
 
 
-# Parameter file for the model, one named line a quantity
+# Parameter file for the model, one named line a quantity. The last two are optional, so
+# older files still load: the trial-state held values (the held ones stand in) and the
+# source resistance (0 if absent).
 def write_parameters(parameters, path):
     ron = parameters["ron"]
     lines = [f"vref {parameters['vref']:.9g}", f"kelvin {parameters['kelvin']:.6g}"]
@@ -359,6 +428,12 @@ def write_parameters(parameters, path):
               for vin, value, slope in zip(parameters["held_inputs"], parameters["held"], parameters["droop"])]
     lines += [f"held_read {parameters['held_read_s'] * 1e9:.6f}",
               f"offset {parameters['offset']:.9e}", f"noise {parameters['noise']:.9e}"]
+    if "held_trial" in parameters:
+        if len(parameters["held_trial"]) != len(parameters["held_inputs"]):
+            raise BenchError("the trial-state held values do not match the held inputs")
+        lines.append("held_trial " + " ".join(f"{value:.9e}" for value in parameters["held_trial"]))
+    if "source_ohm" in parameters:
+        lines.append(f"source_ohm {parameters['source_ohm']:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -278,3 +278,154 @@ def ramp_offset_gain(inputs, codes, lsb):
     first = transition(1)
     last = transition(CODE_MAX)
     return OffsetGain((first + last) / 2 / lsb, (last - first) / lsb - (CODE_MAX - 1), first, last)
+
+
+# Static linearity from located transitions
+
+class Transitions(NamedTuple):
+    low: numpy.ndarray
+    high: numpy.ndarray
+
+
+def bracket_transitions(inputs, codes):
+    """Bracket every transition 1..1023 between neighbouring inputs of a noiseless rising ramp.
+
+    Transition k is the least input whose code is k or more. low[k] is the last ramp input
+    below it and high[k] the first at or above it, and index 0 is NaN. A quiet converter
+    gives codes that never fall along a rising ramp, so a fall means the record is not one.
+    """
+    inputs = real_array(inputs, "inputs")
+    codes = code_array(codes, "codes").astype(int)
+    if inputs.size != codes.size:
+        raise ValueError(f"{inputs.size} inputs but {codes.size} codes")
+    if inputs.size < 3 or not numpy.all(numpy.diff(inputs) > 0):
+        raise ValueError("the inputs are not a rising ramp")
+    if numpy.any(numpy.diff(codes) < 0):
+        worst = int(numpy.flatnonzero(numpy.diff(codes) < 0)[0])
+        raise ValueError(f"the code falls from {codes[worst]} to {codes[worst + 1]} along the ramp, "
+                         "so the converter was not quiet")
+    if codes[0] != 0 or codes[-1] != CODE_MAX:
+        raise ValueError(f"the ramp runs from code {codes[0]} to {codes[-1]}, not from 0 to {CODE_MAX}")
+    low = numpy.full(CODE_MAX + 1, numpy.nan)
+    high = numpy.full(CODE_MAX + 1, numpy.nan)
+    for code in range(1, CODE_MAX + 1):
+        first = int(numpy.searchsorted(codes, code, side="left"))
+        low[code] = inputs[first - 1]
+        high[code] = inputs[first]
+    return Transitions(low, high)
+
+
+def refine_transitions(convert, brackets, rounds):
+    """Halve every bracket rounds times with one batch of conversions a round.
+
+    convert takes a list of inputs and returns their codes; it must be noiseless.
+    """
+    low = brackets.low.copy()
+    high = brackets.high.copy()
+    codes_of = numpy.arange(CODE_MAX + 1)
+    for _ in range(int(rounds)):
+        middle = (low[1:] + high[1:]) / 2
+        codes = code_array(convert(middle.tolist()), "codes")
+        if codes.size != middle.size:
+            raise ValueError(f"{middle.size} inputs but {codes.size} codes")
+        above = codes >= codes_of[1:]
+        high[1:] = numpy.where(above, middle, high[1:])
+        low[1:] = numpy.where(above, low[1:], middle)
+    return Transitions(low, high)
+
+
+class StaticLinearity(NamedTuple):
+    transitions: numpy.ndarray
+    dnl: numpy.ndarray
+    inl: numpy.ndarray
+    worst_dnl: float
+    worst_dnl_code: int
+    worst_inl: float
+    worst_inl_code: int
+    lsb_v: float
+    estimate_error_lsb: float
+
+
+def transition_linearity(brackets):
+    """DNL and INL in LSB from bracketed transitions, with the largest error of either estimate.
+
+    Each transition is taken at the middle of its bracket, so it is off by at most half
+    the bracket. A width is the difference of two transitions, and an INL point the
+    distance of one from the line through transitions 1 and 1023, so both are off by at
+    most the widest bracket, which is the estimate's error. The mean LSB and the line are
+    those of transitions 1 and 1023, as in histogram_linearity.
+    """
+    low = real_array(brackets.low[1:], "low")
+    high = real_array(brackets.high[1:], "high")
+    if low.size != CODE_MAX or high.size != CODE_MAX:
+        raise ValueError(f"expected {CODE_MAX} transitions, got {low.size} and {high.size}")
+    if numpy.any(high < low):
+        raise ValueError("a bracket ends below its start")
+    middle = (low + high) / 2
+    if numpy.any(numpy.diff(middle) < -numpy.max(high - low)):
+        raise ValueError("the transitions do not rise with the code")
+    lsb = (middle[-1] - middle[0]) / (CODE_MAX - 1)
+    if not lsb > 0:
+        raise ValueError("transition 1023 is not above transition 1")
+    transitions = numpy.concatenate(([numpy.nan], middle))
+    dnl = numpy.full(CODE_MAX + 1, numpy.nan)
+    dnl[1:CODE_MAX] = numpy.diff(middle) / lsb - 1
+    inl = numpy.full(CODE_MAX + 1, numpy.nan)
+    inl[1:] = (middle - middle[0]) / lsb - numpy.arange(CODE_MAX)
+    worst_dnl_code = int(numpy.nanargmax(numpy.abs(dnl)))
+    worst_inl_code = int(numpy.nanargmax(numpy.abs(inl)))
+    return StaticLinearity(transitions, dnl, inl, float(abs(dnl[worst_dnl_code])), worst_dnl_code,
+                           float(abs(inl[worst_inl_code])), worst_inl_code, float(lsb),
+                           float(numpy.max(high - low) / lsb))
+
+
+# Full scale
+
+class FullScale(NamedTuple):
+    negative_v: float
+    positive_v: float
+    smaller_v: float
+    larger_v: float
+
+
+def full_scale(first_transition_v, last_transition_v):
+    """Negative and positive full-scale inputs from transitions 1 and 1023, in volts.
+
+    The full-scale range is 1024 of the converter's own LSB, so each end lies one LSB
+    beyond its outermost transition: an ideal ±1.2 V converter gives back ±1.2 V.
+    """
+    first = float(first_transition_v)
+    last = float(last_transition_v)
+    if not (math.isfinite(first) and math.isfinite(last)) or not last > first:
+        raise ValueError(f"transition 1023 ({last:g} V) must lie above transition 1 ({first:g} V)")
+    lsb = (last - first) / (CODE_MAX - 1)
+    negative = first - lsb
+    positive = last + lsb
+    if not negative < 0 < positive:
+        raise ValueError(f"full scale {negative:g} to {positive:g} V does not straddle zero")
+    magnitudes = sorted((-negative, positive))
+    return FullScale(negative, positive, magnitudes[0], magnitudes[1])
+
+
+# Agreement of two readings of the same inputs
+
+class Agreement(NamedTuple):
+    differences: numpy.ndarray
+    worst: float
+    worst_index: int
+    rms: float
+
+
+def agreement(reference, other, unit=1.0):
+    """Differences other - reference in the given unit, with the largest magnitude, where it is, and the rms."""
+    unit = float(unit)
+    if not math.isfinite(unit) or unit <= 0:
+        raise ValueError(f"unit must be a positive number, got {unit}")
+    reference = real_array(reference, "reference")
+    other = real_array(other, "other")
+    if reference.size != other.size or reference.size == 0:
+        raise ValueError(f"{reference.size} reference values but {other.size} others")
+    differences = (other - reference) / unit
+    worst_index = int(numpy.argmax(numpy.abs(differences)))
+    return Agreement(differences, float(abs(differences[worst_index])), worst_index,
+                     float(numpy.sqrt(numpy.mean(differences ** 2))))
