@@ -23,13 +23,18 @@ def footer(figure, source):
 
 
 def linearity_plot(run, source, output):
-    table = numpy.loadtxt(run / "ramp.csv", delimiter=",", skiprows=1)
-    result = linearity.density_linearity(table[:, 1].astype(int))
+    table = numpy.loadtxt(run / "transitions.csv", delimiter=",", skiprows=1, ndmin=2)
+    if table.shape != (linearity.CODE_MAX, 3) or not numpy.array_equal(table[:, 0], numpy.arange(1, 1024)):
+        raise ValueError(f"{run / 'transitions.csv'} does not hold transitions 1 to 1023")
+    low = numpy.concatenate(([numpy.nan], table[:, 1] - table[:, 2] / 2))
+    high = numpy.concatenate(([numpy.nan], table[:, 1] + table[:, 2] / 2))
+    result = linearity.transition_linearity(linearity.Transitions(low, high))
     codes = numpy.arange(len(result.dnl))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
     top.plot(codes, result.dnl, lw=0.6)
     top.set_ylabel("DNL (LSB)")
-    top.set_title(f"After trim: DNL {result.worst_dnl:.2f} LSB, INL {result.worst_inl:.2f} LSB (end-point)")
+    top.set_title(f"After trim, noise off: DNL {result.worst_dnl:.2f} LSB, INL {result.worst_inl:.2f} LSB "
+                  f"(end-point, each within {result.estimate_error_lsb:.3f} LSB)", fontsize=9)
     bottom.plot(codes, result.inl, lw=0.8, color="C1")
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("output code")
@@ -92,7 +97,7 @@ def main():
     parser.add_argument("--output", type=Path, default=Path("doc"), help="folder for the PNG files")
     parser.add_argument("--tag", default="", help="suffix of the file names, such as a corner")
     arguments = parser.parse_args()
-    for name in ("ramp.csv", "sine.csv", "trim_records.csv"):
+    for name in ("transitions.csv", "sine.csv", "trim_records.csv"):
         if not (arguments.run / name).is_file():
             parser.error(f"{arguments.run / name} is missing")
     arguments.output.mkdir(parents=True, exist_ok=True)
