@@ -183,3 +183,35 @@ The spectrum counted DC and Nyquist at half their power
    Cause: ``bin_powers`` halved the two edge bins twice over, which a Parseval test on
    a known record showed. Fix: each edge bin is taken once, and a tone exactly at
    Nyquist is refused. A test that had encoded the wrong 60.0 dB now expects 56.99 dB.
+
+The model's held transfer bowed half as much again as the macro's
+   Cause: the held deck drove SAMPLE through 50 ohm with 1 ns edges, while the logic's
+   output bridges give 100 ps. On a slow edge the sampler's NMOS and PMOS phases, which
+   start from inverters with different thresholds, part by a different time, and the
+   channel charge left on TOP changes with the input. At tt the model's table bowed
+   0.52 LSB against its end-point line, while the macro's own final codes and residues
+   from the ``sampler`` bench, read through the same subtraction of the DAC, bowed 0.37
+   LSB. With those 17 final codes put on the held deck, its residues missed the macro's
+   by up to 0.17 LSB at the end points and 0.07 LSB between them. With 100 ps edges
+   they agree within 0.024 LSB. The macro's own trial sequence in place of the jump to
+   the final code changed nothing (0.001 LSB), and neither did the deck's first frame
+   (0.017 LSB). Fix: the deck drives SAMPLE and the code pins with 100 ps edges, and the
+   table bows 0.37 LSB at tt.
+
+The held deck's final codes assumed 12 units of Cx
+   Cause: the code each frame ends on came from the held gain 1 - 12/32 of the bit-9
+   weight, so a redrawn Cx would put every frame several codes off. Fix: the step
+   weights deck also reads the share of each top plate that Cx holds, with both DAC
+   sides in their sample phase and the inputs driven, and the code comes from the SAR's
+   own search on the step weights at that gain. The residues stay within 2.2 codes at
+   tt, and moving the end frames' codes onto zero residue changed the table by at most
+   0.027 LSB.
+
+DNL read the ramp's counting noise
+   Cause: the model's DNL and INL came from a code-density ramp of about 22 hits a code
+   with noise and kT/C on, so every width carried an error of about 0.2 LSB. Fix: the
+   static figures come from a silent model. A ramp of 4 conversions an LSB brackets
+   every transition, five rounds of bisection narrow each bracket to under 0.01 LSB, and
+   the bench prints the widest bracket as ``dnl_estimate_error_lsb``. At tt the DNL fell
+   from 0.29 to 0.11 LSB, and the INL from 0.78 to 0.55 LSB in the same run as the held
+   deck's repair above. SNDR keeps noise and kT/C on.

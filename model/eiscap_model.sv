@@ -47,6 +47,7 @@ module eiscap_model (
     real offset;
     real noise;
     real source_ohm;
+    real extra_lag_ns;
 
     // State
     real top_p;
@@ -139,6 +140,7 @@ module eiscap_model (
 
         // optional, for files written before they existed
         source_ohm = 0.0;
+        extra_lag_ns = 0.0;
         for (int i = 0; i < held_points; i++)
             curve[HELD_TRIAL * MAX_POINTS + i] = curve[HELD_VALUE * MAX_POINTS + i];
         while ($fscanf(file, "%s", name) == 1) begin
@@ -147,6 +149,8 @@ module eiscap_model (
                     read_number(file, "held_trial", curve[HELD_TRIAL * MAX_POINTS + i]);
             end else if (name == "source_ohm") begin
                 read_number(file, "source_ohm", source_ohm);
+            end else if (name == "extra_lag") begin
+                read_number(file, "extra_lag", extra_lag_ns);
             end else begin
                 $display("model error: %s after the last parameter", name);
                 $fatal(1);
@@ -276,11 +280,18 @@ module eiscap_model (
         end
     end
 
+    // The transistors lag the input by extra_lag_ns more than R C gives, so each plate is
+    // taken back along its present slope by that much
+    function real lagged(input real plate, input real vin, input int side, input real cap);
+        return plate - extra_lag_ns * 1e-9 * (vin - plate)
+                       / ((interpolate(vin, ron_points, RON_INPUT, side, 1) + source_ohm) * cap);
+    endfunction
+
     // Hold: the held transfer at the tracked difference, with kT/C of both plates
     always @(negedge SAMPLE) begin
         real tracked;
         advance();
-        tracked = top_p - top_n;
+        tracked = lagged(top_p, VINP, RON_P, cap_p) - lagged(top_n, VINN, RON_N, cap_n);
         if (!quiet)
             tracked += gaussian() * $sqrt(BOLTZMANN * kelvin * (1.0 / cap_p + 1.0 / cap_n));
         held = interpolate(tracked, held_points, HELD_INPUT, HELD_VALUE, 0);

@@ -109,13 +109,18 @@ def test_a_cx_share_outside_a_fraction_fails(monkeypatch, tmp_path, cx):
 
 
 # Held transfer from the deck's figures
-def fake_held(monkeypatch, residues, early_offset=0.0, trial=None):
+def fake_held(monkeypatch, residues, early_offset=0.0, trial=None, lag=1e-9):
+    """Deck figures with a trial-state gain of 0.8 and slewing frames that lag by lag."""
+    trial = list(0.8 * blocks.HELD_INPUTS) if trial is None else list(trial)
+    trial += [-0.8 * slope * lag for slope in blocks.SLEW_SLOPES]
+
     def run_deck(folder, name, text, timeout):
         figures = {}
-        for frame, residue in enumerate(residues):
+        for frame, value in enumerate(trial):
+            residue = residues[frame] if frame < len(residues) else 0.0
             figures[f"held_{frame}"] = residue
             figures[f"early_{frame}"] = residue - early_offset
-            figures[f"trial_{frame}"] = 0.0 if trial is None else trial[frame]
+            figures[f"trial_{frame}"] = value
         return figures
     monkeypatch.setattr(blocks, "run_deck", run_deck)
 
@@ -127,7 +132,7 @@ def weights(cx=0.1875):
 def test_held_value_is_the_residue_less_the_dac(monkeypatch, tmp_path):
     residues = [0.001 * (frame - 8) for frame in range(blocks.HELD_FRAMES)]
     trial = [0.1 * frame for frame in range(blocks.HELD_FRAMES)]
-    fake_held(monkeypatch, residues, early_offset=1e-6, trial=trial)
+    fake_held(monkeypatch, residues, early_offset=1e-6, trial=trial, lag=2e-9)
     result = blocks.held_transfer(corner(tmp_path), weights(), tmp_path)
     for frame, code in enumerate(result.codes):
         expected = residues[frame] - (code - 512) * 2 / 1024 * 1.2
@@ -136,6 +141,28 @@ def test_held_value_is_the_residue_less_the_dac(monkeypatch, tmp_path):
     assert result.held[-1] > 0 > result.held[0]
     assert numpy.allclose(result.droop, 1e-6 / (blocks.READ_AFTER - blocks.DROOP_FROM))
     assert result.trial == pytest.approx(trial)
+    # the trial table rises 0.1 V a frame, against 0.8 V a volt in the slewing frames
+    gain = 0.1 / (blocks.HELD_INPUTS[1] - blocks.HELD_INPUTS[0])
+    assert result.delay == pytest.approx(2e-9 * 0.8 / gain)
+
+
+@pytest.mark.parametrize("lag", [0.4e-9, -0.3e-9, 3e-9])
+def test_the_slewing_frames_give_the_lag(monkeypatch, tmp_path, lag):
+    fake_held(monkeypatch, [0.0] * blocks.HELD_FRAMES, lag=lag)
+    assert blocks.held_transfer(corner(tmp_path), weights(), tmp_path).delay == pytest.approx(lag)
+
+
+def test_an_implausible_lag_fails(monkeypatch, tmp_path):
+    fake_held(monkeypatch, [0.0] * blocks.HELD_FRAMES, lag=-20e-9)
+    with pytest.raises(BenchError, match="lag"):
+        blocks.held_transfer(corner(tmp_path), weights(), tmp_path)
+
+
+def test_extra_lag_takes_off_the_rc_lag_at_mid_scale():
+    # 900 ohm at 0.9 V on P and 1100 on N, 100 ohm of source, 1 pF: 1.1 ns of RC lag
+    ron = numpy.array([[0.3, 500.0, 700.0], [0.9, 900.0, 1100.0], [1.5, 500.0, 700.0]])
+    assert blocks.extra_lag(1.5e-9, ron, 1e-12, 1e-12) == pytest.approx(0.4e-9)
+    assert blocks.extra_lag(0.8e-9, ron, 1e-12, 1e-12) == pytest.approx(-0.3e-9)
 
 
 def test_held_codes_come_from_the_cx_share(monkeypatch, tmp_path):
@@ -163,7 +190,22 @@ def test_the_held_deck_drives_sample_with_the_logic_edges(tmp_path):
     times = [float(value) for value in sample[sample.index("(") + 1:-1].split()[::2]]
     edges = [later - earlier for earlier, later in zip(times, times[1:]) if later - earlier < 1e-9]
     assert edges and all(edge == pytest.approx(100e-12) for edge in edges)
-    assert "trial_15" in deck
+    assert "trial_17" in deck
+
+
+def test_the_slewing_frames_cross_zero_at_the_fall_of_sample(tmp_path):
+    deck = blocks.held_deck(corner(tmp_path), [512] * blocks.HELD_FRAMES)
+    source = next(line for line in deck.splitlines() if line.startswith("Vinp "))
+    values = [float(value) for value in source[source.index("(") + 1:-1].split()]
+    times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
+    frames = blocks.HELD_FRAMES + len(blocks.SLEW_SLOPES)
+    for index, slope in enumerate(blocks.SLEW_SLOPES):
+        frame = blocks.HELD_FRAMES + index
+        fall = blocks.START + frame * blocks.FRAME + blocks.TRACK + blocks.LOGIC_EDGE / 2
+        assert numpy.interp(fall, times, levels) == pytest.approx(blocks.COMMON_MODE, abs=1e-6)
+        later = numpy.interp(fall + 1e-9, times, levels)
+        assert later - blocks.COMMON_MODE == pytest.approx(slope / 2 * 1e-9, abs=1e-6)
+    assert frames == 18
 
 
 # Parameter file

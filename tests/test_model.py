@@ -130,6 +130,16 @@ def test_the_source_resistance_adds_lag(tmp_path):
     assert values == pytest.approx(lagged, abs=2e-4)
 
 
+def test_the_extra_lag_delays_the_held_value(tmp_path):
+    path = write(tmp_path)
+    path.write_text(path.read_text() + "source_ohm 900\nextra_lag 0.5\n")
+    values = Model(path, tmp_path / "run").track(8, 8, PEAK, FREQUENCY, 4, 256.5e-9)
+    times = 256.5e-9 + 1e-6 * numpy.arange(4)
+    # 1 ns of RC and 0.5 ns more
+    lagged = PEAK * numpy.sin(2 * numpy.pi * FREQUENCY * (times - 1.5e-9))
+    assert values == pytest.approx(lagged, abs=2e-4)
+
+
 @pytest.mark.parametrize("text", ["", "1e-3\n", "1e-3 x\n2e-3 0.1\n", "1e-3 nan\n2e-3 0.1\n", "1e-3 0.1 5\n2e-3 0.1\n"])
 def test_a_garbled_values_file_fails(tmp_path, text):
     from eiscap.model import read_values

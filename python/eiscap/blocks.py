@@ -42,6 +42,12 @@ READ_AFTER = SET_AFTER + 150e-9
 RESTORE_AFTER = READ_AFTER + 10e-9
 INPUT_MOVES_AFTER = RESTORE_AFTER + 5e-9
 
+# Two more frames slew the input through zero at the hold, up and then down, at about the
+# steepest slope of a -1 dBFS sine near Nyquist. Their difference gives how far the held
+# value lags the input at the fall of SAMPLE.
+SLEW_SLOPES = (3e6, -3e6)
+SLEW_ENDS_AFTER = 5e-9
+
 # SAMPLE gets the 100 ps edges of the logic's output bridges. With a 1 ns edge the
 # sampler's NMOS and PMOS phases part differently, and the held transfer bowed 0.16 LSB
 # more than in the macro at tt.
@@ -236,13 +242,15 @@ def _pwl(points):
 
 
 def held_deck(corner, codes, max_step=HELD_MAX_STEP):
-    """16 frames of tracking and hold, each with its input's final code put on the DAC."""
+    """16 frames of tracking and hold, each with its input's final code put on the DAC, then the slewing frames."""
     vdd = corner.vdd
+    frames = HELD_FRAMES + len(SLEW_SLOPES)
+    codes = list(codes) + [TRIAL_CODE] * len(SLEW_SLOPES)
     lines = ["eiscap model block: held transfer and droop", corner.includes("spice/cdac.spice"), TRANSIENT_OPTIONS]
     lines += [f"Vdd vdd_source 0 {vdd}", "Rdd vdd_source vdd 1",
               f"Vref vref_source 0 {corner.vref}", "Rref vref_source vref 20", "Vrail rail vref 0"]
 
-    starts = [START + frame * FRAME for frame in range(HELD_FRAMES)]
+    starts = [START + frame * FRAME for frame in range(frames)]
     holds = [start + TRACK for start in starts]
     sample = [(0, vdd)]
     for hold, start in zip(holds, starts):
@@ -251,12 +259,21 @@ def held_deck(corner, codes, max_step=HELD_MAX_STEP):
         sample += [(hold, vdd), (hold + LOGIC_EDGE, 0)]
     lines.append(f"Vsample sample 0 {_pwl(sample)}")
 
+    def differential(frame, time):
+        if frame < HELD_FRAMES:
+            return HELD_INPUTS[frame]
+        middle = holds[frame] + LOGIC_EDGE / 2
+        return SLEW_SLOPES[frame - HELD_FRAMES] * (min(time, middle + SLEW_ENDS_AFTER) - middle)
+
+    inputs = [(0, differential(0, 0))]
+    for frame in range(1, frames):
+        move = holds[frame - 1] + INPUT_MOVES_AFTER
+        inputs += [(move, differential(frame - 1, move)), (move + 10e-9, differential(frame, starts[frame]))]
+        if frame >= HELD_FRAMES:
+            end = holds[frame] + SLEW_ENDS_AFTER
+            inputs += [(starts[frame], differential(frame, starts[frame])), (end, differential(frame, end))]
     for side, sign in (("p", 1), ("n", -1)):
-        points = [(0, COMMON_MODE + sign * HELD_INPUTS[0] / 2)]
-        for frame in range(1, HELD_FRAMES):
-            move = holds[frame - 1] + INPUT_MOVES_AFTER
-            points += [(move, COMMON_MODE + sign * HELD_INPUTS[frame - 1] / 2),
-                       (move + 10e-9, COMMON_MODE + sign * HELD_INPUTS[frame] / 2)]
+        points = [(time, COMMON_MODE + sign * value / 2) for time, value in inputs]
         lines += [f"Vin{side} vin{side}_source 0 {_pwl(points)}", f"Rin{side} vin{side}_source vin{side} {SOURCE_OHM}"]
 
     for bit in range(BITS):
@@ -291,6 +308,7 @@ class HeldTransfer(NamedTuple):
     droop: numpy.ndarray
     trial: numpy.ndarray
     codes: list
+    delay: float
 
 
 def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP):
@@ -314,7 +332,19 @@ def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP):
         held.append(residue - dac_difference(code, weights_p, weights_n, corner.vref))
         slope.append((residue - figures[f"early_{frame}"]) / (READ_AFTER - DROOP_FROM))
         trial.append(figures[f"trial_{frame}"])
-    return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes)
+    return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes, sampling_delay(figures, trial))
+
+
+def sampling_delay(figures, trial):
+    """How long before the fall of SAMPLE the input stood at the held value, from the slewing frames."""
+    middle = HELD_FRAMES // 2
+    gain = (trial[middle] - trial[middle - 1]) / (HELD_INPUTS[middle] - HELD_INPUTS[middle - 1])
+    (up, up_slope), (down, down_slope) = [(figures[f"trial_{HELD_FRAMES + index}"], slope)
+                                          for index, slope in enumerate(SLEW_SLOPES)]
+    delay = -(up - down) / (gain * (up_slope - down_slope))
+    if not -5e-9 < delay < 50e-9:
+        raise BenchError(f"a lag of {delay * 1e9:.2f} ns from the slewing frames is not plausible")
+    return delay
 
 
 # Comparator offset and noise
@@ -402,7 +432,8 @@ def parameters(corner, folder, trims=range(TRIM_CODES), with_comparator=True):
     ron = sampler_measure.on_resistance(corner, folder / "ron")
     held = held_transfer(corner, weights, folder / "held")
     offset, noise = comparator(corner, folder / "comparator") if with_comparator else (0.0, 0.0)
-    return {"vref": corner.vref, "kelvin": corner.temp + 273.15,
+    return {"extra_lag_s": extra_lag(held.delay, ron, cap_p, cap_n),
+            "vref": corner.vref, "kelvin": corner.temp + 273.15,
             "weights_p": numpy.array(weights.weights_p), "weights_n": numpy.array(weights.weights_n),
             "cap_p": cap_p, "cap_n": cap_n, "ron": ron,
             "held_inputs": HELD_INPUTS.copy(), "held": held.held, "droop": held.droop,
@@ -410,9 +441,21 @@ def parameters(corner, folder, trims=range(TRIM_CODES), with_comparator=True):
             "held_trial": held.trial, "source_ohm": SOURCE_OHM, "cx_share": (weights.cx_share_p, weights.cx_share_n)}
 
 
-# Parameter file for the model, one named line a quantity. The last two are optional, so
-# older files still load: the trial-state held values (the held ones stand in) and the
-# source resistance (0 if absent).
+def extra_lag(delay, ron, cap_p, cap_n):
+    """The measured lag less the RC lag that the model's tracking already gives at mid-scale.
+
+    The on-resistance times the top-plate capacitance leaves out the middle node's
+    capacitance and the switches' own, so the transistors lag a little more.
+    """
+    ron = numpy.asarray(ron, dtype=float)
+    lag_p = (numpy.interp(COMMON_MODE, ron[:, 0], ron[:, 1]) + SOURCE_OHM) * cap_p
+    lag_n = (numpy.interp(COMMON_MODE, ron[:, 0], ron[:, 2]) + SOURCE_OHM) * cap_n
+    return float(delay - (lag_p + lag_n) / 2)
+
+
+# Parameter file for the model, one named line a quantity. The last three are optional, so
+# older files still load: the trial-state held values (the held ones stand in), the
+# source resistance and the extra lag (0 if absent).
 def write_parameters(parameters, path):
     ron = parameters["ron"]
     lines = [f"vref {parameters['vref']:.9g}", f"kelvin {parameters['kelvin']:.6g}"]
@@ -434,6 +477,8 @@ def write_parameters(parameters, path):
         lines.append("held_trial " + " ".join(f"{value:.9e}" for value in parameters["held_trial"]))
     if "source_ohm" in parameters:
         lines.append(f"source_ohm {parameters['source_ohm']:.6g}")
+    if "extra_lag_s" in parameters:
+        lines.append(f"extra_lag {parameters['extra_lag_s'] * 1e9:.6f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
