@@ -20,13 +20,17 @@ Equations
 
 While SAMPLE is high each top plate follows its own input through the sampler::
 
-   dV_top/dt = (V_in - V_top) / (R_on(V_in) C_top)
+   dV_top/dt = (V_in - V_top) / ((R_on(V_in) + R_s) C_top)
 
-with R_on the on-resistance of that side's T switch at that input voltage and C_top the
-plate's whole capacitance. The model takes the input as a straight line between looks
-25 ns apart, for which the update is exact, so a near-Nyquist sine is followed as
-closely as the resistance table allows. When SAMPLE falls the differential value
-V_track = V_top,P - V_top,N gets kT/C noise of both plates, and the held difference is::
+with R_on the on-resistance of that side's T switch at that input voltage, R_s the
+100 ohm from which every bench drives each input, and C_top the plate's whole
+capacitance. The model takes the input as a straight line between looks 25 ns apart,
+for which the update is exact, so a near-Nyquist sine is followed as closely as the
+resistance table allows. The transistors lag the input a little more than that R C
+gives, because the middle node of the T switch and the switches' own capacitance are
+left out of it, so when SAMPLE falls each plate is taken back along its present slope
+by the extra lag t_x. The differential value V_track = V_top,P - V_top,N then gets kT/C
+noise of both plates, and the held difference is::
 
    V_held = H(V_track) + S(V_track) (t - t_hold - t_read)
 
@@ -46,6 +50,13 @@ the comparator's input-referred noise exceeds its offset. The noise and kT/C dra
 from a seeded generator (``+seed``), and ``+quiet`` switches both off for comparisons with
 transistor transients, which are silent.
 
+Two more values are read for comparisons with transistor benches. The final residue is
+V_cmp without noise or offset while the final code is on DP and DN, which is what the
+``sampler`` bench reads on transistors as TOPP - TOPN. The trial-state held value is
+H0(V_track), where H0 is the held deck's reading before the code changes, which is what
+the ``tracking`` bench reads with its DAC static. ``+values=FILE`` writes both for every
+frame.
+
 Parameters
 ----------
 
@@ -58,17 +69,27 @@ Parameters
      - AC of both ``cdac`` sides (extracted array and ``cdac_drive``), VREF driven with
        1 V, each bit alone against the all-low state, sampler off and the preamplifier as
        load
+   * - Cx share of each side
+     - the same deck, last run: both DAC sides in their sample phase with the sampler
+       still off, inputs driven with 1 V, so each top plate moves by Cx / C_top
    * - C_top of each side
      - AC of each top plate driven with 1 V at 1 MHz, DAC in its trial state
    * - R_on(V_in) of each side
-     - DC sweep of both T switches held on, 0.3 to 1.5 V in 10 mV steps
-   * - H and S at 16 inputs over ±(full scale - 2 LSB)
+     - ``sampler.on_resistance``, both T switches held on, 0.3 to 1.5 V in 10 mV steps
+   * - H, H0 and S at 16 inputs over ±(full scale - 2 LSB)
      - the held deck: sampler, both ``cdac`` sides and the preamplifier, no latch or
-       logic, 16 frames of 0.5 us in one transient. Bench sources put each input's final
-       code on the DAC one cycle after the hold and read TOPP - TOPN 150 ns later, and
-       the drift between 40 ns and 150 ns after the code change. The code is found from
-       the step weights and the held gain, and the deck fails if a residue is more than
-       24 codes, which would mean the code was wrong. Taking off the DAC's own move gives H
+       logic, 16 frames of 0.5 us in one transient. SAMPLE and the code pins get the 100
+       ps edges of the logic's output bridges. H0 is read 20 ns after the hold. Bench
+       sources then put each input's final code on the DAC one cycle after the hold and
+       read TOPP - TOPN 150 ns later, and the drift between 40 ns and 150 ns after the
+       code change. The code is the one the SAR's search finds on the step weights for a
+       held gain of 1 - Cx share, and the deck fails if a residue is more than 6 codes,
+       which would mean the code was wrong. Taking off the DAC's own move gives H
+   * - t_x
+     - the held deck's two last frames, in which the input slews through zero at the
+       hold at ±3 V/us (about the steepest slope of a -1 dBFS sine near Nyquist). Their
+       difference gives the whole lag of the held value, and t_x is that lag less
+       (R_on(0.9 V) + R_s) C_top
    * - offset and noise
      - the comparator deck: preamplifier ``.noise`` with the latch estimate of the
        comparator noise bench, then a 13-step bisection of the COMP threshold on the top
@@ -82,79 +103,187 @@ preamplifiers: adding a latch at the end left both preamplifiers' output offsets
 were, and moving one preamplifier ahead of the sampler changed its own offset. Each deck
 is checked against the fixed order before it runs (``blocks.check_order``).
 
+Static linearity and full scale
+-------------------------------
+
+The INL and DNL come from the transitions of a silent model, with noise and kT/C off.
+A ramp of 4 conversions a nominal LSB from -1.5 to +1.5 V brackets every transition
+between two neighbouring inputs. Five rounds of bisection follow, each converting the
+middle of every bracket in one run of the model, so each bracket ends about 1/128 LSB
+wide. The transition is taken at the middle of its bracket, so a code width and an INL
+point are both off by at most the widest bracket, which the bench prints as
+``dnl_estimate_error_lsb`` and ``inl_estimate_error_lsb`` (row ``linearity_estimate``,
+at most 0.05 LSB). The LSB and the end-point line are those of transitions 1 and 1023.
+The whole search is about 10,000 conversions. SNDR comes from a 2048-sample record with
+noise and kT/C on.
+
+Full scale is read before trim, at trim codes 8 and 8, from a silent ramp of the same
+kind. The full-scale range is 1024 of the converter's own LSB, so each end lies one LSB
+beyond its outermost transition::
+
+   LSB = (T_1023 - T_1) / 1022,  FS- = T_1 - LSB,  FS+ = T_1023 + LSB
+
+An ideal ±1.2 V converter gives back ±1.2 V. The bench prints the smaller magnitude as
+``full_scale_v`` and the larger as ``full_scale_max_v``, which the rows ``full_scale``
+(at least 1.21 V) and ``full_scale_max`` (at most 1.27 V) hold. The ramps run to ±1.5 V,
+past the widest full scale seen (±1.37 V) by more than the 100 mV bound on the
+comparator offset at the input, so both end codes are reached in every mismatch sample.
+
 Agreement with transistors
 --------------------------
 
-``dc_set`` converts its eight inputs both on transistors and on the model (noise off) at
-the trim the model found, and prints the largest code difference as
-``model_agreement_lsb``.
+Three benches compare the model with transistors at the same corner, each running its
+own block simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Comparison
+     - Figure and row
+   * - ``sampler``
+     - the 17 inputs of the whole-macro sweep at the same trim codes, model silent. Both
+       are read to a fraction of an LSB as DOUT plus the final residue over the
+       transistors' step of one code
+     - ``model_sweep_lsb``, the largest difference, at most 0.25 LSB
+   * - ``tracking``
+     - the model's front end on the bench's own -1 dBFS sine near Nyquist, with the same
+       sampling instants and two frames of warm-up, DAC static at trim 8. The blocks
+       run for it are the step weights at trim 8 only, C_top, R_on and the held deck,
+       with no comparator
+     - ``tracking_agreement_lsb``, the rms difference of the 32 held values in DAC
+       steps, at most 0.1 LSB
+   * - ``dc_set``
+     - the eight DC inputs at the trim the model found, model silent
+     - ``model_agreement_lsb``, the largest code difference, at most 1 LSB
+
+The held deck and the model's tracking
+--------------------------------------
+
+The model's held table used to bow 0.52 LSB at tt against 0.37 LSB for the macro read
+the same way. Each line below is one run at tt on the schematic blocks with the
+extracted array, done once and recorded here, not kept as a bench: the ``sampler``
+bench (``signoff sim signoff/eiscap.toml sampler --corner tt``) gave the macro's 17
+final codes and residues, and variants of the held deck and the ``tracking`` deck were
+run against them from a script outside the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Variant
+     - Result
+   * - H1
+     - held deck as it was (SAMPLE with 1 ns edges through 50 ohm), the macro's final
+       codes
+     - residues off the macro's by +0.17 and -0.12 LSB at the end points and up to 0.07
+       LSB between them; the table built from them bows 0.53 LSB, the macro's 0.37 LSB
+   * - H2
+     - H1 with the macro's own trial sequence, one bit at a time
+     - the same as H1 within 0.001 LSB, so the jump to the final code is sound
+   * - H3
+     - H1 with SAMPLE edges of 100 ps, as the logic's bridges
+     - residues within 0.024 LSB of the macro's, table bow 0.37 LSB
+   * - H4
+     - H3 with the first frame repeated
+     - the first frame differs by 0.017 LSB from its repeat
+   * - H5
+     - H3 at the 16 table inputs with each end frame's code moved to zero residue
+     - the table moves by at most 0.027 LSB
+   * - T1
+     - ``tracking`` bench as committed (SAMPLE with 1 ns edges through 50 ohm) against
+       the model without the extra lag
+     - 0.142 LSB rms: the transistors lag by 0.16 ns more, and the static bow differs
+       by about 0.07 LSB (the held deck's edges against the bench's)
+   * - T2
+     - the ``tracking`` deck with 100 ps SAMPLE edges, model without the extra lag
+     - 0.244 LSB rms, a lag of 0.29 ns more on transistors and no static part left
+   * - T3
+     - T2 against the model with the extra lag (t_x = 0.33 ns from the slewing frames)
+     - 0.047 LSB rms, 0.077 LSB at most
+   * - T4
+     - T1 against the model with the extra lag
+     - 0.150 LSB rms
+
+The ``tracking`` bench drives SAMPLE with 1 ns edges through 50 ohm, while the macro's
+logic gives 100 ps. The model follows the macro, so the row ``tracking_agreement``
+holds only once the bench's SAMPLE has the logic's edges (T3 against T4).
 
 Results
 -------
 
-From ``.ci/run`` on a clean clone of commit 7b950bc (the model bench of
-``signoff run signoff/eiscap.toml``). The trim codes are those the production search
-found on the model, and INL and DNL are read by code density from a ramp of 24,747
-conversions, about 22 hits a code, against the line through the first and last
-transitions. The offset and gain error come from a second ramp at trim 8, 8 with 4 hits
-a code.
+From ``EISCAP_WORKERS=1 signoff sim signoff/eiscap.toml model --corner
+tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply --samples 0 -j 2`` on commit d0e8147,
+model on the schematic blocks with the extracted array, no mismatch. The trim codes are
+those the production search found on the model. INL and DNL are read from located
+transitions with noise off, each within 0.007 LSB, and full scale and gain error from
+the silent ramp at trim 8, 8. The held table's bow is H against its end-point line, in
+LSB at the input.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Trim
-     - Offset (LSB)
      - Gain error (LSB)
+     - Full scale (V)
+     - Held table bow (LSB)
      - INL (LSB)
      - DNL (LSB)
      - SNDR (dB)
      - Comparator noise at TOP (uV)
    * - tt
      - 7, 7
-     - 0.00
-     - +128
-     - 0.78
-     - 0.29
-     - 57.5
+     - +127.7
+     - -1.349, +1.351
+     - 0.37
+     - 0.55
+     - 0.11
+     - 58.3
      - 197
    * - slow_cold
      - 6, 6
+     - +143.5
+     - -1.368, +1.369
+     - 0.10
      - 0.25
-     - +144
-     - 0.32
-     - 0.23
-     - 34.0
+     - 0.16
+     - 34.2
      - 153
    * - slow_hot
      - 6, 6
+     - +138.0
+     - -1.361, +1.363
+     - 0.26
      - 0.38
-     - +138
-     - 0.57
-     - 0.30
-     - 56.0
+     - 0.17
+     - 56.3
      - 234
    * - fast_hot
      - 7, 8
-     - 0.00
-     - +109
-     - 0.94
-     - 0.32
-     - 56.7
+     - +108.0
+     - -1.327, +1.327
+     - 0.48
+     - 0.63
+     - 0.22
+     - 57.3
      - 293
    * - fast_hot_low_supply
      - 7, 8
-     - 0.00
-     - +104
-     - 0.63
-     - 0.36
-     - 57.5
+     - +103.0
+     - -1.321, +1.321
+     - 0.24
+     - 0.39
+     - 0.21
+     - 57.9
      - 310
 
-The INL is a smooth S with its extremes near codes 230 and 750 and little at the MSB
-transition, which is the held transfer of the sampler and preamplifier rather than the
-DAC. SNDR at slow_cold follows the sampler's tracking there (33.8 dB in the ``tracking``
-bench), and it is the one binding row of the model left open. Over the 40 mismatch
-samples at tt the INL after trim is 0.51 to 1.11 LSB (5 samples over 1.0, the stretch
-row), DNL 0.29 to 1.04 LSB, SNDR 55.7 to 58.4 dB, and the offset before trim has a
-sigma of 7.2 LSB, the comparator's offset.
+The INL is an S from the held transfer with a saw of the LSB segment on it, and the DNL
+is flat but for the codes where the LSB segment carries into the MSB array, every 32
+codes (0.15 to 0.22 LSB at fast_hot). Before the held deck's repair and the located
+transitions, the same corners read 0.32 to 0.94 LSB of INL (0.78 at tt) and 0.23 to 0.36 LSB of DNL,
+much of the DNL being the ramp's counting noise. Full scale is ±1.32 to ±1.37 V, so the
+row ``full_scale_max`` (at most 1.27 V) fails at every corner until the array is redrawn
+with less Cx. SNDR at slow_cold follows the unboosted sampler's tracking there.
+
+A model run takes 64 to 79 s a corner, block simulations included.
