@@ -6,9 +6,9 @@ The model is the converter with its analog front end replaced by equations:
 drives COMP. The SAR logic of ``rtl/sar_logic.sv`` runs unchanged around it in Icarus
 (``model/model_converter.sv`` is the harness), so every frame goes through the same
 16 cycles, trial sequence and output register as on transistors. A model run converts
-about 1,400 frames a second, which is what makes the long records possible: a code-density
-ramp of 25,000 conversions, a 2048-sample spectrum and a trim search of about 8,000
-conversions take under 40 s together.
+about 1,400 frames a second, which is what makes the long records possible: a trim search
+of about 8,000 conversions, two silent ramps and the transition search of about 15,000
+together, and a 2048-sample spectrum.
 
 Every parameter comes from block simulations that the bench itself runs at the same
 corner and mismatch sample (``python/eiscap/blocks.py``), through the netlists that
@@ -281,9 +281,10 @@ LSB at the input.
 The INL is an S from the held transfer with a saw of the LSB segment on it, and the DNL
 is flat but for the codes where the LSB segment carries into the MSB array, every 32
 codes (0.15 to 0.22 LSB at fast_hot). Before the held deck's repair and the located
-transitions, the same corners read 0.32 to 0.94 LSB of INL (0.78 at tt) and 0.23 to 0.36 LSB of DNL,
-much of the DNL being the ramp's counting noise. Full scale is ±1.32 to ±1.37 V, so the
-row ``full_scale_max`` (at most 1.27 V) fails at every corner until the array is redrawn
-with less Cx. SNDR at slow_cold follows the unboosted sampler's tracking there.
+transitions, the same corners read 0.32 to 0.94 LSB of INL (0.78 at tt) and 0.23 to
+0.36 LSB of DNL, much of the DNL being the ramp's counting noise. Full scale is ±1.32 to
+±1.37 V, so the row ``full_scale_max`` (at most 1.27 V) fails at every corner until the
+array is redrawn with less Cx. SNDR at slow_cold follows the unboosted sampler's
+tracking there.
 
 A model run takes 64 to 79 s a corner, block simulations included.
