@@ -215,3 +215,20 @@ DNL read the ramp's counting noise
    the bench prints the widest bracket as ``dnl_estimate_error_lsb``. At tt the DNL fell
    from 0.29 to 0.11 LSB, and the INL from 0.78 to 0.55 LSB in the same run as the held
    deck's repair above. SNDR keeps noise and kT/C on.
+
+The model's front end ran ahead of the transistors near Nyquist
+   Cause: the model tracked through R_on C_top alone, while the T switch's middle node
+   and the switches' own capacitance add lag. On the ``tracking`` deck at tt with the
+   logic's 100 ps SAMPLE edges the held values lagged the model's by 0.29 ns, 0.24 LSB
+   rms. Fix: the held deck's two last frames slew the input through zero at the hold at
+   ±3 V/us, their difference gives the whole lag (0.33 ns more than the model's R C at
+   tt), and the model takes each plate back along its slope by that much when SAMPLE
+   falls. The same record then agrees within 0.047 LSB rms. The 100 ohm source of every
+   bench input is now part of the model's R C as well.
+
+The tracking bench's SAMPLE edge is not the logic's (open)
+   Cause: ``benches/tracking.py`` drives SAMPLE with 1 ns edges through 50 ohm, while
+   the macro's logic gives 100 ps. On that edge the held values move by up to 0.07 LSB
+   against the held deck's and the sampling instant by 0.13 ns, so the committed bench
+   reads 0.150 LSB rms against the model at tt, over the 0.1 LSB row. Fix: 100 ps edges
+   on the bench's SAMPLE, as in the held deck, which gave 0.047 LSB rms in a one-off run.
