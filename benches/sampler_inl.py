@@ -94,11 +94,14 @@ def main():
     margin = min(min(runs[index]["low_p"], runs[index]["low_n"],
                      corner.vdd - runs[index]["high_p"], corner.vdd - runs[index]["high_n"]) for index in ends)
 
-    # the model on the same inputs and trim, silent, read the same way
+    # The model on the same inputs and trim, silent, read the same way. Where the two
+    # end on neighbouring codes, the DAC's own weights keep that code's width out of the
+    # difference.
     front_end, _ = model.build(corner, folder / "model", quiet=True)
     model_codes, model_residues = front_end.convert_residues(trim_p, trim_n, INPUTS)
     model_values = measure.fractional_codes(model_codes, model_residues, step)
-    sweep = agreement(values, model_values)
+    model_weighted = measure.weighted_codes(model_codes, weights_p[trim_p], weights_n[trim_n]) + model_values - model_codes
+    sweep = agreement(weighted, model_weighted)
 
     line = gain * (INPUTS - INPUTS[0]) + weighted[0]
     figures = {"trim_p": trim_p, "trim_n": trim_n, "step_uv": step * 1e6,

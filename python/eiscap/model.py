@@ -101,12 +101,17 @@ class Model:
         return self.run([f"dc {trim_p} {trim_n} {vin:.9f}" for vin in inputs], len(inputs), quiet)
 
     def convert_residues(self, trim_p, trim_n, inputs):
-        """Codes and final residues (V) of silent conversions of DC inputs, as transistor transients give them."""
+        """Codes and final residues (V) of silent conversions of DC inputs, as transistor transients give them.
+
+        A transient starts from reset with its top plates already on the input, while a
+        model frame starts from the previous frame's input, which a slow sampler does not
+        forget in 250 ns. Each input is therefore converted twice and the second kept.
+        """
         _check_trim(trim_p, trim_n)
         inputs = list(inputs)
-        codes, values = self.run([f"dc {trim_p} {trim_n} {vin:.9f}" for vin in inputs], len(inputs),
-                                 quiet=True, values=True)
-        return numpy.array(codes), values[:, 0]
+        jobs = [f"dc {trim_p} {trim_n} {vin:.9f}" for vin in inputs for _ in range(2)]
+        codes, values = self.run(jobs, len(jobs), quiet=True, values=True)
+        return numpy.array(codes[1::2]), values[1::2, 0]
 
     def ramp(self, trim_p, trim_n, start, stop, count, quiet=None):
         """count conversions of DC inputs evenly spaced from start to stop, one a frame."""
