@@ -183,3 +183,17 @@ def test_tracking_agreement_reads_the_rms_in_lsb(monkeypatch, tmp_path):
         model_runs.tracking_agreement(None, tmp_path / "slow", held, PEAK, FREQUENCY, first, 2, 2e-6, 8)
     with pytest.raises(BenchError, match="trim code"):
         model_runs.tracking_agreement(None, tmp_path / "trim", held, PEAK, FREQUENCY, first, 2, 1e-6, 7)
+
+
+def test_residues_start_from_a_settled_plate(tmp_path):
+    # 50 kohm and 1 pF leave e^-5 of each step after 250 ns of tracking
+    path = write(tmp_path)
+    text = path.read_text().replace("ron 0.300000 100 100", "ron 0.300000 50000 50000")
+    path.write_text(text.replace("ron 1.500000 100 100", "ron 1.500000 50000 50000"))
+    slow = Model(path, tmp_path / "run", quiet=True)
+    codes, residues = slow.convert_residues(8, 8, [-1.0, 1.0])
+    assert codes[1] == ideal_code(1.0)
+    assert residues[1] == pytest.approx(1.0 - (ideal_code(1.0) - 511) * LSB, abs=1e-4)
+    # one frame after -1 V the plates still lag by 13 mV, about 6 codes
+    unsettled, _ = slow.run(["dc 8 8 -1.0", "dc 8 8 1.0"], 2, values=True)
+    assert codes[1] - unsettled[1] in range(4, 9)
