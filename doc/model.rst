@@ -143,8 +143,11 @@ own block simulations.
      - Figure and row
    * - ``sampler``
      - the 17 inputs of the whole-macro sweep at the same trim codes, model silent. Both
-       are read to a fraction of an LSB as DOUT plus the final residue over the
-       transistors' step of one code
+       are read to a fraction of an LSB as the code through the DAC's step weights plus
+       the final residue over the transistors' step of one code, so two conversions
+       that end on neighbouring codes differ by their held values and not by that code's
+       width. A transient starts from reset with its plates on the input, so the model
+       converts each input twice and keeps the second
      - ``model_sweep_lsb``, the largest difference, at most 0.25 LSB
    * - ``tracking``
      - the model's front end on the bench's own -1 dBFS sine near Nyquist, with the same
