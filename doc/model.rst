@@ -291,3 +291,60 @@ array is redrawn with less Cx. SNDR at slow_cold follows the unboosted sampler's
 tracking there.
 
 A model run takes 64 to 79 s a corner, block simulations included.
+
+Agreement with the transistors at each corner: ``model_sweep_lsb`` from
+``EISCAP_WORKERS=1 signoff sim signoff/eiscap.toml sampler --corner
+tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply --samples 0 -j 2`` and
+``tracking_agreement_lsb`` from the same command on the ``tracking`` bench (commit
+9b084ab), both on the schematic blocks with the extracted array. The last column is a
+one-off run of the ``tracking`` deck with the logic's 100 ps SAMPLE edges against the
+same model parameters, from a script outside the repository, with that record's
+tracking SNDR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_sweep (LSB)
+     - tracking_agreement, bench as committed (LSB rms)
+     - the same, 100 ps SAMPLE edges (LSB rms)
+     - tracking SNDR, 100 ps edges (dB)
+   * - tt
+     - 0.033
+     - 0.150
+     - 0.047
+     - 70.2
+   * - slow_cold
+     - 0.078
+     - 4.40
+     - 4.23
+     - 33.9
+   * - slow_hot
+     - 0.010
+     - 0.143
+     - 0.039
+     - 60.1
+   * - fast_hot
+     - 0.028
+     - 0.105
+     - 0.043
+     - 79.2
+   * - fast_hot_low_supply
+     - 0.019
+     - 0.303
+     - 0.047
+     - 67.8
+
+The sweep's largest difference at slow_cold sits at +0.15 V, between two inputs of the
+held table near the sampler's conduction gap, where linear interpolation of 16 points
+misses the transistors by 0.08 LSB. Over the 17 inputs the model's converter INL is 0.46,
+0.19, 0.31, 0.49 and 0.32 LSB at the five corners against 0.45, 0.22, 0.36, 0.51 and 0.33
+LSB on transistors.
+
+With the bench as committed the differences are a lag of 0.10 to 0.17 ns and a static
+part of 0.04 to 0.28 LSB rms, both from its 1 ns SAMPLE edge, and with 100 ps edges both
+go. At slow_cold the unboosted sampler's 54.6 kohm gap near mid-rail makes the tracking
+itself nonlinear, which a table of on-resistance cannot follow (the record's own SNDR
+is 33.8 dB), so the row waits for the bootstrapped sampler there. The tracking bench
+spends 31 to 43 s of its 148 to 164 s a corner on the model's block simulations, most of
+it in the held deck.
