@@ -225,3 +225,52 @@ The power testbench lost its reset
    stayed unknown, and SAMPLE never rose. Fix: a real reset always has a falling edge,
    so the testbench now holds RST_N low over a clock edge and releases it in a low
    phase, as the logic bench, the reset test and the model's harness already did.
+
+The model's held transfer bowed half as much again as the macro's
+   Cause: the held deck drove SAMPLE through 50 ohm with 1 ns edges, while the logic's
+   output bridges give 100 ps. On a slow edge the sampler's NMOS and PMOS phases, which
+   start from inverters with different thresholds, part by a different time, and the
+   channel charge left on TOP changes with the input. At tt the model's table bowed
+   0.52 LSB against its end-point line, while the macro's own final codes and residues
+   from the ``sampler`` bench, read through the same subtraction of the DAC, bowed 0.37
+   LSB. With those 17 final codes put on the held deck, its residues missed the macro's
+   by up to 0.17 LSB at the end points and 0.07 LSB between them. With 100 ps edges
+   they agree within 0.024 LSB. The macro's own trial sequence in place of the jump to
+   the final code changed nothing (0.001 LSB), and neither did the deck's first frame
+   (0.017 LSB). Fix: the deck drives SAMPLE and the code pins with 100 ps edges, and the
+   table bows 0.37 LSB at tt.
+
+The held deck's final codes assumed 12 units of Cx
+   Cause: the code each frame ends on came from the held gain 1 - 12/32 of the bit-9
+   weight, so a redrawn Cx would put every frame several codes off. Fix: the step
+   weights deck also reads the share of each top plate that Cx holds, with both DAC
+   sides in their sample phase and the inputs driven, and the code comes from the SAR's
+   own search on the step weights at that gain. The residues stay within 2.2 codes at
+   tt, and moving the end frames' codes onto zero residue changed the table by at most
+   0.027 LSB.
+
+DNL read the ramp's counting noise
+   Cause: the model's DNL and INL came from a code-density ramp of about 22 hits a code
+   with noise and kT/C on, so every width carried an error of about 0.2 LSB. Fix: the
+   static figures come from a silent model. A ramp of 4 conversions an LSB brackets
+   every transition, five rounds of bisection narrow each bracket to under 0.01 LSB, and
+   the bench prints the widest bracket as ``dnl_estimate_error_lsb``. At tt the DNL fell
+   from 0.29 to 0.11 LSB, and the INL from 0.78 to 0.55 LSB in the same run as the held
+   deck's repair above. SNDR keeps noise and kT/C on.
+
+The model's front end ran ahead of the transistors near Nyquist
+   Cause: the model tracked through R_on C_top alone, while the T switch's middle node
+   and the switches' own capacitance add lag. On the ``tracking`` deck at tt with the
+   logic's 100 ps SAMPLE edges the held values lagged the model's by 0.29 ns, 0.24 LSB
+   rms. Fix: the held deck's two last frames slew the input through zero at the hold at
+   ±3 V/us, their difference gives the whole lag (0.33 ns more than the model's R C at
+   tt), and the model takes each plate back along its slope by that much when SAMPLE
+   falls. The same record then agrees within 0.047 LSB rms. The 100 ohm source of every
+   bench input is now part of the model's R C as well.
+
+The tracking bench's SAMPLE edge is not the logic's (open)
+   Cause: ``benches/tracking.py`` drives SAMPLE with 1 ns edges through 50 ohm, while
+   the macro's logic gives 100 ps. On that edge the held values move by up to 0.07 LSB
+   against the held deck's and the sampling instant by 0.13 ns, so the committed bench
+   reads 0.150 LSB rms against the model at tt, over the 0.1 LSB row. Fix: 100 ps edges
+   on the bench's SAMPLE, as in the held deck, which gave 0.047 LSB rms in a one-off run.
