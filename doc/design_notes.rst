@@ -156,7 +156,7 @@ The trim search could not measure a converter with missing codes
    reads its linearity at trim 8, 8 when the search fails, and prints trim_failed, held
    at zero by a row of its own, so a search that fails never passes unseen.
 
-The full scale is wider than the plan's aim (open)
+The full scale is wider than the plan's aim
    Cause: Cx was sized at 12 units when the extracted array put full scale at 1.258 V
    at fast_hot (``doc/layout.rst``). The model's ramps now read a gain error of +104 to
    +144 LSB before trim, a full scale of ±1.32 V at fast_hot_low_supply to ±1.37 V at
@@ -171,7 +171,8 @@ The full scale is wider than the plan's aim (open)
    dB at tt and stayed at 57.6 dB at fast_hot_low_supply, while the DNL there read 0.65
    LSB at code 960, over the 0.6 LSB row. The ramp then gives about 20 hits a code, and
    whether that figure is the converter's or the count's was not separated (a longer
-   ramp would tell). The array stays at 12 units.
+   ramp would tell). The array stayed at 12 units then. Fix: 4 + 4 units of Cx with
+   a fixed unit from TOP to VSS, in the note "Full scale between the steps of Cx" below.
 
 The ideal model's noise flipped codes in the logic bench
    Cause: the ideal parameter file kept a temperature, so the model added kT/C noise
@@ -208,13 +209,16 @@ Every multiple of 32 came out a quarter of an LSB wide
    longer stand out, while the fast corners keep about 0.17 LSB there, which the array
    does not explain.
 
-Bits 9 and 8 lag with two more units each (open)
+Bits 9 and 8 lagged with two more units each
    Cause: bits 9 and 8 keep 28 and 12 units of their own with Cx at 4 + 4 units, on
-   output devices sized for 26 and 10. On the N side B8 now falls about 2 ns after B9
-   rises at the first decision, and ``skew_ns`` rose from 1.16 to 1.72 ns at slow_cold
-   (CDAC drivers, Results). The excursions and rail margins did not get worse. A trial
-   with those devices scaled to the new counts gave 1.01 ns, but it is not in the
-   drivers yet.
+   output devices sized for 26 and 10. On the N side B8 fell about 2 ns after B9
+   rose at the first decision, and ``skew_ns`` rose from 1.16 to 1.72 ns at slow_cold
+   (CDAC drivers, Results). Fix: the four output devices scaled to the new counts
+   (pull-ups 2.8 and 1.8 um, pull-downs 0.81 and 0.66 um). ``cdac_step`` then reads a
+   skew of 1.01 ns at slow_cold and 1.87 ns at slow_hot (2.16 before), the same rail
+   margins (0.124 and 0.122 V) and an excursion of 0.096 V at slow_cold against 0.083 V
+   (``signoff sim signoff/eiscap.toml cdac_step --corner slow_cold,slow_hot``, with the
+   second-cut sampler).
 
 The power testbench lost its reset
    Cause: once the reset release went through two synchroniser flops, the power

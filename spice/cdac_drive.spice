@@ -42,21 +42,21 @@ XItb0n TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 * array: every plate crosses mid-swing 1.6 to 3.4 ns after its edge at slow_cold, and
 * the dropped plate leads slightly, which moves TOP inward from the rail it started near.
 
-* bit 9, 26 units
+* bit 9, 28 units
 XIb9pp p9 D9 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives 3.6 um of low-Vt gate
 XIb9pn p9 D9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb9np n9 D9 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb9nn n9 D9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIp9p B9 p9 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ 26 units, full width so B9 holds while the rest of the array falls in the restore cycle
-XIp9n B9 n9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 $ narrow, so B9 falls no sooner than B8 rises
+XIp9p B9 p9 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ 28 units, full width so B9 holds while the rest of the array falls in the restore cycle
+XIp9n B9 n9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.81 l=0.15 as=0.2349 ad=0.2349 ps=2.2 pd=2.2 $ narrow, so B9 falls no sooner than B8 rises
 
-* bit 8, 10 units
+* bit 8, 12 units
 XIb8pp p8 D8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb8pn p8 D8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XIb8np n8 D8 VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XIb8nn n8 D8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIp8p B8 p8 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 10 units, wider than its share because it pulls against bit 9
-XIp8n B8 n8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ 10 units, as for the pull-up
+XIp8p B8 p8 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 as=0.522 ad=0.522 ps=4.18 pd=4.18 $ 12 units, wider than its share because it pulls against bit 9
+XIp8n B8 n8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 as=0.1914 ad=0.1914 ps=1.9 pd=1.9 $ 12 units, as for the pull-up
 
 * bit 7, 8 units
 XIb7pp p7 D7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
