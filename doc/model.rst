@@ -36,7 +36,7 @@ noise of both plates, and the held difference is::
 
 where H is the held transfer and S its drift, both read from the held deck at 16 inputs
 and interpolated linearly, and t_read is the time after the hold at which the deck reads
-them. H carries the gain of the front end (0.82 with Cx), the sampler's injected charge,
+them. H carries the gain of the front end (about 0.88 with Cx at 4 + 4 units), the sampler's injected charge,
 the preamplifier's gate charge and every voltage-dependent capacitance on TOP at the
 final code, because the deck reads it with the final code on the DAC.
 
