@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """Sampler tracking near Nyquist with its real load and a static DAC, at one corner."""
 
-import math
+import os
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+from eiscap import sampler as measure  # noqa: E402
 from eiscap import spectrum  # noqa: E402
-from eiscap.bench import TRANSIENT_OPTIONS, BenchError, Corner, print_figures, run_deck  # noqa: E402
+from eiscap.bench import TRANSIENT_OPTIONS, BenchError, Corner, print_figures, run_decks  # noqa: E402
+from eiscap.ngspice import read_table  # noqa: E402
 
 COMMON_MODE = 0.9
 FULL_SCALE = 2.4
@@ -31,26 +35,66 @@ READ_AFTER = 20e-9
 TRIAL_STATE = 0b1000000000
 TRIM = 8
 
+# Full-scale steps between the extremes, each made in the middle of a hold, so that
+# tracking starts with the top plates a full input swing away from the inputs
+STEP_FRAMES = WARM_UP + 4
+STEP_LOW = COMMON_MODE - FULL_SCALE / 4
+STEP_HIGH = COMMON_MODE + FULL_SCALE / 4
+
+SAMPLER_PORTS = {"VINP": "vinp", "VINN": "vinn", "TOPP": "topp", "TOPN": "topn", "SAMPLE": "sample",
+                 "VREF": "vref", "VDD": "vdd", "VSS": "0"}
+
 
 def sampling_edge(sample):
     return SAMPLE_DELAY + EDGE + TRACK + EDGE / 2 + (WARM_UP + sample) * PERIOD
 
 
-def deck(corner):
+def sampler_nodes(corner):
+    """The sampler's devices in the simulated netlist and the deck's name for each of their nodes."""
+    devices = measure.sampler_devices(corner.netlist.read_text())
+    names = sorted({node for device in devices for node in device[1:5]})
+    return devices, {node: SAMPLER_PORTS.get(node, f"xsampler.{node.lower()}") for node in names}
+
+
+def step_inputs():
+    """PWL points of both inputs: low and high in turn, each change in the middle of a hold."""
+    level = STEP_LOW
+    points_p = [(0.0, level)]
+    for frame in range(WARM_UP, STEP_FRAMES):
+        change = frame * PERIOD + SAMPLE_DELAY - (PERIOD - TRACK) / 2
+        other = STEP_HIGH if level == STEP_LOW else STEP_LOW
+        points_p += [(change, level), (change + EDGE, other)]
+        level = other
+    points_n = [(time, 2 * COMMON_MODE - value) for time, value in points_p]
+    return points_p, points_n
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
+
+
+def deck(corner, kind="sine"):
     vdd = corner.vdd
-    lines = ["eiscap sampler tracking", corner.includes("spice/cdac.spice"), TRANSIENT_OPTIONS]
+    lines = [f"eiscap sampler tracking, {kind}", corner.includes("spice/cdac.spice"), TRANSIENT_OPTIONS]
 
     lines.append("* supplies and reference through their source impedances")
     lines += [f"Vdd vdd_source 0 {vdd}", "Rdd vdd_source vdd 1",
               f"Vref vref_source 0 {corner.vref}", "Rref vref_source vref 20"]
 
-    lines.append("* differential sine through 100 ohm a side")
-    half = AMPLITUDE / 2
-    lines += [f"Vinp vinp_source 0 sin({COMMON_MODE} {half:.6f} {FREQUENCY:.6f} 0 0 0)", "Rinp vinp_source vinp 100",
-              f"Vinn vinn_source 0 sin({COMMON_MODE} {-half:.6f} {FREQUENCY:.6f} 0 0 0)", "Rinn vinn_source vinn 100"]
+    if kind == "sine":
+        lines.append("* differential sine through 100 ohm a side")
+        half = AMPLITUDE / 2
+        lines += [f"Vinp vinp_source 0 sin({COMMON_MODE} {half:.6f} {FREQUENCY:.6f} 0 0 0)",
+                  f"Vinn vinn_source 0 sin({COMMON_MODE} {-half:.6f} {FREQUENCY:.6f} 0 0 0)"]
+        stop = sampling_edge(SAMPLES - 1) + READ_AFTER + 5e-9
+    else:
+        lines.append("* full-scale steps through 100 ohm a side")
+        points_p, points_n = step_inputs()
+        lines += [f"Vinp vinp_source 0 {pwl(points_p)}", f"Vinn vinn_source 0 {pwl(points_n)}"]
+        stop = STEP_FRAMES * PERIOD
+    lines += ["Rinp vinp_source vinp 100", "Rinn vinn_source vinn 100"]
 
     lines.append("* sample clock, latch held in reset, static code and trim")
-    stop = sampling_edge(SAMPLES - 1) + READ_AFTER + 5e-9
     lines += [f"Vsample sample_source 0 pulse(0 {vdd} {SAMPLE_DELAY:.4g} {EDGE:.4g} {EDGE:.4g} {TRACK:.4g} {PERIOD:.4g})",
               "Rsample sample_source sample 50",
               "Vlatch latch_source 0 0", "Rlatch latch_source latch 1k"]
@@ -72,22 +116,58 @@ def deck(corner):
               "Xpreamp topp topn prep pren sample vdd 0 preamp",
               "Xlatch prep pren latch comp vdd 0 latch"]
 
-    lines += [".control", "set num_threads=1", "set numdgt=10", "save topp topn vinp vinn sample",
-              f"tran 1n {stop:.6e}", "let held = v(topp) - v(topn)"]
-    for sample in range(SAMPLES):
-        lines.append(f"meas tran held_{sample} find held at={sampling_edge(sample) + READ_AFTER:.6e}")
-        lines.append(f"echo \"figure held_{sample} = $&held_{sample}\"")
-    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata tracking_waveform.txt v(topp) v(topn) v(vinp) v(vinn) v(sample)",
-              ".endc", ".end", ""]
+    _, nodes = sampler_nodes(corner)
+    saved = sorted(name for name in nodes.values() if name != "0")
+    lines += [".control", "set num_threads=1", "set numdgt=10", "save " + " ".join(saved),
+              f"tran 1n {stop:.6e}"]
+    if kind == "sine":
+        lines.append("let held = v(topp) - v(topn)")
+        for sample in range(SAMPLES):
+            lines.append(f"meas tran held_{sample} find held at={sampling_edge(sample) + READ_AFTER:.6e}")
+            lines.append(f"echo \"figure held_{sample} = $&held_{sample}\"")
+    else:
+        lines.append("echo \"figure finished = 1\"")
+    lines += ["set wr_singlescale", "set wr_vecnames",
+              f"wrdata {kind}_waveform.txt " + " ".join(f"v({name})" for name in saved), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def stress(corner, folder, kind):
+    """Worst terminal and junction voltages of the sampler's devices over one record.
+
+    The first frame is left out: it starts from the operating point, where the charge
+    pump and the bootstrap capacitors are still empty.
+    """
+    devices, nodes = sampler_nodes(corner)
+    table = read_table((folder / f"{kind}_waveform.txt").read_text())
+    record = table["time"] >= PERIOD
+    time = table["time"][record]
+    voltages = {node: numpy.zeros_like(time) if name == "0" else table[f"v({name})"][record]
+                for node, name in nodes.items()}
+    return measure.terminal_stress(time, voltages, devices)
 
 
 def main():
     corner = Corner()
-    figures = run_deck(corner.folder.resolve() / "tracking", "tracking", deck(corner), timeout=3000)
+    folder = corner.folder.resolve()
+    jobs = [(folder / kind, "tracking", deck(corner, kind)) for kind in ("sine", "step")]
+    figures, _ = run_decks(jobs, workers=int(os.environ.get("EISCAP_WORKERS", "2")))
     held = [figures[f"held_{sample}"] for sample in range(SAMPLES)]
-    print_figures({"held_amplitude_v": spectrum.tone_amplitude(held, CYCLES),
-                   "tracking_sndr_db": spectrum.sndr_db(held, CYCLES)})
+    results = {"held_amplitude_v": spectrum.tone_amplitude(held, CYCLES),
+               "tracking_sndr_db": spectrum.sndr_db(held, CYCLES)}
+
+    worst = None
+    for kind in ("sine", "step"):
+        found = stress(corner, folder / kind, kind)
+        print(f"{kind}: worst {found['stress_v']:.3f} V, {found['device']} {found['pair']} at "
+              f"{found['time'] * 1e9:.2f} ns; junction {found['junction_v']:.3f} V, {found['junction_device']} at "
+              f"{found['junction_time'] * 1e9:.2f} ns")
+        results[f"{kind}_stress_v"] = found["stress_v"]
+        results[f"{kind}_junction_v"] = found["junction_v"]
+        if worst is None or found["stress_v"] > worst:
+            worst = found["stress_v"]
+    results["overstress_v"] = measure.overstress_v(worst, corner.vdd)
+    print_figures(results)
 
 
 if __name__ == "__main__":

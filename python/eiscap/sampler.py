@@ -1,11 +1,12 @@
 """Sampler measurements: on-resistance, converted values read between codes, hold droop."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy
 
-from .bench import BenchError, run_deck
+from .bench import TRANSIENT_OPTIONS, BenchError, run_deck
 
 COMMON_MODE = 0.9
 
@@ -15,63 +16,84 @@ FIRST_STEP_CODES = 256
 # largest residue a conversion can leave, in code steps, comparator offset included
 RESIDUE_LIMIT = 4
 
-RON_SWEEP = (0.3, 1.5, 0.01)
+RON_SWEEP = (0.3, 1.5, 0.05)
 RON_PROBE = 1e-3
 RON_HEADER = "# input_v,ron_p_ohm,ron_n_ohm"
 
+# Each input is held for RON_HOLD with SAMPLE low, so the bootstrap capacitors recharge,
+# then tracked for RON_TRACK, and the current is read just before SAMPLE falls again.
+# The first input gets one more frame ahead of it, because the bootstrap starts empty.
+RON_HOLD = 200e-9
+RON_TRACK = 250e-9
+RON_EDGE = 1e-9
+RON_READ_BEFORE = 5e-9
+
+
+def ron_inputs():
+    low, high, step = RON_SWEEP
+    return numpy.round(numpy.arange(low, high + step / 2, step), 9)
+
+
+def ron_read_times():
+    period = RON_HOLD + RON_TRACK
+    return [(index + 1) * period + RON_HOLD + RON_TRACK - RON_READ_BEFORE for index in range(ron_inputs().size)]
+
 
 def on_resistance_deck(corner):
-    """DC sweep of both gates held on, 1 mV across each, SAMPLE tied high through 1 kohm."""
-    low, high, step = RON_SWEEP
-    return "\n".join([
+    """Both sides tracking each input in turn after a hold, 1 mV across each, in one transient.
+
+    A .dc analysis cannot be used: the bootstrap capacitors are open there, so a boosted
+    gate would float wherever leakage puts it.
+    """
+    inputs = ron_inputs()
+    period = RON_HOLD + RON_TRACK
+    points = [(0.0, inputs[0])]
+    for index, vin in enumerate(inputs):
+        start = (index + 1) * period
+        points += [(start + RON_EDGE, vin), (start + period, vin)]
+    pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+    stop = (inputs.size + 1) * period
+    lines = [
         "eiscap sampler on-resistance",
         corner.includes(),
-        f"Vsupply vdd 0 {corner.vdd}",
-        f"Vron ron_in 0 {COMMON_MODE}",
-        "Rsample vdd ron_sample 1k",
-        "Xron ron_in ron_in ron_topp ron_topn ron_sample ron_vref vdd 0 sampler",
+        TRANSIENT_OPTIONS,
+        "Xron ron_in ron_in ron_topp ron_topn ron_sample ron_vref ron_vdd 0 sampler",
+        f"Vsupply ron_vdd 0 {corner.vdd}",
         f"Vronref ron_vref 0 {corner.vref}",
+        f"Vron ron_in 0 pwl({pwl})",
+        f"Vsample ron_sample 0 pulse(0 {corner.vdd} {RON_HOLD:.6e} {RON_EDGE:.4g} {RON_EDGE:.4g} "
+        f"{RON_TRACK - RON_EDGE:.6e} {period:.6e})",
         f"Vprobep ron_topp ron_in {RON_PROBE}",
         f"Vproben ron_topn ron_in {RON_PROBE}",
         ".control",
         "set num_threads=1",
-        f"dc vron {low} {high} {step}",
-        f"let ron_p = abs({RON_PROBE} / i(vprobep))",
-        f"let ron_n = abs({RON_PROBE} / i(vproben))",
-        "let ron_p_max = vecmax(ron_p)",
-        "let ron_n_max = vecmax(ron_n)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata ron.txt ron_p ron_n",
-        "echo \"figure ron_p_max = $&ron_p_max\"",
-        "echo \"figure ron_n_max = $&ron_n_max\"",
-        ".endc",
-        ".end",
-        "",
-    ])
+        "set numdgt=10",
+        "save i(vprobep) i(vproben)",
+        f"tran 1n {stop:.6e}",
+    ]
+    for index, time in enumerate(ron_read_times()):
+        for side in ("p", "n"):
+            lines += [f"meas tran i{side}_{index} find i(vprobe{side}) at={time:.6e}",
+                      f"echo \"figure i{side}_{index} = $&i{side}_{index}\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def read_on_resistance(path):
-    """Input voltage and on-resistance of both gates from the sweep's table."""
-    low, high, step = RON_SWEEP
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"{path} is missing")
+def ron_table(figures):
+    """Input and on-resistance of both sides from the probe currents the deck printed."""
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields or number == 1 and not _numeric(fields[0]):
-            continue
-        if len(fields) != 3 or not all(_numeric(field) for field in fields):
-            raise BenchError(f"{path}: line {number} is not three numbers: {line!r}")
-        rows.append([float(field) for field in fields])
-    table = numpy.array(rows)
-    expected = numpy.arange(low, high + step / 2, step)
-    if table.shape[0] != expected.size or not numpy.allclose(table[:, 0], expected, atol=1e-9):
-        raise BenchError(f"{path}: the sweep does not cover {low} to {high} V in steps of {step} V")
-    if not numpy.all(numpy.isfinite(table[:, 1:])) or not numpy.all(table[:, 1:] > 0):
-        raise BenchError(f"{path}: an on-resistance is not a positive number")
-    return table
+    for index, vin in enumerate(ron_inputs()):
+        row = [float(vin)]
+        for side in ("p", "n"):
+            name = f"i{side}_{index}"
+            if name not in figures:
+                raise BenchError(f"the on-resistance run printed no {name}")
+            current = abs(figures[name])
+            if not math.isfinite(current) or current <= 0:
+                raise BenchError(f"{name} = {figures[name]}: no current through the {side.upper()} side")
+            row.append(RON_PROBE / current)
+        rows.append(row)
+    return numpy.array(rows)
 
 
 def write_on_resistance(table, path):
@@ -104,10 +126,10 @@ def read_ron_table(path):
 
 
 def on_resistance(corner, folder):
-    """Sweep both gates at the corner and write ron.csv in the folder. Returns the table."""
+    """On-resistance of both sides at the corner from a transient, also written as ron.csv in the folder."""
     folder = Path(folder)
-    run_deck(folder, "sampler_ron", on_resistance_deck(corner), timeout=600)
-    table = read_on_resistance(folder / "ron.txt")
+    figures = run_deck(folder, "sampler_ron", on_resistance_deck(corner), timeout=900)
+    table = ron_table(figures)
     write_on_resistance(table, folder / "ron.csv")
     return table
 
@@ -191,3 +213,98 @@ def droop_lsb(slope, hold, step):
     if not (math.isfinite(slope) and math.isfinite(hold) and hold > 0 and math.isfinite(step) and step > 0):
         raise ValueError(f"droop needs a finite slope, hold and step (got {slope}, {hold}, {step})")
     return abs(slope) * hold / step
+
+
+_MOSFET = re.compile(r"^sky130_fd_pr__([np])fet_01v8\w*$")
+_CAPACITOR = re.compile(r"^sky130_fd_pr__cap_mim_m3_\d$")
+
+
+def sampler_devices(text, subckt="sampler"):
+    """MOSFETs of a subcircuit as (name, drain, gate, source, body, polarity) from its netlist text."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = []
+    inside = False
+    for line in lines:
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == subckt
+            continue
+        if keyword == ".ends":
+            if inside:
+                break
+            continue
+        if not inside or keyword.startswith("*") or keyword.startswith("c"):
+            continue
+        if not keyword.startswith("x"):
+            raise ValueError(f"{fields[0]}: only subcircuit instances are expected in {subckt}")
+        if len(fields) > 5 and _MOSFET.match(fields[5]):
+            polarity = _MOSFET.match(fields[5]).group(1)
+            devices.append((fields[0], fields[1], fields[2], fields[3], fields[4], polarity))
+        elif len(fields) > 3 and _CAPACITOR.match(fields[3]):
+            continue
+        else:
+            raise ValueError(f"{fields[0]}: neither a MOSFET nor a MIM capacitor of the kit")
+    if not devices:
+        raise ValueError(f"no MOSFET found in subcircuit {subckt}")
+    return devices
+
+
+def terminal_stress(time, voltages, devices):
+    """Worst terminal voltage and worst junction bias of the devices over a transient.
+
+    The terminal voltage is the largest magnitude of gate to source, gate to drain and
+    drain to source at any time, and of gate to body while the device has no channel
+    (an NMOS gate below both source and drain, a PMOS gate above both). The junction
+    figure is the largest forward bias of a source or drain junction, negative when every
+    junction stays reversed. voltages maps each node name of the devices to its trace.
+    """
+    time = numpy.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not numpy.all(numpy.isfinite(time)):
+        raise ValueError("stress needs a time axis of at least two finite points")
+    traces = {}
+    for name, trace in voltages.items():
+        trace = numpy.asarray(trace, dtype=float)
+        if trace.shape != time.shape or not numpy.all(numpy.isfinite(trace)):
+            raise ValueError(f"node {name}: the trace is not finite or not as long as the time axis")
+        traces[name] = trace
+    worst = {"stress_v": -numpy.inf}
+    junction = {"junction_v": -numpy.inf}
+    for name, drain, gate, source, body, polarity in devices:
+        missing = [node for node in (drain, gate, source, body) if node not in traces]
+        if missing:
+            raise ValueError(f"{name}: no trace for {', '.join(missing)}")
+        vd, vg, vs, vb = traces[drain], traces[gate], traces[source], traces[body]
+        if polarity == "n":
+            off = vg < numpy.minimum(vs, vd)
+            forward = numpy.maximum(vb - vs, vb - vd)
+        else:
+            off = vg > numpy.maximum(vs, vd)
+            forward = numpy.maximum(vs - vb, vd - vb)
+        pairs = {"gate-source": numpy.abs(vg - vs), "gate-drain": numpy.abs(vg - vd),
+                 "drain-source": numpy.abs(vd - vs), "gate-body": numpy.where(off, numpy.abs(vg - vb), 0.0)}
+        for pair, values in pairs.items():
+            index = int(numpy.argmax(values))
+            if values[index] > worst["stress_v"]:
+                worst = {"stress_v": float(values[index]), "device": name, "pair": pair, "time": float(time[index])}
+        index = int(numpy.argmax(forward))
+        if forward[index] > junction["junction_v"]:
+            junction = {"junction_v": float(forward[index]), "junction_device": name,
+                        "junction_time": float(time[index])}
+    if not devices:
+        raise ValueError("stress needs at least one device")
+    return {**worst, **junction}
+
+
+def overstress_v(stress, vdd):
+    """Excess of the worst terminal voltage over the supply, zero when inside it."""
+    if not (math.isfinite(stress) and math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"overstress needs a finite stress and supply (got {stress}, {vdd})")
+    return max(0.0, stress - vdd)
