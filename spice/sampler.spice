@@ -60,54 +60,40 @@ XGCN GC C5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.5
 XGCP GC C5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ twice the NMOS
 XCLGC GC VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCLC1
 
-* charge pump for XMC, lifted only while SAMPLE is low and the input bootstraps are off
-XTEN TE HC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pump enable, minimum size
-XTEP TE HC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the NMOS
-XCLTE TE VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCLC1
-XQ1P Q1 SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR of SAMPLE and TE, series PMOS four times the NMOS
-XQ2P Q TE Q1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ as XQ1P
-XQ1N Q SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size
-XQ2N Q TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size
-XQBN QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ drives XCN2
-XQBP QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ twice the NMOS
-XQQN QQ QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives XCN1
-XQQP QQ QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the NMOS
-XCN1 N1 QQ sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ lifts N1 by about 0.6 VDD with XCN1L: N1 - BT stays inside VDD + 0.1 V while BT refills
-XCN1L N1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ divider with XCN1
-XCN2 N2 QB sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ lifts N2 by about 0.8 VDD, enough to refill N1 to VDD
-XM1 VDD N2 N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ cross-coupled refill of the pump nodes, minimum size
-XM2 VDD N1 N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XM1
-
 * P side, top gate bootstrap: GT at about VIN + 0.7 VDD while tracking
 XCBTP0 BTTP BBTP sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 70 fF with XCB1: against the gate load this boosts G by about 0.7 VDD, which keeps the cascode inside VDD + 0.1 V
 XCBTP1 BTTP BBTP sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCB0
-XCPTP PTP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ so that the TT edge cannot lift P above VDD
-XMCTP VDD N1 BTTP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ charges BT to VDD from the pump; an NMOS, so no well junction forward-biases when BT sits below VDD
+XCPTP PTP BBTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ so that the TT edge cannot lift P above VDD
+XMCTP BTTP GTP VDD WTP sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ charges BT in the hold, from the operating point too; wide, so BT stays near VDD while BB falls
 XMTTP GTP PTP BTTP WTP sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, so G rises over about 1 ns and TOP follows the input first
-XMWTP WTP GTP BTTP WTP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ well selector for XMT, minimum size
-XMVTP WTP BTTP GTP WTP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMW
+XMWTP WTP GTP BTTP WTP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ well selector, W at the higher of BT and G, minimum size
+XMVTP WTP BTTP GTP WTP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMW, when G is above BT
+XCWTP WTP BTTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ W follows BT while G and BT rise together
+XCLTP BBTP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ keeps BB near VSS while G charges from BT
 XMUTP PTP TT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeps XMT off in the hold, minimum size
 XMSTP PTP TT BBTP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ turns XMT on at the start of tracking, twice XMU
 XMFTP PTP GTP BBTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeps P at BB above VDD - Vt, minimum size
 XMITP BBTP GTP VINP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so BB and the boost build up over a few ns
-XMBTP BBTP HB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds BB at VSS while G charges from BT
-XMKTP GTP VDD KTP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ low-Vt cascode, six times XMD so K stays near VDD - Vt while G falls
+XMBTP BBTP HB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds BB while G charges, yet slow enough that XMC keeps BT near VDD while BB falls
+XMKTP GTP VDD KTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ low-Vt cascode, eight times XMD so K stays near VDD - Vt while G falls
 XMDTP KTP HT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sets the fall of GT and so the sampling instant, about 0.1 ns
 XMPTP KTP HT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds K at VDD while tracking, so the cascode sees at most G - VDD
 * P side, input gate bootstrap, the same circuit on the TI phases
 XCBIP0 BTIP BBIP sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCBTP0
 XCBIP1 BTIP BBIP sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCBTP1
-XCPIP PIP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCPTP
-XMCIP VDD N1 BTIP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as XMCTP
+XCPIP PIP BBIP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCPTP
+XMCIP BTIP GIP VDD WIP sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMCTP
 XMTIP GIP PIP BTIP WIP sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMTTP
 XMWIP WIP GIP BTIP WIP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMWTP
 XMVIP WIP BTIP GIP WIP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMVTP
+XCWIP WIP BTIP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCWTP
+XCLIP BBIP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCLTP
 XMUIP PIP TI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMUTP
 XMSIP PIP TI BBIP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMSTP
 XMFIP PIP GIP BBIP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMFTP
 XMIIP BBIP GIP VINP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMITP
-XMBIP BBIP HC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMBTP
-XMKIP GIP VDD KIP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ half of XMKTP: the input gate may release slowly
+XMBIP BBIP HC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMBTP
+XMKIP GIP VDD KIP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half of XMKTP: the input gate may release slowly
 XMDIP KIP HI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of XMDTP: the input gate may release slowly
 XMPIP KIP HI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPTP
 * P side switches
@@ -121,33 +107,37 @@ XDPP TOPP DT TOPP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.5
 * N side, top gate bootstrap
 XCBTN0 BTTN BBTN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCBTP0
 XCBTN1 BTTN BBTN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCBTP1
-XCPTN PTN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCPTP
-XMCTN VDD N1 BTTN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as XMCTP
+XCPTN PTN BBTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCPTP
+XMCTN BTTN GTN VDD WTN sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMCTP
 XMTTN GTN PTN BTTN WTN sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMTTP
 XMWTN WTN GTN BTTN WTN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMWTP
 XMVTN WTN BTTN GTN WTN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMVTP
+XCWTN WTN BTTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCWTP
+XCLTN BBTN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCLTP
 XMUTN PTN TT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMUTP
 XMSTN PTN TT BBTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMSTP
 XMFTN PTN GTN BBTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMFTP
 XMITN BBTN GTN VINN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMITP
-XMBTN BBTN HB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMBTP
-XMKTN GTN VDD KTN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ as XMKTP
+XMBTN BBTN HB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMBTP
+XMKTN GTN VDD KTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as XMKTP
 XMDTN KTN HT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDTP
 XMPTN KTN HT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPTP
 * N side, input gate bootstrap
 XCBIN0 BTIN BBIN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCBTP0
 XCBIN1 BTIN BBIN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCBTP1
-XCPIN PIN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCPTP
-XMCIN VDD N1 BTIN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as XMCTP
+XCPIN PIN BBIN sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCPTP
+XMCIN BTIN GIN VDD WIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMCTP
 XMTIN GIN PIN BTIN WIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMTTP
 XMWIN WIN GIN BTIN WIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMWTP
 XMVIN WIN BTIN GIN WIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMVTP
+XCWIN WIN BTIN sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCWTP
+XCLIN BBIN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCLTP
 XMUIN PIN TI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMUTP
 XMSIN PIN TI BBIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMSTP
 XMFIN PIN GIN BBIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMFTP
 XMIIN BBIN GIN VINN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMITP
-XMBIN BBIN HC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMBTP
-XMKIN GIN VDD KIN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ half of XMKTP: the input gate may release slowly
+XMBIN BBIN HC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMBTP
+XMKIN GIN VDD KIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half of XMKTP: the input gate may release slowly
 XMDIN KIN HI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of XMDTP: the input gate may release slowly
 XMPIN KIN HI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPTP
 * N side switches

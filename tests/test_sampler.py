@@ -11,6 +11,7 @@ from eiscap.sampler import (  # noqa: E402
     RON_HOLD,
     RON_PROBE,
     RON_TRACK,
+    RON_WARM_UP,
     droop_lsb,
     fractional_codes,
     overstress_v,
@@ -131,7 +132,7 @@ def test_reads_come_at_the_end_of_each_track():
     assert len(times) == ron_inputs().size
     period = RON_HOLD + RON_TRACK
     for index, time in enumerate(times):
-        start = (index + 1) * period + RON_HOLD
+        start = (index + RON_WARM_UP) * period + RON_HOLD
         assert start < time < start + RON_TRACK
 
 

@@ -22,7 +22,9 @@ RON_HEADER = "# input_v,ron_p_ohm,ron_n_ohm"
 
 # Each input is held for RON_HOLD with SAMPLE low, so the bootstrap capacitors recharge,
 # then tracked for RON_TRACK, and the current is read just before SAMPLE falls again.
-# The first input gets one more frame ahead of it, because the bootstrap starts empty.
+# The first input gets RON_WARM_UP more frames ahead of it, because the charge pump and
+# the bootstrap capacitors start empty.
+RON_WARM_UP = 3
 RON_HOLD = 200e-9
 RON_TRACK = 250e-9
 RON_EDGE = 1e-9
@@ -36,7 +38,8 @@ def ron_inputs():
 
 def ron_read_times():
     period = RON_HOLD + RON_TRACK
-    return [(index + 1) * period + RON_HOLD + RON_TRACK - RON_READ_BEFORE for index in range(ron_inputs().size)]
+    return [(index + RON_WARM_UP) * period + RON_HOLD + RON_TRACK - RON_READ_BEFORE
+            for index in range(ron_inputs().size)]
 
 
 def on_resistance_deck(corner):
@@ -49,10 +52,10 @@ def on_resistance_deck(corner):
     period = RON_HOLD + RON_TRACK
     points = [(0.0, inputs[0])]
     for index, vin in enumerate(inputs):
-        start = (index + 1) * period
+        start = (index + RON_WARM_UP) * period
         points += [(start + RON_EDGE, vin), (start + period, vin)]
     pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
-    stop = (inputs.size + 1) * period
+    stop = (inputs.size + RON_WARM_UP) * period
     lines = [
         "eiscap sampler on-resistance",
         corner.includes(),
