@@ -75,7 +75,7 @@ XMSTP PTP TT BBTP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 XMFTP PTP GTP BBTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeps P at BB above VDD - Vt, minimum size
 XMITP BBTP GTP VINP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so BB and the boost build up over a few ns
 XMBTP BBTP HB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds BB while G charges, yet slow enough that XMC keeps BT near VDD while BB falls
-XMKTP GTP VDD KTP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ low-Vt cascode, twelve times XMD so K stays near VDD - Vt while G falls
+XMKTP GTP VDD KTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ low-Vt cascode, eight times XMD so K stays near VDD - Vt while G falls
 XMDTP KTP HT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sets the fall of GT and so the sampling instant, about 0.1 ns
 XMPTP KTP HT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds K at VDD while tracking, so the cascode sees at most G - VDD
 * P side, input gate bootstrap, the same circuit on the TI phases
@@ -93,16 +93,16 @@ XMSIP PIP TI BBIP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 XMFIP PIP GIP BBIP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMFTP
 XMIIP BBIP GIP VINP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMITP
 XMBIP BBIP HC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMBTP
-XMKIP GIP VDD KIP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight times XMDI, enough for the slower input gate release
+XMKIP GIP VDD KIP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half of XMKTP: the input gate may release slowly
 XMDIP KIP HI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of XMDTP: the input gate may release slowly
 XMPIP KIP HI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPTP
 * P side switches
 XINP VINP GIP MIDP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ boosted, so half the second cut's 40 um gives about 50 ohm; its charge lands on MID
 XIPP VINP GP2 MIDP VDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 as=13.05 ad=13.05 ps=90.58 pd=90.58 $ unboosted, carries the top of the range
 XKPP MIDP GC VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds MID at VREF in the hold, so the off top gate sees 1.2 V and not the input
-XSNP MIDP GTP TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ boosted, half the second cut's 9 um: the fast release puts about half its channel charge on TOP, and at 9 um that bowed the transfer at the fast corners
-XSPP MIDP GP TOPP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ standard Vt for little off current at ff, 125 C, 1.62 V; half the second cut's width, like XSN, to halve its charge
-XDPP TOPP DT TOPP VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ half-size dummy of XSP. No NMOS dummy: a boosted XSN keeps its channel up to 1.5 V, where an unboosted dummy has none
+XSNP MIDP GTP TOPP VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ boosted; width of the second cut, whose channel charge the held transfer was tuned to
+XSPP MIDP GP TOPP VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ standard Vt at 0.15 um, for little off current at ff, 125 C, 1.62 V
+XDPP TOPP DT TOPP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ half-size dummy of XSP. There is no NMOS dummy: a boosted XSN keeps its channel up to 1.5 V, where an unboosted dummy has none
 
 * N side, top gate bootstrap
 XCBTN0 BTTN BBTN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCBTP0
@@ -119,7 +119,7 @@ XMSTN PTN TT BBTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 XMFTN PTN GTN BBTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMFTP
 XMITN BBTN GTN VINN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMITP
 XMBTN BBTN HB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMBTP
-XMKTN GTN VDD KTN VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ as XMKTP
+XMKTN GTN VDD KTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as XMKTP
 XMDTN KTN HT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMDTP
 XMPTN KTN HT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPTP
 * N side, input gate bootstrap
@@ -137,15 +137,15 @@ XMSIN PIN TI BBIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 XMFIN PIN GIN BBIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMFTP
 XMIIN BBIN GIN VINN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMITP
 XMBIN BBIN HC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMBTP
-XMKIN GIN VDD KIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight times XMDI, enough for the slower input gate release
+XMKIN GIN VDD KIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half of XMKTP: the input gate may release slowly
 XMDIN KIN HI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of XMDTP: the input gate may release slowly
 XMPIN KIN HI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPTP
 * N side switches
 XINN VINN GIN MIDN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as the P side
 XIPN VINN GP2 MIDN VDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 as=13.05 ad=13.05 ps=90.58 pd=90.58 $ as the P side
 XKPN MIDN GC VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the P side
-XSNN MIDN GTN TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ as the P side
-XSPN MIDN GP TOPN VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ as the P side
-XDPN TOPN DT TOPN VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ as the P side
+XSNN MIDN GTN TOPN VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ as the P side
+XSPN MIDN GP TOPN VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as the P side
+XDPN TOPN DT TOPN VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ as the P side
 
 .ends sampler
