@@ -183,3 +183,38 @@ The spectrum counted DC and Nyquist at half their power
    Cause: ``bin_powers`` halved the two edge bins twice over, which a Parseval test on
    a known record showed. Fix: each edge bin is taken once, and a tone exactly at
    Nyquist is refused. A test that had encoded the wrong 60.0 dB now expects 56.99 dB.
+
+The boosted switch and its unboosted dummy bowed the transfer
+   Cause: the first bootstrapped cuts kept the second cut's half-size NMOS dummy on
+   TOP, whose gate swings only 0 to VDD. The boosted switch keeps its channel over the
+   whole input range, while the dummy loses its channel for top plates above about 0.9
+   V at slow_cold, so the two cancelled at low inputs and not at high ones. A sine of 1
+   cycle in 32 samples, which sees only static errors, tracked at 67.3 dB at slow_cold.
+   Fix: no NMOS dummy (69.6 dB). Still open at the fast corners: at
+   fast_hot_low_supply the slow sine tracks at 64.1 dB and ``sampler_inl`` reads 0.93
+   LSB. Halving the top gate (4.5 um NMOS) raised that slow sine to 68.8 dB but lost
+   more at tt and slow_hot than it gained (``doc/sampler.rst``, attempts B6 to B9).
+
+A charger fed from a charge pump left the bootstrap empty after reset
+   Cause: an NMOS charger with its gate on a pump node charged the bootstrap capacitor
+   to VDD only after the pump had seen an edge of SAMPLE. From the operating point (the
+   conversion decks start there, with SAMPLE high) and after a long reset the capacitor
+   sat near VDD - 2 Vt, the boosted gates near 0.4 V, and inputs near either end were
+   not sampled: the ``sampler`` bench read 194 LSB at slow_cold. Fix: a PMOS charger
+   whose gate is the switch gate, so it conducts whenever the switch is off, with its
+   well on a selector that follows the higher of BT and G.
+
+Phase edges overshot the supply
+   Cause: inverters that drive little load couple their input edge to their output
+   through their own gate to drain capacitance. The clamp phase GC reached 1.77 V at
+   slow_cold (1.62 V supply), more than VDD + 0.1 V from drain to source, and the
+   second cut's GC did the same (1.76 V). Fix: a 2 um x 2 um MIM on each such node and
+   MIM-loaded delay stages in place of chains of minimum inverters.
+
+The release stressed the cascode of the gate pull-down
+   Cause: at the release the pull-down drags the cascode's source toward VSS while the
+   gate is still at VIN plus the boost, so for a 1.5 V input the cascode sees the boost
+   plus VIN - VDD + Vt. With a boost near 0.8 VDD that was 2.13 V at slow_cold. Fix: a
+   boost near 0.7 VDD (two 4 um x 4 um MIM units), the cascode's source held at VDD
+   while tracking, and a cascode twelve times the width of the pull-down so that its
+   source stays near VDD - Vt while the gate falls.

@@ -12,7 +12,8 @@ the gate charges.
 Figures
 -------
 
-From ``signoff sim`` runs at slow_cold on 2026-12-25, the variant not committed.
+From ``signoff sim`` runs at slow_cold on 2026-12-25 on the schematic blocks with the
+extracted ``cdac_array``; the variant was not committed.
 
 - tracking: 66.0 dB at slow_cold
 - the same deck with a sine of 1 cycle in 32 samples (static errors only), run from a

@@ -11,7 +11,8 @@ um (NMOS and low-Vt PMOS) with a stronger xsb inverter. Committed as a1a93bf.
 Figures
 -------
 
-From ``signoff sim`` runs at slow_cold on 2026-12-25.
+From ``signoff sim`` runs at slow_cold on 2026-12-25 on the schematic blocks with the
+extracted ``cdac_array``. The slow sines ran the same deck from a scratch bench.
 
 - tracking: 69.4 dB at slow_cold
 - slow sine (1 cycle in 32 samples): 69.6 dB; without the PMOS dummies as well 64.4

@@ -12,7 +12,8 @@ higher of BT and G. Committed as a7798d2.
 Figures
 -------
 
-From ``signoff sim`` runs at slow_cold on 2026-12-25.
+From ``signoff sim`` runs at slow_cold on 2026-12-25 on the schematic blocks with the
+extracted ``cdac_array``.
 
 - tracking: 69.3 dB at slow_cold
 - overstress: 0.099 V (1.719 V, drain to source of the top gate's cascode at a
