@@ -133,17 +133,11 @@ def deck(corner, kind="sine"):
 
 
 def stress(corner, folder, kind):
-    """Worst terminal and junction voltages of the sampler's devices over one record.
-
-    The first frame is left out: it starts from the operating point, where the charge
-    pump and the bootstrap capacitors are still empty.
-    """
+    """Worst terminal and junction voltages of the sampler's devices over one whole record."""
     devices, nodes = sampler_nodes(corner)
     table = read_table((folder / f"{kind}_waveform.txt").read_text())
-    record = table["time"] >= PERIOD
-    time = table["time"][record]
-    voltages = {node: numpy.zeros_like(time) if name == "0" else table[f"v({name})"][record]
-                for node, name in nodes.items()}
+    time = table["time"]
+    voltages = {node: numpy.zeros_like(time) if name == "0" else table[f"v({name})"] for node, name in nodes.items()}
     return measure.terminal_stress(time, voltages, devices)
 
 

@@ -1,4 +1,4 @@
-"""Sampler measurements: on-resistance, converted values read between codes, hold droop."""
+"""Sampler measurements: on-resistance, converted values read between codes, hold droop, device voltages."""
 
 import math
 import re
@@ -22,8 +22,8 @@ RON_HEADER = "# input_v,ron_p_ohm,ron_n_ohm"
 
 # Each input is held for RON_HOLD with SAMPLE low, so the bootstrap capacitors recharge,
 # then tracked for RON_TRACK, and the current is read just before SAMPLE falls again.
-# The first input gets RON_WARM_UP more frames ahead of it, because the charge pump and
-# the bootstrap capacitors start empty.
+# The first input gets RON_WARM_UP more frames ahead of it, because the bootstrap
+# capacitors start empty.
 RON_WARM_UP = 3
 RON_HOLD = 200e-9
 RON_TRACK = 250e-9
