@@ -1,47 +1,424 @@
 Sampler
 =======
 
-The sampler (``spice/sampler.spice``) is a T switch a side, with no bootstrapping:
+The sampler (``spice/sampler.spice``) is a T switch a side. An input gate joins VINP
+(VINN) to a middle node MIDP (MIDN), a top gate joins the middle node to TOPP (TOPN),
+and a small clamp holds the middle node at VREF during the hold, so an off top gate sees
+1.2 V on its far side instead of an input of up to 1.5 V. Each gate is a CMOS
+transmission gate whose NMOS gate is bootstrapped: while SAMPLE is high it sits about
+0.6 to 0.75 VDD above the input, whatever the input, so the conduction gap that the
+second cut had near mid-rail at ss, -40 C and 1.62 V is gone. The PMOS of each gate
+keeps its ordinary 0 to VDD drive. The top gate turns off first and sets the sampling
+instant, and the input gates follow three inverter delays later.
 
-- a top gate from the middle node MIDP (MIDN) to TOPP (TOPN): low-Vt NMOS 9/0.15 um
-  and standard-Vt PMOS 10/0.15 um, with half-size dummies on TOP;
-- an input gate from VINP (VINN) to the middle node: low-Vt NMOS 40/0.15 um and
-  standard-Vt PMOS 45/0.15 um, 4.5 times the top gate;
-- a clamp, a 1/0.15 um PMOS that holds the middle node at VREF (1.2 V) during the hold.
+.. list-table::
+   :header-rows: 1
 
-SAMPLE drives the top gates through slow, minimum-width last stages (GN, GP), so most
-of their channel charge drains back through the input gate. The input gates (GN2,
-GP2) follow GP through three and four inverters and open after the top gates, and the
-clamp (GC) turns on two inverters after GN2. During the hold an off top gate therefore
-has 1.2 V on its higher terminal instead of an input of up to 1.5 V.
+   * - Port
+     - Direction
+     - Meaning
+   * - VINP, VINN
+     - in
+     - the inputs, 0.3 to 1.5 V each
+   * - TOPP, TOPN
+     - inout
+     - the DAC top plates
+   * - SAMPLE
+     - in
+     - high while tracking, from the logic
+   * - VREF
+     - in
+     - clamp level of the middle nodes in the hold
+   * - VDD, VSS
+     - supply
+     -
 
-The preamplifier's tail is switched off while SAMPLE is high (``spice/preamp.spice``,
-a new SAMPLE pin), so its input pair carries no current and its gate charge does not
-follow the input while the top plates track. The sampler gained a VREF pin for the
-clamp. Both pin changes differ from the block table of the architecture, which lists
-``sampler`` as VINP VINN TOPP TOPN SAMPLE VDD VSS.
+Bootstraps
+----------
 
-The benches
+There are four bootstraps, one for each switch NMOS (XSNP, XSNN on the top gates, XINP,
+XINN on the input gates). They are the same circuit on two sets of phases: TT and HT for
+the top gates, and TI and HI, three inverters later, for the input gates. In the node
+names below the suffix is dropped, so BT is for example BTTP for the P side's top gate.
+
+- In the hold, the capacitor (two 4 um x 4 um MIM units, about 70 fF) has its bottom
+  plate BB at VSS through XMB and its top plate BT at VDD through the PMOS XMC, whose
+  gate is the switch gate G, held at VSS by the pull-down XMD and its cascode XMK. P,
+  the gate of XMT, sits at VDD, so XMT is off.
+- When tracking starts, XMS pulls P to BB, XMT turns on, and G charges from BT to about
+  0.7 VDD within a few hundred picoseconds, so the switch first conducts like an
+  ordinary transmission gate. XMB holds BB at VSS meanwhile, and releases it only after
+  the delayed phase E2. Then the long XMI lets BB follow the input, which lifts BT and G
+  with it over several nanoseconds, and XMF keeps P at BB so that XMT stays on.
+- While tracking, G sits at VIN plus the capacitor voltage. At slow_cold this is 1.0 to
+  1.15 V above the input (the capacitor shares its charge with the gate), against
+  0.67 V of gate drive at mid-rail in the second cut.
+- At the release, TT falls and P returns to VDD, then HT turns on XMD and G falls
+  through the cascode in about 0.1 ns. XMC turns on as G falls and holds BT near VDD
+  while XMB takes BB back to VSS.
+
+The slow rise is deliberate. At the start of tracking TOP still holds the previous
+sample, up to 1.07 V from the new input on one side (up to 1.2 V for a full-scale step),
+and a gate that reached VIN + 0.7 VDD before TOP had followed would put more than VDD
+across the switch. For a full-scale step at slow_cold, TOP comes within 0.25 V of the
+input 2 ns after tracking starts, while G is still about 1 V below its final level.
+
+The capacitor is small on purpose. A larger one would boost G by nearly VDD, and then
+the cascode of the pull-down would see more than VDD + 0.1 V from drain to source at the
+release for a 1.5 V input at slow_cold (B1 below). With the boost near 0.7 VDD the
+cascode, whose source XMP holds at VDD while tracking, sees at most 1.69 V there at
+slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - High
+     - Drives
+   * - TT
+     - while tracking
+     - P nodes of the top bootstraps (XMS, XMU)
+   * - HT
+     - in the hold
+     - top gate pull-downs (XMD, XMP)
+   * - HB
+     - in the hold and for about 0.5 ns after tracking starts
+     - top bootstrap bottom plates (XMB)
+   * - GP, DT
+     - GP in the hold, DT while tracking
+     - top gate PMOS and its dummy
+   * - TI, HI, HC, GP2
+     - as TT, HT, HB and GP, three inverters later
+     - the input gates
+   * - GC
+     - while tracking, two inverters after TI
+     - the clamps, which turn on in the hold once the input gates are off
+
+The top gate keeps the second cut's sizes (NMOS 9 um, PMOS 10 um). The NMOS has no
+dummy. The boosted NMOS keeps its channel over the whole input range, while a dummy
+whose gate swings only 0 to VDD loses its channel for top plates above about 0.9 V at
+slow_cold, so the pair cancelled at low inputs and not at high ones (B2). Without a
+dummy the NMOS leaves a charge that depends on the input only through its body effect,
+which mostly cancels between the two sides. The PMOS keeps its half-size dummy, because
+both have the same unboosted drive and lose their channels together.
+
+Device voltages
+---------------
+
+Every sampler device is held to VDD + 0.1 V from gate to source, gate to drain and drain
+to source at all times, and from gate to body while it has no channel. The bootstrap
+devices see more than VDD between some of their terminals and ground, so each is placed
+where its own terminals stay within that bound:
+
+- G is pulled down through a low-Vt cascode whose source is held at VDD while tracking,
+  so the cascode sees G - VDD, and at the release its source stays near VDD - Vt while
+  G falls, because the cascode is eight times the width of the pull-down.
+- The PMOS XMT and XMC share a well W that a selector (XMW, XMV) and a small MIM to BT
+  keep at the higher of BT and G, so neither junction of XMT is forward biased when G
+  moves past BT.
+- Phase nodes that drive little load get a 2 um x 2 um MIM. Without it their edges
+  overshoot VDD by up to 0.15 V at slow_cold through the gate to drain capacitance of
+  their own driver.
+
+The ``tracking`` bench reads the worst of these voltages on every sampler device over
+its Nyquist record and over a record of full-scale steps (the inputs jump between 0.3
+and 1.5 V in the middle of a hold, so tracking starts with each top plate 1.2 V away
+from its input), and prints the excess over VDD as ``overstress_v``. Both records start
+from the operating point, so the first frame also checks the start-up.
+
+Junctions are not yet all reverse biased. The PMOS XMC has its source at VDD in the well
+W, which follows BT, and BT falls below VDD for a few hundred picoseconds twice a frame:
+when G first charges from it, and after the release, when BB returns to VSS before XMC
+has refilled the capacitor. The bench prints the largest forward bias of any source or
+drain junction as ``sine_junction_v`` and ``step_junction_v``: 0.26 to 0.41 V over the
+corners (Results below). That passes little current for the few hundred picoseconds it
+lasts, but it is not the reverse bias that the rule asks for. An NMOS charger fed from a
+charge pump avoided this (B4), but it needs an edge of SAMPLE to lift its pump, so after
+a long reset or from the operating point it leaves the capacitor at about VDD - 2 Vt and
+the first frame is not sampled.
+
+Cx switches
 -----------
 
-``sampler`` (``benches/sampler_inl.py``) converts 17 inputs from -1.1953 to +1.1953 V,
-±0.90 V among them, through the whole macro with the extracted array. It reads each
-input to a fraction of an LSB from its code and final residue (``sampler_inl_lsb``,
-against the end-point line), reads TOPP - TOPN once Cx has joined its bits and before
-the first decision (``held_inl_lsb``), takes the droop from the slope of TOPP - TOPN in
-cycle 14, where the DAC no longer moves (``droop_lsb``), and the least distance of
-either top plate from a rail during the end points' conversions (``top_margin_v``). It
-also sweeps the on-resistance of one side from 0.3 to 1.5 V and writes it as
-``ron.csv`` (input, P side, N side, in ohm) in the corner's run folder, which is the
-table the model will read.
+The Cx plates X9 and X8 of each DAC side sit on the input while the top plates track,
+through the switches XSx9n/p and XSx8n/p in ``cdac_drive``, and TOP's held charge
+includes Cx (TOP - X) at the sampling instant, so X must follow the input as closely as
+TOP does. The second cut's 0.42/0.15 um low-Vt NMOS and 0.84/0.35 um low-Vt PMOS have 47
+kohm at mid-rail at slow_cold (a DC sweep of the pair, which is valid here because
+neither gate is boosted). They are now 6/0.15 um and 40/0.35 um, 0.92 kohm at mid-rail,
+and the xs and xsb inverters that drive them are wider. Their channel charge lands on X,
+which the bit drivers set afterwards, so the width costs nothing in the transfer.
+Boosting them instead would have put four more bootstraps, and their device voltages,
+into ``cdac_drive``.
 
-``tracking`` (``benches/tracking.py``) drives the sampler, both CDAC sides with a
-static trial code, the preamplifier and the latch with a -1 dBFS sine of 15 cycles in
-32 samples at 1 MS/s through 100 ohm a side, reads TOPP - TOPN 20 ns after each
-sampling edge and takes SNDR with ``python/eiscap/spectrum.py``.
+Benches
+-------
 
-Decomposition
--------------
+``tracking`` (``benches/tracking.py``) drives the sampler, both DAC sides with a static
+trial code, the preamplifier and the latch. Its first deck tracks a -1 dBFS sine of 15
+cycles in 32 samples at 1 MS/s through 100 ohm a side and reads TOPP - TOPN 20 ns after
+each sampling edge; ``tracking_sndr_db`` is the SNDR of those 32 values. Its second deck
+makes full-scale steps in the middle of each hold. Both save every sampler node, and
+``overstress_v`` is read on both, as above.
+
+``sampler`` (``benches/sampler_inl.py``) converts 17 inputs through the whole macro and
+reads the held transfer (``sampler_inl_lsb``), the droop over the hold (``droop_lsb``)
+and the distance of the top plates from the rails (``top_margin_v``). It also writes the
+on-resistance table ``ron.csv`` that the model reads.
+
+The on-resistance comes from one transient of the sampler alone
+(``eiscap.sampler.on_resistance``): both inputs step through 0.3 to 1.5 V in 50 mV
+steps, each input is held for 200 ns and then tracked for 250 ns, and 5 ns before SAMPLE
+falls the current through a 1 mV source from each top plate back to the input gives the
+resistance of that side's two gates in series. Three frames of the first input come
+first, because the bootstrap capacitors start empty. A ``.dc`` sweep cannot be used: the
+bootstrap capacitors are open in DC, so a boosted gate would float wherever leakage puts
+it. The run takes about 12 s.
+
+Results
+-------
+
+Each row is one ``signoff sim signoff/eiscap.toml sampler --corner C`` and one ``signoff
+sim signoff/eiscap.toml tracking --corner C`` run on the committed sampler, on the
+schematic sampler, drivers, preamplifier and latch with the extracted ``cdac_array``.
+Limits are those of the project rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held INL (LSB)
+     - sampler_inl (LSB), at most 0.5
+     - droop (LSB), at most 0.1
+     - top_margin (V), at least 0.1
+     - tracking (dB), at least 68
+     - overstress_v (V), at most 0.1
+     - Largest forward junction bias (V)
+     - On-resistance, max (ohm)
+   * - tt
+     - 0.25
+     - 0.03
+     - 0.0000
+     - 0.280
+     - 68.0
+     - 0.050
+     - 0.32
+     - 213
+   * - slow_cold
+     - 0.21
+     - 0.18
+     - 0.0008
+     - 0.113
+     - 69.1
+     - 0.071
+     - 0.32
+     - 282
+   * - slow_hot
+     - 0.17
+     - 0.08
+     - 0.0000
+     - 0.109
+     - 73.3
+     - 0.090
+     - 0.26
+     - 359
+   * - fast_hot
+     - 0.47
+     - 0.03
+     - 0.0008
+     - 0.269
+     - 66.1
+     - 0.092
+     - 0.41
+     - 200
+   * - fast_hot_low_supply
+     - 1.10
+     - 0.93
+     - 0.0008
+     - 0.115
+     - 64.7
+     - 0.060
+     - 0.36
+     - 320
+
+Tracking is met at slow_cold, where the second cut read 33.8 dB, and at tt and slow_hot,
+and the on-resistance of one side stays between 181 and 282 ohm over 0.3 to 1.5 V at
+slow_cold, where the second cut peaked at 54.6 kohm. ``overstress_v`` is met at every
+corner, by 0.008 V at fast_hot, where the GP inverter's first edge after the operating
+point overshoots. The runs were made while the bench still left the first frame out, and
+the ``overstress_v`` and junction figures in the table were reread from their saved
+records with the committed bench code, which reads the whole record. Two figures miss,
+both at the fast corners: tracking at fast_hot (66.1 dB) and fast_hot_low_supply (64.7
+dB), and ``sampler_inl`` at fast_hot_low_supply (0.93 LSB, held INL 1.10 LSB), where the
+second cut read 0.24 LSB.
+
+At fast_hot_low_supply the tracking deck with a sine of 1 cycle in 32 samples reads 64.1
+dB, so that miss is a bow of the held transfer, not bandwidth. Two causes have been
+seen. The top gate's NMOS now releases in about 0.1 ns and leaves about half of its
+channel charge on TOP; a 4.5 um NMOS raised that slow sine to 68.8 dB but cost more at
+tt and slow_hot (B6 to B9). And the wider Cx switches: their 40 um low-Vt PMOS sits in
+the hold with its gate at VDD and its source up to 0.12 V below it, where such a device
+leaks strongly at ff, 125 C and 1.62 V, and we take that leakage from the input into X,
+which then moves TOP through Cx, to be the mechanism. With the second cut's Cx switches
+in a working copy (``signoff sim ... sampler --corner fast_hot_low_supply`` on a scratch
+configuration), the same sampler reads ``sampler_inl`` 0.21 LSB there (held INL 0.53
+LSB), so the wider switches cause most of that miss. A standard-Vt PMOS does not leak
+there but has 14 to 23 kohm at mid-rail at slow_cold (a DC sweep), which would bring the
+X lag back; a boosted Cx NMOS, like the sampler's, is the way left open. At fast_hot,
+where VDD is 1.98 V, the same PMOS is off by 0.48 V and ``sampler_inl`` reads 0.03 LSB.
+
+Decomposition at slow_cold
+--------------------------
+
+With the Cx switches of both sides replaced by ideal switches (a ``sw`` element of 10
+ohm on xs, in a working copy of ``cdac_drive.spice`` named by a scratch configuration,
+not committed), the committed sampler tracks at 68.99 dB at slow_cold, against 69.11 dB
+with the real 6/40 um switches (``signoff sim ... tracking --corner slow_cold`` both).
+The real switches now cost nothing measurable. The same comparison on B1, with the
+second cut's 0.42/0.84 um switches (47 kohm at mid-rail), gave 66.4 against 65.1 dB, so
+they had cost 0.15 mV rms. With the 6/40 um switches X9 lagged the input by 10.7 to 81.3
+ps and X8 by 9.7 to 69.8 ps, the most between 0.73 and 0.90 V on the committed sampler's
+tracking record at slow_cold (one run of the ``tracking`` deck with X9 and X8 saved,
+from a scratch bench; the lag is the difference from the input over its slope wherever
+the slope exceeded 0.5 V/us late in tracking).
+
+The release instant was read on the same record as the time the top gate's NMOS gate
+falls through 0.5 V above its top plate. Over the 32 samples the crossing came 521.5 to
+534.6 ps after the middle of the SAMPLE edge on both sides, a spread of 12.8 ps for top
+plates from 0.35 to 1.43 V (11.4 ps for a crossing at 0.7 V above TOP), against 0.3 to
+0.6 ns for the second cut's slow edges. We take the spread to be the body effect, which
+moves the NMOS threshold by about 0.2 V over the range, on a gate that falls at about 15
+V/ns; the PMOS, whose edge stays slow, is still counted in the tracking figure.
+
+Longest tracking time at 125 C
+------------------------------
+
+With SAMPLE held high the boosted gates sag as their nodes leak. One run at each hot
+corner (a scratch bench around the ``tracking`` deck: inputs at 0.95 and 0.85 V, so each
+side sits near mid-rail, SAMPLE high for 0.25, 0.25, 1, 2, 4, 8, 16 and 32 us with 0.75
+us of hold after each, TOPP - TOPN read 20 ns after each release) gives the shift of the
+held value against the second 0.25 us frame:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SAMPLE high for (us)
+     - fast_hot: shift (LSB)
+     - fast_hot: GT at release (V)
+     - slow_hot: shift (LSB)
+     - slow_hot: GT at release (V)
+   * - 0.25
+     - 0
+     - 2.24
+     - 0
+     - 2.05
+   * - 1
+     - 0.14
+     - 2.10
+     - 0.003
+     - 2.04
+   * - 2
+     - 0.36
+     - 1.99
+     - 0.009
+     - 2.03
+   * - 4
+     - 0.41
+     - 1.98
+     - 0.021
+     - 2.01
+   * - 8
+     - 0.41
+     - 1.98
+     - 0.041
+     - 1.96
+   * - 32
+     - 0.41
+     - 1.98
+     - 0.079
+     - 1.71
+
+At fast_hot the boosted gate leaks down to VDD (1.98 V) within about 3 us, after which
+the switch works as an ordinary transmission gate and the held value sits 0.41 LSB off
+its boosted value. At slow_hot the gate loses about 11 mV/us and is still boosted after
+32 us. The held value therefore never moved by 0.5 LSB in these runs, and the figure for
+the datasheet is the time for which the boost itself holds: 1 us at 125 C (fast_hot,
+where the gate has lost 0.15 V of its 1.29 V boost and the held value has moved 0.14
+LSB).
+
+CPU time
+--------
+
+One conversion deck of the ``sampler`` run at slow_cold (input 0 V), rerun alone under
+``/usr/bin/time``, took 29.9 s of CPU (29.4 s user), below the 40 s line of the budget
+and the 55 s the second cut took there. The 17 conversions of that run took 26 to 37 s
+each by their file times, two running at a time.
+
+Attempts
+--------
+
+Each attempt was run with ``signoff sim`` at the corners named, one run a corner, and
+has its record in ``doc/attempts/`` (``sampler_b1.rst`` to ``sampler_b9.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figures
+     - Outcome
+   * - B1
+     - a bootstrap for each switch NMOS, boost about 0.8 VDD, NMOS chargers fed from a
+       charge pump, half-size NMOS and PMOS dummies, input gate NMOS 20 um
+     - tracking 65.1 dB (slow_cold), 66.4 dB with ideal Cx switches; on-resistance
+       187 to 241 ohm; overstress 0.51 V (cascode at the release)
+     - the gap is closed; the cascode is overstressed
+   * - B2
+     - boost about 0.7 VDD, bottom plate held while the gate charges
+     - tracking 66.0 dB, slow sine 67.3 dB (slow_cold)
+     - the unboosted NMOS dummy no longer matches the boosted switch
+   * - B3
+     - no NMOS dummy; Cx switches 6/40 um
+     - tracking 69.4 dB, slow sine 69.6 dB (slow_cold); overstress 0.15 V (phase edges)
+     - tracking met at slow_cold
+   * - B4
+     - MIM loads on the phase nodes, well selector, loaded P nodes
+     - tracking 69.3 dB, overstress 0.099 V (slow_cold); sampler_inl 194 LSB
+     - the pump-fed chargers leave the bootstrap empty at the operating point
+   * - B5 (kept)
+     - PMOS chargers on the switch gate, no pump
+     - see the table above
+     - met at slow_cold, tt and slow_hot; misses at the fast corners
+   * - B6
+     - top gate NMOS 4.5 um
+     - tracking 68.6 dB and overstress 0.111 V (slow_cold); slow sine 68.8 dB
+       (fast_hot_low_supply)
+     - the cascode over the bound
+   * - B7
+     - B6 with a 2.5 um PMOS dummy
+     - slow sine 72.5 dB (fast_hot_low_supply); tracking 67.8 dB (tt), 65.3 dB
+       (slow_cold)
+     - suits the fast corners only
+   * - B8
+     - B6 with fast GP and DT edges
+     - tracking 68.2 dB (slow_cold), 63.4 dB (fast_hot_low_supply)
+     - worse at the fast corner
+   * - B9
+     - the top gate halved: NMOS 4.5 um, PMOS 5 um, dummy 2.5 um, cascode 24 um
+     - tracking 68.5 (slow_cold), 66.8 (tt), 69.7 (slow_hot), 65.6 dB
+       (fast_hot_low_supply); sampler_inl 0.85 LSB (fast_hot_low_supply)
+     - worse at tt and slow_hot, still short at the fast corner
+
+The second cut
+--------------
+
+The second cut had the same T switch with unboosted gates: a 9/0.15 um low-Vt NMOS and
+10/0.15 um standard-Vt PMOS in the top gate with half-size dummies, and a 40/45 um input
+gate. Its record is kept here, because the third cut's sizes and its dummies come from
+it.
+
+Decomposition of the second cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each line is one ``signoff sim signoff/eiscap.toml BENCH --corner C`` run on the
 schematic blocks with the extracted array, run once and recorded, not kept as a bench.
@@ -187,12 +564,11 @@ What these show:
   1.5 V to 1.2 V). A standard-Vt 12/0.15 um PMOS leaks 5.7 nA there, and 0.1 nA or less
   once its higher terminal is the clamp at 1.2 V.
 
-Attempts
---------
+Attempts A1 to A8
+~~~~~~~~~~~~~~~~~
 
 Each attempt was run with ``signoff sim`` at the corners named, one run a corner.
-Each has its record in ``doc/attempts/``, which the ``tracking`` row names as its
-``out_of_reach``.
+Each has its record in ``doc/attempts/`` (``sampler_a1.rst`` to ``sampler_a8.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -253,8 +629,8 @@ Each has its record in ``doc/attempts/``, which the ``tracking`` row names as it
      - sampler_inl 0.31 (fast_hot); tracking 68.9 dB (tt), 58.9 (slow_hot)
      - less bow, but tracking falls; not kept
 
-The kept design, A7
--------------------
+The second cut, A7, per corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim`` at each corner, one run a corner, on the committed sampler, with the
 extracted array. ``.ci/run`` on a clean clone of commit 6993b66 gave the same sampler_inl,
@@ -314,25 +690,11 @@ tracking, settle in each cycle and show no drift or dip. At slow_hot a slow sine
 cycle in 32 samples) gives 79.9 dB of tracking SNDR against 60.0 dB near Nyquist, so
 the miss there is the on-resistance's, not the bow's.
 
-Tracking misses at slow_cold and slow_hot. At ss and 1.62 V neither device of a gate
+Tracking missed at slow_cold and slow_hot. At ss and 1.62 V neither device of a gate
 conducts well near mid-rail: the low-Vt NMOS has 0.72 V of gate drive against a
 threshold raised by the body effect, and the standard-Vt PMOS has 0.9 V against a
-threshold near 0.9 V at -40 C. The on-resistance of one side peaks at 54.6 kohm near
-0.95 V at slow_cold and at 1.8 kohm at slow_hot. With DC inputs the top plate still
-settles in the 250 ns of tracking, because the plates return to the common mode after
-every conversion and only mid-rail inputs meet the gap, so the DC and sampler rows
-pass there. A sine near Nyquist crosses mid-rail at its steepest. In one extra
-transient of the A4 tracking deck at slow_cold, with the gates' nodes saved, the top
-plate lagged the input by about 28 ns there, and the held values near zero missed by
-up to 33 mV. A low-Vt PMOS closes the gap, but its channel charge bows the transfer
-(A5) or it leaks above the clamp (A6). A bootstrapped or boosted gate would close it,
-and the plan rules one out (the architecture, block table, ``sampler``), so
-``tracking_sndr_db`` at slow_cold and slow_hot stands in ``signoff/pending`` with these
-figures after the eight attempts above. The specification's SNDR row, 55 dB at the
-worst corner, cannot be met at slow_cold with this sampler; that needs a decision on
-the plan, not a smaller bar.
-
-The on-resistance sweep is written by the ``sampler`` bench as ``ron.csv`` in each
-corner's run folder, ``build/sampler/spec/sampler/CORNER/ron/`` for ``make sampler``,
-which runs the five corners in one call, and ``build/signoff/eiscap/spec/sampler/CORNER/ron/``
-for the whole sign-off. It is generated, so it is not committed.
+threshold near 0.9 V at -40 C. The on-resistance of one side peaked at 54.6 kohm near
+0.95 V at slow_cold and at 1.8 kohm at slow_hot (from the ``.dc`` sweep, which was valid
+for unboosted gates). In one extra transient of the A4 tracking deck at slow_cold the
+top plate lagged the input by about 28 ns near mid-rail, and the held values near zero
+missed by up to 33 mV. This is what the third cut's bootstraps remove.
