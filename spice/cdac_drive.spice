@@ -20,7 +20,7 @@ XId2p delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.
 XId2n delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XId3p xs delay3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives the Cx switch NMOS and the xsb inverter
 XId3n xs delay3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XIxsbp xsb xs VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives 80 um of Cx switch PMOS
+XIxsbp xsb xs VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives 32 um of Cx switch PMOS
 XIxsbn xsb xs VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * trim switch gates
@@ -123,14 +123,14 @@ XIp0p B0 p0 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 as=0.1218 ad=0.1
 XIp0n B0 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 2 units at minimum width, long so the fall keeps pace with the rise
 
 * Cx plates: on VIN while xs is high, then a three-state driver follows the bit
-XSx9n X9 xs VIN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ with the PMOS, 0.92 kohm at mid-rail at slow_cold, so X9 follows VIN within 0.1 ns; its channel charge lands on X9, which the driver sets
-XSx9p X9 xsb VIN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ carries mid-rail at slow_cold, where the NMOS is near its threshold
+XSx9n X9 xs VIN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ with the PMOS, 1.7 kohm at mid-rail at slow_cold; its channel charge lands on X9, which the driver sets
+XSx9p X9 xsb VIN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ carries mid-rail at slow_cold, where the NMOS is near its threshold; 16 um, because at 40 um its leakage at ff, 125 C, 1.62 V bowed the held transfer
 XTx9pe xp9 xs VREF VREF sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ enable, wide so the data device sets the edge
 XTx9p X9 p9 xp9 VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 6 units with the enable in series, so wider than its share to keep up with B9
 XTx9n X9 n9 xn9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 6 units with the enable in series, long so X9 does not lead B9
 XTx9ne xn9 xsb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ enable
 XSx8n X8 xs VIN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as XSx9n
-XSx8p X8 xsb VIN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as XSx9p
+XSx8p X8 xsb VIN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as XSx9p
 XTx8pe xp8 xs VREF VREF sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
 XTx8p X8 p8 xp8 VREF sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ 6 units with the enable in series, so wider than its share to keep up with B8
 XTx8n X8 n8 xn8 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ edges matched to B8
