@@ -191,9 +191,9 @@ The boosted switch and its unboosted dummy bowed the transfer
    V at slow_cold, so the two cancelled at low inputs and not at high ones. A sine of 1
    cycle in 32 samples, which sees only static errors, tracked at 67.3 dB at slow_cold.
    Fix: no NMOS dummy (69.6 dB). Still open at the fast corners: at
-   fast_hot_low_supply the slow sine tracks at 64.1 dB and ``sampler_inl`` reads 0.93
-   LSB. Halving the top gate (4.5 um NMOS) raised that slow sine to 68.8 dB but lost
-   more at tt and slow_hot than it gained (``doc/sampler.rst``, attempts B6 to B9).
+   fast_hot_low_supply the slow sine tracked at 64.1 dB. Halving the top gate (4.5 um
+   NMOS) raised it to 68.8 dB but lost more at tt and slow_hot than it gained
+   (``doc/sampler.rst``, attempts B6 to B9).
 
 A charger fed from a charge pump left the bootstrap empty after reset
    Cause: an NMOS charger with its gate on a pump node charged the bootstrap capacitor
@@ -218,3 +218,11 @@ The release stressed the cascode of the gate pull-down
    boost near 0.7 VDD (two 4 um x 4 um MIM units), the cascode's source held at VDD
    while tracking, and a cascode twelve times the width of the pull-down so that its
    source stays near VDD - Vt while the gate falls.
+
+The wide Cx switches leaked at ff, 125 C and 1.62 V
+   Cause: the Cx switch PMOS was widened to 40/0.35 um low-Vt so that X follows the
+   input at slow_cold. In the hold its gate is at VDD and its source up to 0.12 V
+   below, and at fast_hot_low_supply ``sampler_inl`` read 0.93 LSB against 0.21 LSB
+   with the second cut's 0.84 um PMOS on the same sampler. Fix: 16/0.35 um, 0.46 LSB
+   there, with tracking at slow_cold still as good as with ideal switches (68.96
+   against 68.99 dB).
