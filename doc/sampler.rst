@@ -145,11 +145,13 @@ through the switches XSx9n/p and XSx8n/p in ``cdac_drive``, and TOP's held charg
 includes Cx (TOP - X) at the sampling instant, so X must follow the input as closely as
 TOP does. The second cut's 0.42/0.15 um low-Vt NMOS and 0.84/0.35 um low-Vt PMOS have 47
 kohm at mid-rail at slow_cold (a DC sweep of the pair, which is valid here because
-neither gate is boosted). They are now 6/0.15 um and 40/0.35 um, 0.92 kohm at mid-rail,
+neither gate is boosted). They are now 6/0.15 um and 16/0.35 um, 1.7 kohm at mid-rail,
 and the xs and xsb inverters that drive them are wider. Their channel charge lands on X,
-which the bit drivers set afterwards, so the width costs nothing in the transfer.
-Boosting them instead would have put four more bootstraps, and their device voltages,
-into ``cdac_drive``.
+which the bit drivers set afterwards, so it costs nothing in the transfer. Their leakage
+does: in the hold the low-Vt PMOS has its gate at VDD and its source up to 0.12 V below
+it, and at ff, 125 C and 1.62 V a 40/0.35 um PMOS bowed the held transfer to 0.93 LSB
+(Results below), which is why the PMOS is 16 um. Boosting the NMOS instead would put
+more bootstraps, and their device voltages, into ``cdac_drive``.
 
 Benches
 -------
@@ -180,8 +182,9 @@ Results
 
 Each row is one ``signoff sim signoff/eiscap.toml sampler --corner C`` and one ``signoff
 sim signoff/eiscap.toml tracking --corner C`` run on the committed sampler, on the
-schematic sampler, drivers, preamplifier and latch with the extracted ``cdac_array``.
-Limits are those of the project rows.
+schematic sampler, drivers, preamplifier and latch with the extracted ``cdac_array``,
+with the Cx switch PMOS at 40 um (attempt B5). The committed 16 um switches (B10) were
+run at two corners only, given below the table. Limits are those of the project rows.
 
 .. list-table::
    :header-rows: 1
@@ -264,8 +267,18 @@ in a working copy (``signoff sim ... sampler --corner fast_hot_low_supply`` on a
 configuration), the same sampler reads ``sampler_inl`` 0.21 LSB there (held INL 0.53
 LSB), so the wider switches cause most of that miss. A standard-Vt PMOS does not leak
 there but has 14 to 23 kohm at mid-rail at slow_cold (a DC sweep), which would bring the
-X lag back; a boosted Cx NMOS, like the sampler's, is the way left open. At fast_hot,
-where VDD is 1.98 V, the same PMOS is off by 0.48 V and ``sampler_inl`` reads 0.03 LSB.
+X lag back; a 16/0.35 um low-Vt PMOS leaks less and still has 1.7 kohm at mid-rail at
+slow_cold. At fast_hot, where VDD is 1.98 V, the same PMOS is off by 0.48 V and
+``sampler_inl`` reads 0.03 LSB.
+
+With the committed 16 um Cx switch PMOS, ``sampler_inl`` at fast_hot_low_supply reads
+0.46 LSB (held INL 0.73 LSB, droop 0.0008 LSB, top_margin 0.110 V) and tracking at
+slow_cold 68.96 dB with ``overstress_v`` 0.071 V. Tracking at fast_hot_low_supply reads
+65.5 dB with ``overstress_v`` 0.061 V, so that miss remains and is the top gate's own
+bow. The other corners were not rerun with these switches. Their leakage only falls with
+the width, so the sampler figures there should not get worse, and at slow_cold the
+switch costs nothing measurable in tracking (next section), but that is an expectation,
+not a run.
 
 Decomposition at slow_cold
 --------------------------
@@ -273,22 +286,28 @@ Decomposition at slow_cold
 With the Cx switches of both sides replaced by ideal switches (a ``sw`` element of 10
 ohm on xs, in a working copy of ``cdac_drive.spice`` named by a scratch configuration,
 not committed), the committed sampler tracks at 68.99 dB at slow_cold, against 69.11 dB
-with the real 6/40 um switches (``signoff sim ... tracking --corner slow_cold`` both).
-The real switches now cost nothing measurable. The same comparison on B1, with the
-second cut's 0.42/0.84 um switches (47 kohm at mid-rail), gave 66.4 against 65.1 dB, so
-they had cost 0.15 mV rms. With the 6/40 um switches X9 lagged the input by 10.7 to 81.3
-ps and X8 by 9.7 to 69.8 ps, the most between 0.73 and 0.90 V on the committed sampler's
-tracking record at slow_cold (one run of the ``tracking`` deck with X9 and X8 saved,
-from a scratch bench; the lag is the difference from the input over its slope wherever
-the slope exceeded 0.5 V/us late in tracking).
+with 6/40 um switches and 68.96 dB with the committed 6/16 um ones (one ``signoff sim``
+run of the ``tracking`` bench each). The real switches now cost nothing measurable. The
+same comparison on B1, with the second cut's 0.42/0.84 um switches (47 kohm at
+mid-rail), gave 66.4 against 65.1 dB, so those had cost 0.15 mV rms.
 
-The release instant was read on the same record as the time the top gate's NMOS gate
-falls through 0.5 V above its top plate. Over the 32 samples the crossing came 521.5 to
-534.6 ps after the middle of the SAMPLE edge on both sides, a spread of 12.8 ps for top
-plates from 0.35 to 1.43 V (11.4 ps for a crossing at 0.7 V above TOP), against 0.3 to
-0.6 ns for the second cut's slow edges. We take the spread to be the body effect, which
-moves the NMOS threshold by about 0.2 V over the range, on a gate that falls at about 15
-V/ns; the PMOS, whose edge stays slow, is still counted in the tracking figure.
+X was read on the sampler's tracking record at slow_cold (one run of the ``tracking``
+deck with X9 and X8 saved, from a scratch bench; the lag is the difference from the
+input over its slope wherever the slope exceeded 0.5 V/us late in tracking). With 6/40
+um switches X9 lagged the input by 10.7 to 81.3 ps and X8 by 9.7 to 69.8 ps. With the
+committed 6/16 um switches X9 lags by 9.1 to 118.2 ps and X8 by 8.0 to 96.2 ps, the most
+between 0.73 and 1.07 V, so X9 misses the 0.1 ns aim by 18 ps near mid-rail while
+costing nothing measurable in tracking. With Cx at 4 + 4 units, the review's proposal
+for full scale, the load on X falls by a third.
+
+The release instant was read on the slow_cold tracking record of the table above as the
+time the top gate's NMOS gate falls through 0.5 V above its top plate. Over the 32
+samples the crossing came 521.5 to 534.6 ps after the middle of the SAMPLE edge on both
+sides, a spread of 12.8 ps for top plates from 0.35 to 1.43 V (11.4 ps for a crossing at
+0.7 V above TOP), against 0.3 to 0.6 ns for the second cut's slow edges. We take the
+spread to be the body effect, which moves the NMOS threshold by about 0.2 V over the
+range, on a gate that falls at about 15 V/ns; the PMOS, whose edge stays slow, is still
+counted in the tracking figure.
 
 Longest tracking time at 125 C
 ------------------------------
@@ -358,7 +377,7 @@ Attempts
 --------
 
 Each attempt was run with ``signoff sim`` at the corners named, one run a corner, and
-has its record in ``doc/attempts/`` (``sampler_b1.rst`` to ``sampler_b9.rst``).
+has its record in ``doc/attempts/`` (``sampler_b1.rst`` to ``sampler_b10.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +406,7 @@ has its record in ``doc/attempts/`` (``sampler_b1.rst`` to ``sampler_b9.rst``).
      - the pump-fed chargers leave the bootstrap empty at the operating point
    * - B5 (kept)
      - PMOS chargers on the switch gate, no pump
-     - see the table above
+     - see the table above (Cx switch PMOS 40 um)
      - met at slow_cold, tt and slow_hot; misses at the fast corners
    * - B6
      - top gate NMOS 4.5 um
@@ -408,6 +427,10 @@ has its record in ``doc/attempts/`` (``sampler_b1.rst`` to ``sampler_b9.rst``).
      - tracking 68.5 (slow_cold), 66.8 (tt), 69.7 (slow_hot), 65.6 dB
        (fast_hot_low_supply); sampler_inl 0.85 LSB (fast_hot_low_supply)
      - worse at tt and slow_hot, still short at the fast corner
+   * - B10 (kept)
+     - B5 with the Cx switch PMOS at 16 um
+     - sampler_inl 0.46 LSB (fast_hot_low_supply); tracking 68.96 dB (slow_cold)
+     - the Cx switch leakage was most of the bow at fast_hot_low_supply
 
 The second cut
 --------------
