@@ -24,9 +24,12 @@ PERIOD = 1e-6
 AMPLITUDE = FULL_SCALE / 2 * 10 ** (-1 / 20)
 FREQUENCY = CYCLES / (SAMPLES * PERIOD)
 
-# SAMPLE high for the frame's 250 ns of tracking, with 1 ns edges
+# SAMPLE high for the frame's 250 ns of tracking. Its edges are the 100 ps of the logic's
+# output bridges, which drive the sampler in the macro, because the sampler's NMOS and
+# PMOS phases part differently on a slower edge.
 SAMPLE_DELAY = 5e-9
-EDGE = 1e-9
+EDGE = 100e-12
+INPUT_EDGE = 1e-9
 TRACK = 250e-9
 WARM_UP = 2
 READ_AFTER = 20e-9
@@ -63,7 +66,7 @@ def step_inputs():
     for frame in range(WARM_UP, STEP_FRAMES):
         change = frame * PERIOD + SAMPLE_DELAY - (PERIOD - TRACK) / 2
         other = STEP_HIGH if level == STEP_LOW else STEP_LOW
-        points_p += [(change, level), (change + EDGE, other)]
+        points_p += [(change, level), (change + INPUT_EDGE, other)]
         level = other
     points_n = [(time, 2 * COMMON_MODE - value) for time, value in points_p]
     return points_p, points_n
