@@ -272,12 +272,14 @@ The model's front end ran ahead of the transistors near Nyquist
    falls. The same record then agrees within 0.047 LSB rms. The 100 ohm source of every
    bench input is now part of the model's R C as well.
 
-The tracking bench's SAMPLE edge is not the logic's (open)
-   Cause: ``benches/tracking.py`` drives SAMPLE with 1 ns edges through 50 ohm, while
-   the macro's logic gives 100 ps. On that edge the held values move by up to 0.07 LSB
-   against the held deck's and the sampling instant by 0.13 ns, so the committed bench
-   reads 0.150 LSB rms against the model at tt, over the 0.1 LSB row. Fix: 100 ps edges
-   on the bench's SAMPLE, as in the held deck, which gave 0.047 LSB rms in a one-off run.
+The tracking bench's SAMPLE edge was not the logic's
+   Cause: ``benches/tracking.py`` drove SAMPLE with 1 ns edges through 50 ohm, while
+   the macro's logic gives 100 ps. On that edge the held values moved by up to 0.07 LSB
+   against the held deck's and the sampling instant by 0.13 ns, so the bench read 0.150
+   LSB rms against the model at tt, over the 0.1 LSB row. Fix: the bench drives SAMPLE
+   with 100 ps edges, as the held deck does; the input's own steps keep 1 ns. With the
+   second cut this gave 0.047 LSB rms in a one-off run; the bootstrapped sampler misses
+   the row for another reason (the boost remembers the previous sample, below).
 
 The boosted switch and its unboosted dummy bowed the transfer
    Cause: the first bootstrapped cuts kept the second cut's half-size NMOS dummy on
@@ -321,3 +323,48 @@ The wide Cx switches leaked at ff, 125 C and 1.62 V
    with the second cut's 0.84 um PMOS on the same sampler. Fix: 16/0.35 um, 0.46 LSB
    there, with tracking at slow_cold still as good as with ideal switches (68.96
    against 68.99 dB).
+
+The held deck's first frame tracked on an empty bootstrap
+   Cause: the held deck starts with SAMPLE high, so the operating point leaves the
+   bootstrap capacitors uncharged, and its first frame (-1.195 V) tracked on a
+   half-boosted switch. Its held value sat 8 mV low at tt, the model's transfer bent by
+   2.6 to 4.5 LSB over the corners in its lowest hundred codes, and the model missed the
+   transistors by 2 to 4 codes on the DC set (first full sign-off run with the
+   bootstrapped sampler). Fix: three frames of the first input come first and are not
+   read, as in the on-resistance deck. ``signoff sim ... model --corner tt`` then read
+   an INL of 0.19 LSB and SNDR 60.0 dB.
+
+The boost remembers the previous sample (open)
+   Cause: at the start of tracking the bootstrap node shares its charge with the gate,
+   the well selector node W and their junctions, and W floats between the two pairs'
+   thresholds, so where it ends depends on where TOP started. On the ``tracking`` bench's
+   step record at tt the top gate's boosted gate stood at 1.598 V at the release when
+   the previous sample was the same input (0.3 V on TOPP) and at 1.561 V when it was the
+   other end of the range; W stood at 1.759 and 1.727 V. The channel charge left on TOP
+   differs with it, and the held difference moved 0.84 mV (0.41 LSB) toward the previous
+   sample. On the Nyquist sine, where successive samples alternate in sign, the same
+   memory reads as a gain 0.075% low and a lag of about 0.1 ns against the model, which
+   has no memory: ``tracking_agreement_lsb`` read 0.25 LSB rms at tt against 0.1 (a fit
+   of the difference to the sine and its slope leaves 0.008 LSB). Not fixed; it is
+   linear in the previous sample, so it costs no SNDR, and the reset frame bench, whose
+   frame follows a reset with both plates near VDD, read at most 0.39 LSB. Listed in
+   ``signoff/pending``.
+
+Full scale widened with the bootstrapped sampler
+   Cause: Cx at 4 + 4 units with one fixed unit from TOP to VSS was set on the second
+   cut's sampler, which loaded TOP with more junction capacitance than the bootstrapped
+   one. With the new sampler the model's full scale read 1.227 to 1.2725 V over the
+   corners, over 1.27 V at slow_cold. Fix: a 1.5 um x 1.5 um MIM from TOP to VSS in each
+   ``cdac`` side, about 4.5 fF, which lowers full scale by about 9 mV. It is outside the
+   drawn array.
+
+Sign-off ran 36 minutes
+   Cause: the model's block decks (step weights, top-plate capacitance, on-resistance,
+   held transfer, comparator) ran five times at each corner, once in each bench that
+   needs the model (model, dc_set, midscale, sampler, tracking), one after another in
+   each. The spec stage took 30 minutes and the ``sampler`` bench ran past its 10 minutes
+   at slow_cold. Fix: a block deck keeps its figures under a hash of its text and of the
+   files it includes (``eiscap.bench.run_deck`` with ``shared=True``), so the same deck at
+   the same corner runs once in a sign-off run, and the independent decks run side by
+   side. The ``sampler`` bench has 20 minutes.
+

@@ -12,8 +12,13 @@ together, and a 2048-sample spectrum.
 
 Every parameter comes from block simulations that the bench itself runs at the same
 corner and mismatch sample (``python/eiscap/blocks.py``), through the netlists that
-``signoff`` hands it, with the extracted ``cdac_array`` in both DAC sides. Nothing is
-cached or shared between benches.
+``signoff`` hands it, with the extracted ``cdac_array`` in both DAC sides. Several
+benches need the same parameters at a corner (model, dc_set, midscale, sampler and
+tracking), so a block deck keeps its figures under a hash of its text and of every file
+it includes (``eiscap.bench.run_deck`` with ``shared=True``, in ``build/decks``): the
+same deck with the same header, extracted array and seed runs once, and a bench that
+finds it takes its figures and writes a log line naming the run that made them. A
+changed netlist, corner or seed is another deck and runs again.
 
 Equations
 ---------
@@ -33,12 +38,18 @@ by the extra lag t_x. The differential value V_track = V_top,P - V_top,N then ge
 noise of both plates, and the held difference is::
 
    V_held = H(V_track) + S(V_track) (t - t_hold - t_read)
+            + m_P (V_start,P - V_top,P) - m_N (V_start,N - V_top,N)
 
 where H is the held transfer and S its drift, both read from the held deck at 16 inputs
 and interpolated linearly, and t_read is the time after the hold at which the deck reads
 them. H carries the gain of the front end (about 0.88 with Cx at 4 + 4 units), the sampler's injected charge,
 the preamplifier's gate charge and every voltage-dependent capacitance on TOP at the
-final code, because the deck reads it with the final code on the DAC.
+final code, because the deck reads it with the final code on the DAC. The last term is
+the sampler's memory: V_start is where each plate stood when SAMPLE rose, which is the
+previous sample, and m is the part of the difference that stays on the plate. The
+boosted gate's voltage at the release depends on where TOP started (``doc/design_notes.rst``),
+so after a full-scale step the held value sits about 0.4 LSB toward the previous sample
+at tt.
 
 At each rising edge of LATCH the comparator sees::
 
@@ -75,10 +86,14 @@ Parameters
    * - C_top of each side
      - AC of each top plate driven with 1 V at 1 MHz, DAC in its trial state
    * - R_on(V_in) of each side
-     - ``sampler.on_resistance``, both T switches held on, 0.3 to 1.5 V in 10 mV steps
+     - ``sampler.on_resistance``, one transient of the sampler alone: each input, 0.3 to
+       1.5 V in 50 mV steps, is held for 200 ns and then tracked for 250 ns, and the
+       current through a 1 mV source 5 ns before the hold gives the resistance. A
+       ``.dc`` sweep cannot see the bootstrapped gates, whose capacitors are open in DC
    * - H, H0 and S at 16 inputs over ±(full scale - 2 LSB)
      - the held deck: sampler, both ``cdac`` sides and the preamplifier, no latch or
-       logic, 16 frames of 0.5 us in one transient. SAMPLE and the code pins get the 100
+       logic, 16 frames of 0.5 us in one transient, after three frames of the first
+       input that charge the bootstrap capacitors and are not read. SAMPLE and the code pins get the 100
        ps edges of the logic's output bridges. H0 is read 20 ns after the hold. Bench
        sources then put each input's final code on the DAC one cycle after the hold and
        read TOPP - TOPN 150 ns later, and the drift between 40 ns and 150 ns after the
@@ -86,10 +101,14 @@ Parameters
        held gain of 1 - Cx share, and the deck fails if a residue is more than 6 codes,
        which would mean the code was wrong. Taking off the DAC's own move gives H
    * - t_x
-     - the held deck's two last frames, in which the input slews through zero at the
+     - the held deck's two slewing frames, in which the input slews through zero at the
        hold at ±3 V/us (about the steepest slope of a -1 dBFS sine near Nyquist). Their
        difference gives the whole lag of the held value, and t_x is that lag less
        (R_on(0.9 V) + R_s) C_top
+   * - m_P, m_N
+     - the held deck's two last frames: the highest input, then the lowest. Each plate's
+       trial-state value in the second against the first held frame (same input, whose
+       previous sample was the same), over the half span its input moved
    * - offset and noise
      - the comparator deck: preamplifier ``.noise`` with the latch estimate of the
        comparator noise bench, then a 13-step bisection of the COMP threshold on the top

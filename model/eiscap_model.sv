@@ -3,7 +3,7 @@
 // Real-number model of the Eiscap front end: sampler, both CDAC sides and the comparator.
 // Each top plate tracks its input through the sampler's on-resistance and the source's,
 // and the held difference is the transistors' held transfer at that input plus its drift
-// over the hold.
+// over the hold, plus each side's memory of where its plate started the frame.
 // At every LATCH edge the comparator sees that value plus the step weights of the code on
 // DP and DN, and decides with its offset and a seeded Gaussian noise. All parameters come
 // from a file written by the model bench from block simulations at one corner and sample.
@@ -48,6 +48,10 @@ module eiscap_model (
     real noise;
     real source_ohm;
     real extra_lag_ns;
+    real memory_p;
+    real memory_n;
+    real start_p;
+    real start_n;
 
     // State
     real top_p;
@@ -141,6 +145,8 @@ module eiscap_model (
         // optional, for files written before they existed
         source_ohm = 0.0;
         extra_lag_ns = 0.0;
+        memory_p = 0.0;
+        memory_n = 0.0;
         for (int i = 0; i < held_points; i++)
             curve[HELD_TRIAL * MAX_POINTS + i] = curve[HELD_VALUE * MAX_POINTS + i];
         while ($fscanf(file, "%s", name) == 1) begin
@@ -151,6 +157,9 @@ module eiscap_model (
                 read_number(file, "source_ohm", source_ohm);
             end else if (name == "extra_lag") begin
                 read_number(file, "extra_lag", extra_lag_ns);
+            end else if (name == "memory") begin
+                read_number(file, "memory p", memory_p);
+                read_number(file, "memory n", memory_n);
             end else begin
                 $display("model error: %s after the last parameter", name);
                 $fatal(1);
@@ -233,6 +242,8 @@ module eiscap_model (
         quiet = $test$plusargs("quiet");
         top_p = 0.9;
         top_n = 0.9;
+        start_p = 0.9;
+        start_n = 0.9;
         held = 0.0;
         held_trial = 0.0;
         droop = 0.0;
@@ -269,6 +280,8 @@ module eiscap_model (
     always begin
         wait (SAMPLE === 1'b1);
         #0;
+        start_p = top_p;
+        start_n = top_n;
         last_p = VINP;
         last_n = VINN;
         track_time = $realtime;
@@ -287,15 +300,18 @@ module eiscap_model (
                        / ((interpolate(vin, ron_points, RON_INPUT, side, 1) + source_ohm) * cap);
     endfunction
 
-    // Hold: the held transfer at the tracked difference, with kT/C of both plates
+    // Hold: the held transfer at the tracked difference, with kT/C of both plates, and
+    // each side's memory of where its plate started this frame
     always @(negedge SAMPLE) begin
         real tracked;
+        real remembered;
         advance();
         tracked = lagged(top_p, VINP, RON_P, cap_p) - lagged(top_n, VINN, RON_N, cap_n);
+        remembered = memory_p * (start_p - top_p) - memory_n * (start_n - top_n);
         if (!quiet)
             tracked += gaussian() * $sqrt(BOLTZMANN * kelvin * (1.0 / cap_p + 1.0 / cap_n));
-        held = interpolate(tracked, held_points, HELD_INPUT, HELD_VALUE, 0);
-        held_trial = interpolate(tracked, held_points, HELD_INPUT, HELD_TRIAL, 0);
+        held = interpolate(tracked, held_points, HELD_INPUT, HELD_VALUE, 0) + remembered;
+        held_trial = interpolate(tracked, held_points, HELD_INPUT, HELD_TRIAL, 0) + remembered;
         droop = interpolate(tracked, held_points, HELD_INPUT, HELD_SLOPE, 1);
         hold_time = $realtime;
     end

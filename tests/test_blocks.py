@@ -92,7 +92,7 @@ def test_comparator_deck_adds_the_noise_of_both_loads(tmp_path):
 
 # Step weights and the Cx share from the deck's figures
 def fake_weights(monkeypatch, trims, cx=(0.17, 0.18)):
-    def run_deck(folder, name, text, timeout):
+    def run_deck(folder, name, text, timeout, shared=False):
         figures = {"cx_p": cx[0], "cx_n": cx[1]}
         for trim in trims:
             for side, scale in (("p", 1.0), ("n", 1.1)):
@@ -129,18 +129,21 @@ def test_a_cx_share_outside_a_fraction_fails(monkeypatch, tmp_path, cx):
 
 
 # Held transfer from the deck's figures
-def fake_held(monkeypatch, residues, early_offset=0.0, trial=None, lag=1e-9):
+def fake_held(monkeypatch, residues, early_offset=0.0, trial=None, lag=1e-9, memory_figures=None):
     """Deck figures with a trial-state gain of 0.8 and slewing frames that lag by lag."""
     trial = list(0.8 * blocks.HELD_INPUTS) if trial is None else list(trial)
     trial += [-0.8 * slope * lag for slope in blocks.SLEW_SLOPES]
+    if memory_figures is None:
+        memory_figures = {"topp_first": 0.4, "topn_first": 1.4, "topp_memory": 0.4, "topn_memory": 1.4}
 
-    def run_deck(folder, name, text, timeout):
+    def run_deck(folder, name, text, timeout, shared=False):
         figures = {}
         for frame, value in enumerate(trial):
             residue = residues[frame] if frame < len(residues) else 0.0
             figures[f"held_{frame}"] = residue
             figures[f"early_{frame}"] = residue - early_offset
             figures[f"trial_{frame}"] = value
+        figures.update(memory_figures)
         return figures
     monkeypatch.setattr(blocks, "run_deck", run_deck)
 
@@ -220,12 +223,25 @@ def test_the_slewing_frames_cross_zero_at_the_fall_of_sample(tmp_path):
     times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
     frames = blocks.HELD_FRAMES + len(blocks.SLEW_SLOPES)
     for index, slope in enumerate(blocks.SLEW_SLOPES):
-        frame = blocks.HELD_FRAMES + index
+        frame = blocks.HELD_WARM_UP + blocks.HELD_FRAMES + index
         fall = blocks.START + frame * blocks.FRAME + blocks.TRACK + blocks.LOGIC_EDGE / 2
         assert numpy.interp(fall, times, levels) == pytest.approx(blocks.COMMON_MODE, abs=1e-6)
         later = numpy.interp(fall + 1e-9, times, levels)
         assert later - blocks.COMMON_MODE == pytest.approx(slope / 2 * 1e-9, abs=1e-6)
     assert frames == 18
+
+
+def test_the_held_deck_reads_no_warm_up_frame(tmp_path):
+    deck = blocks.held_deck(corner(tmp_path), [512] * blocks.HELD_FRAMES)
+    first_hold = blocks.START + blocks.HELD_WARM_UP * blocks.FRAME + blocks.TRACK
+    read = next(line for line in deck.splitlines() if line.startswith("meas tran trial_0 "))
+    assert float(read.split("at=")[1]) == pytest.approx(first_hold + blocks.TRIAL_READ_AFTER)
+    source = next(line for line in deck.splitlines() if line.startswith("Vinp "))
+    values = [float(value) for value in source[source.index("(") + 1:-1].split()]
+    times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
+    first = blocks.COMMON_MODE + blocks.HELD_INPUTS[0] / 2
+    assert numpy.allclose(levels[times <= first_hold], first)
+    assert "trial_19" in deck and "trial_20" not in deck
 
 
 # Parameter file
@@ -264,3 +280,37 @@ def test_a_garbled_parameter_line_fails(tmp_path, line):
     path.write_text("vref 1.2\n" + line + "\n")
     with pytest.raises(BenchError):
         blocks.read_parameters(path)
+
+
+def test_the_held_deck_reads_the_memory_frames(tmp_path):
+    deck = blocks.held_deck(corner(tmp_path), [512] * blocks.HELD_FRAMES)
+    source = next(line for line in deck.splitlines() if line.startswith("Vinp "))
+    values = [float(value) for value in source[source.index("(") + 1:-1].split()]
+    times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
+    reads = {line.split()[2]: float(line.split("at=")[1]) for line in deck.splitlines() if line.startswith("meas tran top")}
+    assert set(reads) == {"topp_first", "topn_first", "topp_memory", "topn_memory"}
+    last = reads["topp_memory"]
+    previous = last - blocks.FRAME
+    low = blocks.COMMON_MODE + blocks.HELD_INPUTS[0] / 2
+    high = blocks.COMMON_MODE + blocks.HELD_INPUTS[-1] / 2
+    assert numpy.interp(last - blocks.TRIAL_READ_AFTER - 1e-9, times, levels) == pytest.approx(low, abs=1e-5)
+    assert numpy.interp(previous - blocks.TRIAL_READ_AFTER - 1e-9, times, levels) == pytest.approx(high, abs=1e-5)
+    assert reads["topp_first"] == pytest.approx(blocks.START + (blocks.HELD_WARM_UP * blocks.FRAME) + blocks.TRACK
+                                                + blocks.TRIAL_READ_AFTER)
+
+
+def test_memory_is_the_shift_per_volt_moved(monkeypatch, tmp_path):
+    moved = (blocks.HELD_INPUTS[-1] - blocks.HELD_INPUTS[0]) / 2
+    fake_held(monkeypatch, [0.0] * blocks.HELD_FRAMES,
+              memory_figures={"topp_first": 0.3, "topn_first": 1.5,
+                              "topp_memory": 0.3 + 3e-4 * moved, "topn_memory": 1.5 - 4e-4 * moved})
+    held = blocks.held_transfer(corner(tmp_path), weights(), tmp_path)
+    assert held.memory == pytest.approx((3e-4, 4e-4))
+
+
+def test_an_implausible_memory_fails(monkeypatch, tmp_path):
+    fake_held(monkeypatch, [0.0] * blocks.HELD_FRAMES,
+              memory_figures={"topp_first": 0.3, "topn_first": 1.5, "topp_memory": 0.4, "topn_memory": 1.5})
+    with pytest.raises(BenchError, match="memory"):
+        blocks.held_transfer(corner(tmp_path), weights(), tmp_path)
+

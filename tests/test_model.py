@@ -197,3 +197,16 @@ def test_residues_start_from_a_settled_plate(tmp_path):
     # one frame after -1 V the plates still lag by 13 mV, about 6 codes
     unsettled, _ = slow.run(["dc 8 8 -1.0", "dc 8 8 1.0"], 2, values=True)
     assert codes[1] - unsettled[1] in range(4, 9)
+
+
+def test_the_memory_pulls_each_sample_toward_the_one_before(tmp_path):
+    path = write(tmp_path)
+    path.write_text(path.read_text() + "memory 5e-3 3e-3\n")
+    values = Model(path, tmp_path / "run").track(8, 8, PEAK, FREQUENCY, 5, 256.5e-9)
+    times = 256.5e-9 + 1e-6 * numpy.arange(5)
+    # 100 ohm and 1 pF lag the plates by 0.1 ns
+    inputs = PEAK * numpy.sin(2 * numpy.pi * FREQUENCY * (times - 0.1e-9))
+    # each plate moved by half the difference, up on one side and down on the other
+    expected = inputs[1:] + (5e-3 + 3e-3) * (inputs[:-1] - inputs[1:]) / 2
+    assert values[1:] == pytest.approx(expected, abs=2e-5)
+    assert not values[1:] == pytest.approx(inputs[1:], abs=2e-5)

@@ -1,5 +1,8 @@
 """Deck writing and ngspice runs for the command benches."""
 
+import fcntl
+import hashlib
+import json
 import os
 import shutil
 import subprocess
@@ -16,6 +19,15 @@ FRAME_CYCLES = 16
 
 # The kit's models expect ngspice's HSPICE compatibility mode, which is read from the run folder
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# The model's block decks (step weights, top-plate capacitance, on-resistance, held
+# transfer, comparator) are needed at each corner by the model, dc_set, midscale,
+# sampler and tracking benches, which sign-off runs side by side. A deck run with
+# shared=True keeps its figures in DECK_STORE under a hash of its text and of the files
+# it includes, so a bench that runs the same deck at the same corner (same header, same
+# extracted netlist, same seed) takes the figures instead of running ngspice again. A
+# lock on the hash makes the second bench wait for the first.
+DECK_STORE = ROOT / "build" / "decks"
 
 # Tolerances for the top-plate residue, which must resolve about 0.1 mV
 TRANSIENT_OPTIONS = ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear"
@@ -56,8 +68,50 @@ def copy_logic(folder):
     shutil.copy(source, Path(folder) / source.name)
 
 
-def run_deck(folder, name, text, timeout=1800):
-    """Run one deck in its own folder and return the figures it echoed."""
+def deck_key(text):
+    """Hash of a deck with each file it includes by path replaced by that file's content."""
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1])
+            if not path.is_file():
+                raise BenchError(f"the deck includes {path}, which does not exist")
+            digest.update(b".include\n" + path.read_bytes())
+        else:
+            digest.update(line.encode() + b"\n")
+    digest.update(SPICEINIT.encode())
+    return digest.hexdigest()
+
+
+def run_deck(folder, name, text, timeout=1800, shared=False):
+    """Run one deck in its own folder and return the figures it echoed.
+
+    With shared=True the figures come from DECK_STORE when the same deck has run before,
+    and the log in the folder names the run that made them.
+    """
+    if not shared:
+        return _run_deck(folder, name, text, timeout)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    DECK_STORE.mkdir(parents=True, exist_ok=True)
+    key = deck_key(text)
+    stored = DECK_STORE / f"{key}.json"
+    with open(DECK_STORE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            record = json.loads(stored.read_text())
+            (folder / f"{name}.sp").write_text(text)
+            (folder / f"{name}.log").write_text(f"figures taken from the same deck run in {record['folder']}\n")
+            return record["figures"]
+        figures = _run_deck(folder, name, text, timeout)
+        partial = stored.with_suffix(".part")
+        partial.write_text(json.dumps({"folder": str(folder), "figures": figures}))
+        partial.replace(stored)
+        return figures
+
+
+def _run_deck(folder, name, text, timeout):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"

@@ -9,6 +9,7 @@ still matches the first four.
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -29,6 +30,10 @@ CELL_ORDER = ("sampler", "cdac", "cdac", "preamp", "latch")
 # with the drift read between 40 ns after the code change and that point. A read in the
 # trial state, before the code changes, is kept for comparisons with static-DAC benches.
 HELD_FRAMES = 16
+# The bootstrap capacitors start empty, so HELD_WARM_UP frames of the first input come
+# first and are not read. Without them the first frame tracked on a half-boosted switch
+# and its held value, 8 mV low at tt, bent the model's transfer by 4.5 LSB at its end.
+HELD_WARM_UP = 3
 HELD_TRIM = 8
 END_POINT = FULL_SCALE / 2 - 2 * FULL_SCALE / 1024
 HELD_INPUTS = numpy.linspace(-END_POINT, END_POINT, HELD_FRAMES)
@@ -47,6 +52,13 @@ INPUT_MOVES_AFTER = RESTORE_AFTER + 5e-9
 # value lags the input at the fall of SAMPLE.
 SLEW_SLOPES = (3e6, -3e6)
 SLEW_ENDS_AFTER = 5e-9
+
+# Two last frames read the sampler's memory of the previous sample: the highest input,
+# then the lowest again. Each plate's trial-state value in the second, against the
+# first held frame (whose previous sample was the same input), over how far the input
+# moved between the two samples, gives that side's memory. The boost left on the
+# switch gate depends on where TOP starts (doc/design_notes.rst).
+MEMORY_INPUTS = (HELD_INPUTS[-1], HELD_INPUTS[0])
 
 # SAMPLE gets the 100 ps edges of the logic's output bridges. With a 1 ns edge the
 # sampler's NMOS and PMOS phases part differently, and the held transfer bowed 0.16 LSB
@@ -183,7 +195,7 @@ def step_weights(corner, folder, trims=range(TRIM_CODES)):
     With fewer trim codes than all, every row of a table holds the first code's weights.
     """
     trims = list(trims)
-    figures = run_deck(folder, "weights", weights_deck(corner, trims), timeout=900)
+    figures = run_deck(folder, "weights", weights_deck(corner, trims), timeout=900, shared=True)
     tables = []
     for side in "pn":
         steps = {trim: _bit_steps(figures, side, trim) for trim in trims}
@@ -215,7 +227,7 @@ def capacitance_deck(corner):
 
 def top_capacitance(corner, folder):
     """Capacitance of each top plate to everything else, sampler off, DAC in its trial state."""
-    figures = run_deck(folder, "capacitance", capacitance_deck(corner), timeout=300)
+    figures = run_deck(folder, "capacitance", capacitance_deck(corner), timeout=300, shared=True)
     return figures["cap_p"], figures["cap_n"]
 
 
@@ -259,8 +271,9 @@ def _pwl(points):
 def held_deck(corner, codes, max_step=HELD_MAX_STEP):
     """16 frames of tracking and hold, each with its input's final code put on the DAC, then the slewing frames."""
     vdd = corner.vdd
-    frames = HELD_FRAMES + len(SLEW_SLOPES)
-    codes = list(codes) + [TRIAL_CODE] * len(SLEW_SLOPES)
+    warm = HELD_WARM_UP
+    frames = warm + HELD_FRAMES + len(SLEW_SLOPES) + len(MEMORY_INPUTS)
+    codes = [TRIAL_CODE] * warm + list(codes) + [TRIAL_CODE] * (len(SLEW_SLOPES) + len(MEMORY_INPUTS))
     lines = ["eiscap model block: held transfer and droop", corner.includes("spice/cdac.spice"), TRANSIENT_OPTIONS]
     lines += [f"Vdd vdd_source 0 {vdd}", "Rdd vdd_source vdd 1",
               f"Vref vref_source 0 {corner.vref}", "Rref vref_source vref 20", "Vrail rail vref 0"]
@@ -275,16 +288,22 @@ def held_deck(corner, codes, max_step=HELD_MAX_STEP):
     lines.append(f"Vsample sample 0 {_pwl(sample)}")
 
     def differential(frame, time):
-        if frame < HELD_FRAMES:
-            return HELD_INPUTS[frame]
-        middle = holds[frame] + LOGIC_EDGE / 2
-        return SLEW_SLOPES[frame - HELD_FRAMES] * (min(time, middle + SLEW_ENDS_AFTER) - middle)
+        read = frame - warm
+        if read < HELD_FRAMES:
+            return HELD_INPUTS[max(read, 0)]
+        if read < HELD_FRAMES + len(SLEW_SLOPES):
+            middle = holds[frame] + LOGIC_EDGE / 2
+            return SLEW_SLOPES[read - HELD_FRAMES] * (min(time, middle + SLEW_ENDS_AFTER) - middle)
+        return MEMORY_INPUTS[read - HELD_FRAMES - len(SLEW_SLOPES)]
+
+    def slewing(frame):
+        return 0 <= frame - warm - HELD_FRAMES < len(SLEW_SLOPES)
 
     inputs = [(0, differential(0, 0))]
     for frame in range(1, frames):
         move = holds[frame - 1] + INPUT_MOVES_AFTER
         inputs += [(move, differential(frame - 1, move)), (move + 10e-9, differential(frame, starts[frame]))]
-        if frame >= HELD_FRAMES:
+        if slewing(frame):
             end = holds[frame] + SLEW_ENDS_AFTER
             inputs += [(starts[frame], differential(frame, starts[frame])), (end, differential(frame, end))]
     for side, sign in (("p", 1), ("n", -1)):
@@ -310,10 +329,14 @@ def held_deck(corner, codes, max_step=HELD_MAX_STEP):
     stop = holds[-1] + READ_AFTER + 2e-9
     lines += [".control", "set num_threads=1", "set numdgt=10", "save topp topn",
               f"tran 0.2n {stop:.6e} 0 {max_step:.3g}", "let held = v(topp) - v(topn)"]
-    for frame, hold in enumerate(holds):
+    for frame, hold in enumerate(holds[warm:]):
         for name, after in (("trial", TRIAL_READ_AFTER), ("early", DROOP_FROM), ("held", READ_AFTER)):
             lines += [f"meas tran {name}_{frame} find held at={hold + after:.6e}",
                       f"echo \"figure {name}_{frame} = $&{name}_{frame}\""]
+    for name, hold in (("first", holds[warm]), ("memory", holds[-1])):
+        for side in ("p", "n"):
+            lines += [f"meas tran top{side}_{name} find v(top{side}) at={hold + TRIAL_READ_AFTER:.6e}",
+                      f"echo \"figure top{side}_{name} = $&top{side}_{name}\""]
     lines += [".endc", ".end", ""]
     return check_order("\n".join(lines))
 
@@ -324,6 +347,7 @@ class HeldTransfer(NamedTuple):
     trial: numpy.ndarray
     codes: list
     delay: float
+    memory: tuple = (0.0, 0.0)
 
 
 def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP):
@@ -336,7 +360,7 @@ def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP):
     weights_p, weights_n = weights.weights_p[HELD_TRIM], weights.weights_n[HELD_TRIM]
     gain = held_gain(weights.cx_share_p, weights.cx_share_n)
     codes = [final_code(vin, weights_p, weights_n, corner.vref, gain) for vin in HELD_INPUTS]
-    figures = run_deck(folder, "held", held_deck(corner, codes, max_step), timeout=3000)
+    figures = run_deck(folder, "held", held_deck(corner, codes, max_step), timeout=3000, shared=True)
     per_code = volts_per_code(weights_p, weights_n, corner.vref)
     held, slope, trial = [], [], []
     for frame, code in enumerate(codes):
@@ -347,7 +371,24 @@ def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP):
         held.append(residue - dac_difference(code, weights_p, weights_n, corner.vref))
         slope.append((residue - figures[f"early_{frame}"]) / (READ_AFTER - DROOP_FROM))
         trial.append(figures[f"trial_{frame}"])
-    return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes, sampling_delay(figures, trial))
+    return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes, sampling_delay(figures, trial),
+                        memory(figures))
+
+
+def memory(figures):
+    """Each plate's held shift per volt that its input moved from the previous sample.
+
+    The last frame follows the highest input and the first held frame follows its own
+    input, both at the lowest input, so the inputs moved by half the differential span
+    on each side, up on P and down on N.
+    """
+    moved = (MEMORY_INPUTS[0] - MEMORY_INPUTS[1]) / 2
+    memory_p = (figures["topp_memory"] - figures["topp_first"]) / moved
+    memory_n = (figures["topn_memory"] - figures["topn_first"]) / -moved
+    for value in (memory_p, memory_n):
+        if not abs(value) < 0.01:
+            raise BenchError(f"a memory of {value:.3g} of the previous sample is not plausible")
+    return float(memory_p), float(memory_n)
 
 
 def sampling_delay(figures, trial):
@@ -455,7 +496,7 @@ def comparator_deck(corner):
 
 def comparator(corner, folder):
     """Offset at the top plates (TOPP - TOPN at which COMP flips) and input-referred noise, in V."""
-    figures = run_deck(folder, "comparator", comparator_deck(corner), timeout=900)
+    figures = run_deck(folder, "comparator", comparator_deck(corner), timeout=900, shared=True)
     if figures["flips"] < 0.5:
         raise BenchError(f"the comparator does not flip within ±{OFFSET_RANGE} V at the top plates")
     if figures["decide_high"] < corner.vdd / 2:
@@ -464,6 +505,9 @@ def comparator(corner, folder):
 
 
 # All of them, written for the model
+BLOCK_WORKERS = 3
+
+
 def parameters(corner, folder, trims=range(TRIM_CODES), with_comparator=True):
     """Run the block simulations at the corner and return the model's parameters.
 
@@ -471,20 +515,28 @@ def parameters(corner, folder, trims=range(TRIM_CODES), with_comparator=True):
     no comparator, which saves most of the time; offset and noise are then zero.
     """
     folder = Path(folder)
-    weights = step_weights(corner, folder / "weights", trims)
-    cap_p, cap_n = top_capacitance(corner, folder / "capacitance")
     # the sweep's deck holds the sampler alone, the first cell of the order
     check_order(sampler_measure.on_resistance_deck(corner), least=1)
-    ron = sampler_measure.on_resistance(corner, folder / "ron")
-    held = held_transfer(corner, weights, folder / "held")
-    offset, noise = comparator(corner, folder / "comparator") if with_comparator else (0.0, 0.0)
+    # The decks are independent, except that the held deck needs the weights, so they
+    # run side by side, one ngspice thread each.
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        weights_run = pool.submit(step_weights, corner, folder / "weights", trims)
+        capacitance_run = pool.submit(top_capacitance, corner, folder / "capacitance")
+        ron_run = pool.submit(sampler_measure.on_resistance, corner, folder / "ron")
+        comparator_run = pool.submit(comparator, corner, folder / "comparator") if with_comparator else None
+        weights = weights_run.result()
+        held = held_transfer(corner, weights, folder / "held")
+        cap_p, cap_n = capacitance_run.result()
+        ron = ron_run.result()
+        offset, noise = comparator_run.result() if with_comparator else (0.0, 0.0)
     return {"extra_lag_s": extra_lag(held.delay, ron, cap_p, cap_n),
             "vref": corner.vref, "kelvin": corner.temp + 273.15,
             "weights_p": numpy.array(weights.weights_p), "weights_n": numpy.array(weights.weights_n),
             "cap_p": cap_p, "cap_n": cap_n, "ron": ron,
             "held_inputs": HELD_INPUTS.copy(), "held": held.held, "droop": held.droop,
             "held_read_s": READ_AFTER, "offset": offset, "noise": noise,
-            "held_trial": held.trial, "source_ohm": SOURCE_OHM, "cx_share": (weights.cx_share_p, weights.cx_share_n)}
+            "held_trial": held.trial, "source_ohm": SOURCE_OHM, "cx_share": (weights.cx_share_p, weights.cx_share_n),
+            "memory": held.memory}
 
 
 def extra_lag(delay, ron, cap_p, cap_n):
@@ -499,9 +551,9 @@ def extra_lag(delay, ron, cap_p, cap_n):
     return float(delay - (lag_p + lag_n) / 2)
 
 
-# Parameter file for the model, one named line a quantity. The last three are optional, so
+# Parameter file for the model, one named line a quantity. The last four are optional, so
 # older files still load: the trial-state held values (the held ones stand in), the
-# source resistance and the extra lag (0 if absent).
+# source resistance, the extra lag and the memory of each side (0 if absent).
 def write_parameters(parameters, path):
     ron = parameters["ron"]
     lines = [f"vref {parameters['vref']:.9g}", f"kelvin {parameters['kelvin']:.6g}"]
@@ -525,6 +577,8 @@ def write_parameters(parameters, path):
         lines.append(f"source_ohm {parameters['source_ohm']:.6g}")
     if "extra_lag_s" in parameters:
         lines.append(f"extra_lag {parameters['extra_lag_s'] * 1e9:.6f}")
+    if "memory" in parameters:
+        lines.append("memory " + " ".join(f"{value:.6e}" for value in parameters["memory"]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -131,7 +131,7 @@ def read_ron_table(path):
 def on_resistance(corner, folder):
     """On-resistance of both sides at the corner from a transient, also written as ron.csv in the folder."""
     folder = Path(folder)
-    figures = run_deck(folder, "sampler_ron", on_resistance_deck(corner), timeout=900)
+    figures = run_deck(folder, "sampler_ron", on_resistance_deck(corner), timeout=900, shared=True)
     table = ron_table(figures)
     write_on_resistance(table, folder / "ron.csv")
     return table
