@@ -34,6 +34,11 @@ TRACK = 250e-9
 WARM_UP = 2
 READ_AFTER = 20e-9
 
+# ngspice would otherwise step at most the 1 ns print step. The edges are breakpoints of
+# the sources, and with a 2 ns ceiling the 32 held values of the sine record at tt moved
+# by at most 3 uV (SNDR 67.586 against 67.589 dB) at two thirds of the CPU time.
+MAX_STEP = 2e-9
+
 # the DAC's MSB trial state, P side 1000000000 and N its complement
 TRIAL_STATE = 0b1000000000
 TRIM = 8
@@ -122,7 +127,7 @@ def deck(corner, kind="sine"):
     _, nodes = sampler_nodes(corner)
     saved = sorted(name for name in nodes.values() if name != "0")
     lines += [".control", "set num_threads=1", "set numdgt=10", "save " + " ".join(saved),
-              f"tran 1n {stop:.6e}"]
+              f"tran 1n {stop:.6e} 0 {MAX_STEP:.3g}"]
     if kind == "sine":
         lines.append("let held = v(topp) - v(topn)")
         for sample in range(SAMPLES):
@@ -164,6 +169,8 @@ def main():
         if worst is None or found["stress_v"] > worst:
             worst = found["stress_v"]
     results["overstress_v"] = measure.overstress_v(worst, corner.vdd)
+    # every junction's smallest reverse bias over both records; negative is forward bias
+    results["junction_reverse_v"] = -max(results["sine_junction_v"], results["step_junction_v"])
     print_figures(results)
 
     # the model's front end on the same sine and sampling instants

@@ -19,7 +19,8 @@ regulators: rail voltages and sense-resistor currents.
                           SAMPLE, LATCH, DP[9:0], DN[9:0] ◄────────────┘
 
 The input is sampled on the DAC top plates by a T switch of two CMOS transmission gates
-a side, with no bootstrapping. A resistively loaded preamplifier drives a StrongARM latch,
+a side, whose NMOS gates are bootstrapped to about the input plus 0.7 VDD while the input
+is tracked. A resistively loaded preamplifier drives a StrongARM latch,
 and synchronous logic keeps a trial bit when TOPP is below TOPN. The output code
 DOUT = 1023 - D rises with VINP - VINN.
 
@@ -45,15 +46,18 @@ Pins
      - 16 MHz conversion clock, 16 cycles a conversion
    * - RST_N
      - in
-     - Active-low asynchronous reset. While it is low the macro tracks the input, and the
-       first frame after release is a full conversion.
+     - Active-low reset, asserted asynchronously and released through two flip-flops on
+       CLK. While it is low SAMPLE is low and the top plates hold whatever they last held.
+       The first frame starts on the third rising edge of CLK after RST_N rises and tracks
+       the input for the full four cycles. CLK must run while RST_N is released.
    * - TRIMP[3:0], TRIMN[3:0]
      - in
      - Static trim codes of the P and N LSB segments, 0 to 15, found by the trim procedure
        below. They must not change during a conversion.
    * - DOUT[9:0]
      - out
-     - Conversion result, 0 at -1.2 V and 1023 at +1.2 V nominal
+     - Conversion result, rising with VINP - VINN: 0 below about -1.24 V and 1023 above
+       about +1.24 V at tt (full scale ±1.22 to ±1.26 V over the corners, below)
    * - DRDY
      - out
      - High for one clock cycle when DOUT is loaded
@@ -102,7 +106,13 @@ Timing
 ------
 
 A frame is 16 clock cycles. SAMPLE is high for cycles 0 to 3, and the input is held at
-the rising edge that ends cycle 3. Cycles 4 to 13 decide one bit each, MSB first, with the
+the rising edge that ends cycle 3. The bootstrapped gates hold their boost for a limited
+time: with SAMPLE held high at 125 C the boost of the top gate had lost 0.15 V of its
+1.29 V after 1 us at fast_hot and was gone after about 3 us, when the held value sat 0.41
+LSB off (one run of a scratch bench around the ``tracking`` deck with the bootstrapped sampler
+at each hot corner, ``doc/sampler.rst``, Longest tracking time at 125 C). SAMPLE is
+therefore never high for more than 1 us: at 16 MHz it is high for 250 ns, and the clock
+must not stop while SAMPLE is high. Cycles 4 to 13 decide one bit each, MSB first, with the
 latch fired on the falling edge. DOUT is loaded at the rising edge that ends cycle 13 and
 DRDY is high through cycle 14, so DOUT is best read on the falling edge of CLK while DRDY
 is high. It holds until the next load. The latency from the sampling edge to DRDY is 10

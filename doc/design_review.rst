@@ -178,3 +178,103 @@ clean clone of commit 7b950bc unless a row says otherwise.
        (0.30 mV) and the held-transfer bow (0.38 mV at 0.5 LSB).
      - The ``tracking`` and ``sampler_inl`` rows, and the model's SNDR rows: 57.5 dB at
        tt against 58.0 on paper.
+   * - R16
+     - At ss, 1.62 V and -40 C the unboosted transmission gates had a conduction gap near
+       mid-rail (54.6 kohm at 0.95 V); a sine near Nyquist tracked at 33.8 dB and the
+       model's SNDR there was 34.0 dB against 55.
+     - critical
+     - The NMOS of each transmission gate is bootstrapped to about VIN + 0.7 VDD while
+       tracking; the PMOS keeps its drive, the T switch and its clamp stay
+       (``doc/sampler.rst``, attempts B1 to B10 in ``doc/attempts``). The on-resistance of
+       a side stays between 181 and 282 ohm over 0.3 to 1.5 V at slow_cold.
+     - The locked ``sndr`` row: 59.4 to 59.9 dB over the five corners, 59.8 dB at
+       slow_cold (model). The ``tracking`` row: 69.6 dB at slow_cold and 72.6 dB at
+       slow_hot, met; 67.6 dB at tt and below 68 dB at the fast corners, open in
+       ``signoff/pending``.
+   * - R17
+     - The model's held-transfer table bowed 0.52 LSB at tt where the ``sampler`` bench
+       read 0.12 held; the model's INL was twice the transistors'.
+     - major
+     - The held deck drove SAMPLE with 1 ns edges; it now has the logic's 100 ps edges
+       (design note "The model's held transfer bowed half as much again as the
+       macro's"). The bootstrapped sampler added two more causes, both fixed in the deck:
+       its first frame tracked on an empty bootstrap, and the sampler remembers the
+       previous sample, which the model now carries as m_P and m_N (``doc/model.rst``).
+     - ``model_sweep_lsb``, the model against the whole macro on the ``sampler`` bench's
+       17 inputs read to a fraction of an LSB, at most 0.25 LSB at every corner.
+   * - R18
+     - With 12 units of Cx full scale was ±1.32 to ±1.37 V, so inputs within the pins
+       reached codes 57 to 967 only.
+     - major
+     - Cx is 4 + 4 units with one fixed unit from TOP to VSS a side in the drawn array,
+       and a 1.5 um x 1.5 um MIM on TOP in each ``cdac`` side, added when the
+       bootstrapped sampler's lighter load widened full scale to 1.2725 V at slow_cold.
+     - ``full_scale_v`` and ``full_scale_max_v`` from the model's gain before trim:
+       ±1.224 to ±1.261 V over the corners, within ±1.21 to ±1.27 V.
+   * - R19
+     - DNL was read from about 22 hits a code, each width carrying about 0.2 LSB of
+       counting error.
+     - minor
+     - Static INL and DNL come from located transitions on a silent model; every
+       transition is bracketed to under 0.01 LSB, and SNDR keeps noise and kT/C on.
+     - The locked ``inl`` and ``dnl`` rows (INL 0.27 to 0.60 LSB, DNL 0.14 to 0.27 LSB
+       over the corners, model), with ``inl_estimate_error_lsb`` printed (0.0075 LSB) and
+       the ``linearity_estimate`` row at most 0.05 LSB.
+   * - R20
+     - The kit's poly loads make no noise in ``.noise``, so the comparator noise left out
+       its loads.
+     - minor
+     - A noise-only current of 4kT/R a load (a plain resistor across a 0 V source, copied
+       by an F source, valued from a copy of the load at its operating point) in
+       ``benches/comparator_noise.sp`` and the model's comparator deck.
+     - The locked ``comparator_noise`` row: 265.2 uV at slow_hot with the loads, 256.9 uV
+       without (``doc/comparator.rst``).
+   * - R21
+     - SAMPLE was high during reset, so a boosted gate held on would sag by leakage and
+       the first frame after a long reset would track on a weakened switch.
+     - major
+     - SAMPLE is low while RST_N is low; the release goes through two flip-flops on CLK
+       and the counter restarts so that the first frame tracks for four cycles. The
+       datasheet gives 1 us as the longest time SAMPLE may stay high at 125 C.
+     - ``reset_frame_lsb``, a frame right after a 10 us reset against the second of two
+       ordinary frames, at most 0.5 LSB: 0.13 to 0.38 LSB over the corners
+       (transistors). The logic bench and the reset test (``logic_reset_frames``, 0 frame
+       errors).
+   * - R22
+     - A DC sweep of the on-resistance cannot see a boosted gate, whose bootstrap
+       capacitor is open in DC.
+     - critical
+     - The model's on-resistance table comes from one transient that holds each input and
+       then tracks it (``eiscap.sampler.on_resistance``), and the ``tracking`` bench runs
+       the model's front end on its own record.
+     - ``tracking_agreement_lsb``, the rms difference of the held values, at most 0.1 LSB:
+       0.047 LSB at slow_cold and 0.080 LSB at tt.
+   * - R23
+     - The Cx switches, unboosted and small, kept the mid-rail gap, so X lagged VIN by
+       nanoseconds at slow_cold.
+     - major
+     - Cx switches of 6/0.15 um low-Vt NMOS and 16/0.35 um low-Vt PMOS: X9 lags the input
+       by 9 to 118 ps at slow_cold, missing the 0.1 ns aim by 18 ps near mid-rail. Wider
+       PMOS leaked at fast_hot_low_supply (design note "The wide Cx switches leaked").
+     - ``tracking`` at slow_cold, and one recorded run there with ideal Cx switches:
+       68.99 dB against 68.96 dB with the real ones (``doc/sampler.rst``, Decomposition
+       at slow_cold).
+   * - R24
+     - A boosted gate that rises before TOP has followed the input puts 2.4 to 2.7 V from
+       gate to drain for a few hundred picoseconds every sample.
+     - major
+     - The gate charges from the bootstrap through a small PMOS and the bootstrap's
+       bottom plate rises through a 1 um long device, so the gate rises over about 1 ns
+       while TOP follows first.
+     - ``overstress_v`` on the Nyquist record and on full-scale steps, at most 0.1 V over
+       VDD: 0.067 to 0.097 V over the corners.
+   * - R25
+     - Counting gate to body for an NMOS whose gate sits at VIN + VDD cannot be met, and a
+       junction can forward-bias in the hold.
+     - major
+     - The bound counts gate to source, gate to drain and drain to source at all times,
+       and gate to body only while no channel is formed. Every sampler device meets it.
+       The junctions do not: the charger PMOS's source junction is forward biased by
+       0.25 to 0.33 V for a few hundred picoseconds twice a frame, when BT falls below VDD.
+     - ``overstress_v`` at every corner, met. ``junction_forward_v``, the largest forward
+       bias of any sampler junction, at most 0, missed and open in ``signoff/pending``.

@@ -106,9 +106,10 @@ Parameters
        difference gives the whole lag of the held value, and t_x is that lag less
        (R_on(0.9 V) + R_s) C_top
    * - m_P, m_N
-     - the held deck's two last frames: the highest input, then the lowest. Each plate's
-       trial-state value in the second against the first held frame (same input, whose
-       previous sample was the same), over the half span its input moved
+     - the held deck's three last frames: the highest input, the lowest, the highest.
+       Each plate's trial-state value after the big step against the held frame of the
+       same input that followed a sample 0.16 V away, over the half span its input
+       moved, once for a fall and once for a rise; m is their mean
    * - offset and noise
      - the comparator deck: preamplifier ``.noise`` with the latch estimate of the
        comparator noise bench, then a 13-step bisection of the COMP threshold on the top

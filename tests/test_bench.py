@@ -32,9 +32,15 @@ def test_the_key_follows_the_included_file_not_its_path(tmp_path):
     first = write_include(tmp_path / "a.spice")
     second = write_include(tmp_path / "b.spice")
     assert bench.deck_key(DECK.format(include=first, ohm=1000)) == bench.deck_key(DECK.format(include=second, ohm=1000))
-    write_include(second, "* another netlist\n")
+    write_include(second, "R9 x 0 2k\n")
     assert bench.deck_key(DECK.format(include=first, ohm=1000)) != bench.deck_key(DECK.format(include=second, ohm=1000))
     assert bench.deck_key(DECK.format(include=first, ohm=1000)) != bench.deck_key(DECK.format(include=first, ohm=2000))
+
+
+def test_comments_of_an_included_file_do_not_change_the_key(tmp_path):
+    first = write_include(tmp_path / "a.spice", "* The cells of bench dc_set\nR9 x 0 1k\n")
+    second = write_include(tmp_path / "b.spice", "* The cells of bench model\nR9 x 0 1k\n")
+    assert bench.deck_key(DECK.format(include=first, ohm=1000)) == bench.deck_key(DECK.format(include=second, ohm=1000))
 
 
 def test_a_missing_include_stops_the_key(tmp_path):

@@ -134,7 +134,8 @@ def fake_held(monkeypatch, residues, early_offset=0.0, trial=None, lag=1e-9, mem
     trial = list(0.8 * blocks.HELD_INPUTS) if trial is None else list(trial)
     trial += [-0.8 * slope * lag for slope in blocks.SLEW_SLOPES]
     if memory_figures is None:
-        memory_figures = {"topp_first": 0.4, "topn_first": 1.4, "topp_memory": 0.4, "topn_memory": 1.4}
+        memory_figures = {"topp_first": 0.4, "topn_first": 1.4, "topp_after_high": 0.4, "topn_after_high": 1.4,
+                          "topp_last": 1.4, "topn_last": 0.4, "topp_after_low": 1.4, "topn_after_low": 0.4}
 
     def run_deck(folder, name, text, timeout, shared=False):
         figures = {}
@@ -241,7 +242,7 @@ def test_the_held_deck_reads_no_warm_up_frame(tmp_path):
     times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
     first = blocks.COMMON_MODE + blocks.HELD_INPUTS[0] / 2
     assert numpy.allclose(levels[times <= first_hold], first)
-    assert "trial_19" in deck and "trial_20" not in deck
+    assert "trial_20" in deck and "trial_21" not in deck
 
 
 # Parameter file
@@ -288,13 +289,18 @@ def test_the_held_deck_reads_the_memory_frames(tmp_path):
     values = [float(value) for value in source[source.index("(") + 1:-1].split()]
     times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
     reads = {line.split()[2]: float(line.split("at=")[1]) for line in deck.splitlines() if line.startswith("meas tran top")}
-    assert set(reads) == {"topp_first", "topn_first", "topp_memory", "topn_memory"}
-    last = reads["topp_memory"]
-    previous = last - blocks.FRAME
+    assert set(reads) == {f"top{side}_{name}" for side in "pn" for name in ("first", "last", "after_high", "after_low")}
     low = blocks.COMMON_MODE + blocks.HELD_INPUTS[0] / 2
     high = blocks.COMMON_MODE + blocks.HELD_INPUTS[-1] / 2
-    assert numpy.interp(last - blocks.TRIAL_READ_AFTER - 1e-9, times, levels) == pytest.approx(low, abs=1e-5)
-    assert numpy.interp(previous - blocks.TRIAL_READ_AFTER - 1e-9, times, levels) == pytest.approx(high, abs=1e-5)
+
+    def level(time):
+        return numpy.interp(time - blocks.TRIAL_READ_AFTER - 1e-9, times, levels)
+
+    assert level(reads["topp_after_low"]) == pytest.approx(high, abs=1e-5)
+    assert level(reads["topp_after_low"] - blocks.FRAME) == pytest.approx(low, abs=1e-5)
+    assert level(reads["topp_after_high"]) == pytest.approx(low, abs=1e-5)
+    assert level(reads["topp_after_high"] - blocks.FRAME) == pytest.approx(high, abs=1e-5)
+    assert level(reads["topp_last"]) == pytest.approx(high, abs=1e-5)
     assert reads["topp_first"] == pytest.approx(blocks.START + (blocks.HELD_WARM_UP * blocks.FRAME) + blocks.TRACK
                                                 + blocks.TRIAL_READ_AFTER)
 
@@ -303,14 +309,17 @@ def test_memory_is_the_shift_per_volt_moved(monkeypatch, tmp_path):
     moved = (blocks.HELD_INPUTS[-1] - blocks.HELD_INPUTS[0]) / 2
     fake_held(monkeypatch, [0.0] * blocks.HELD_FRAMES,
               memory_figures={"topp_first": 0.3, "topn_first": 1.5,
-                              "topp_memory": 0.3 + 3e-4 * moved, "topn_memory": 1.5 - 4e-4 * moved})
+                              "topp_after_high": 0.3 + 3e-4 * moved, "topn_after_high": 1.5 - 4e-4 * moved,
+                              "topp_last": 1.5, "topn_last": 0.3,
+                              "topp_after_low": 1.5 - 1e-4 * moved, "topn_after_low": 0.3 + 2e-4 * moved})
     held = blocks.held_transfer(corner(tmp_path), weights(), tmp_path)
-    assert held.memory == pytest.approx((3e-4, 4e-4))
+    assert held.memory == pytest.approx((2e-4, 3e-4))
 
 
 def test_an_implausible_memory_fails(monkeypatch, tmp_path):
     fake_held(monkeypatch, [0.0] * blocks.HELD_FRAMES,
-              memory_figures={"topp_first": 0.3, "topn_first": 1.5, "topp_memory": 0.4, "topn_memory": 1.5})
+              memory_figures={"topp_first": 0.3, "topn_first": 1.5, "topp_after_high": 0.4, "topn_after_high": 1.5,
+                              "topp_last": 1.5, "topn_last": 0.3, "topp_after_low": 1.5, "topn_after_low": 0.3})
     with pytest.raises(BenchError, match="memory"):
         blocks.held_transfer(corner(tmp_path), weights(), tmp_path)
 

@@ -69,7 +69,11 @@ def copy_logic(folder):
 
 
 def deck_key(text):
-    """Hash of a deck with each file it includes by path replaced by that file's content."""
+    """Hash of a deck with each file it includes by path replaced by that file's content.
+
+    Comment lines of an included file are left out: sign-off heads each bench's copy of
+    the netlist with a comment that names the bench.
+    """
     digest = hashlib.sha256()
     for line in text.splitlines():
         words = line.split()
@@ -77,7 +81,10 @@ def deck_key(text):
             path = Path(words[1])
             if not path.is_file():
                 raise BenchError(f"the deck includes {path}, which does not exist")
-            digest.update(b".include\n" + path.read_bytes())
+            digest.update(b".include\n")
+            for included in path.read_text().splitlines():
+                if not included.lstrip().startswith("*"):
+                    digest.update(included.encode() + b"\n")
         else:
             digest.update(line.encode() + b"\n")
     digest.update(SPICEINIT.encode())

@@ -53,12 +53,14 @@ INPUT_MOVES_AFTER = RESTORE_AFTER + 5e-9
 SLEW_SLOPES = (3e6, -3e6)
 SLEW_ENDS_AFTER = 5e-9
 
-# Two last frames read the sampler's memory of the previous sample: the highest input,
-# then the lowest again. Each plate's trial-state value in the second, against the
-# first held frame (whose previous sample was the same input), over how far the input
-# moved between the two samples, gives that side's memory. The boost left on the
-# switch gate depends on where TOP starts (doc/design_notes.rst).
-MEMORY_INPUTS = (HELD_INPUTS[-1], HELD_INPUTS[0])
+# Three last frames read the sampler's memory of the previous sample: the highest input,
+# the lowest, and the highest again. Each plate's trial-state value in the lowest after
+# the highest, against the first held frame, and in the highest after the lowest,
+# against the last held frame (each of which followed a sample 0.16 V away), over how
+# far its input moved, gives that side's memory for a fall and for a rise; the model
+# takes their mean. The boost left on the switch gate depends on where TOP started
+# (doc/design_notes.rst), and not equally for both directions.
+MEMORY_INPUTS = (HELD_INPUTS[-1], HELD_INPUTS[0], HELD_INPUTS[-1])
 
 # SAMPLE gets the 100 ps edges of the logic's output bridges. With a 1 ns edge the
 # sampler's NMOS and PMOS phases part differently, and the held transfer bowed 0.16 LSB
@@ -333,7 +335,9 @@ def held_deck(corner, codes, max_step=HELD_MAX_STEP):
         for name, after in (("trial", TRIAL_READ_AFTER), ("early", DROOP_FROM), ("held", READ_AFTER)):
             lines += [f"meas tran {name}_{frame} find held at={hold + after:.6e}",
                       f"echo \"figure {name}_{frame} = $&{name}_{frame}\""]
-    for name, hold in (("first", holds[warm]), ("memory", holds[-1])):
+    reads = (("first", holds[warm]), ("last", holds[warm + HELD_FRAMES - 1]),
+             ("after_high", holds[-2]), ("after_low", holds[-1]))
+    for name, hold in reads:
         for side in ("p", "n"):
             lines += [f"meas tran top{side}_{name} find v(top{side}) at={hold + TRIAL_READ_AFTER:.6e}",
                       f"echo \"figure top{side}_{name} = $&top{side}_{name}\""]
@@ -378,13 +382,16 @@ def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP):
 def memory(figures):
     """Each plate's held shift per volt that its input moved from the previous sample.
 
-    The last frame follows the highest input and the first held frame follows its own
-    input, both at the lowest input, so the inputs moved by half the differential span
-    on each side, up on P and down on N.
+    The lowest input after the highest is read against the first held frame, and the
+    highest after the lowest against the last held frame. Between the two samples each
+    input moved by half the differential span, P up and N down for the first pair and
+    the other way for the second. Each side's memory is the mean of the two.
     """
     moved = (MEMORY_INPUTS[0] - MEMORY_INPUTS[1]) / 2
-    memory_p = (figures["topp_memory"] - figures["topp_first"]) / moved
-    memory_n = (figures["topn_memory"] - figures["topn_first"]) / -moved
+    memory_p = ((figures["topp_after_high"] - figures["topp_first"]) / moved
+                + (figures["topp_after_low"] - figures["topp_last"]) / -moved) / 2
+    memory_n = ((figures["topn_after_high"] - figures["topn_first"]) / -moved
+                + (figures["topn_after_low"] - figures["topn_last"]) / moved) / 2
     for value in (memory_p, memory_n):
         if not abs(value) < 0.01:
             raise BenchError(f"a memory of {value:.3g} of the previous sample is not plausible")

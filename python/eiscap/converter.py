@@ -17,6 +17,12 @@ RESET_RELEASE = CLOCK_START - 5e-9
 SYNC_EDGES = 2
 FIRST_EDGE = CLOCK_START + (SYNC_EDGES + 1) * CLOCK_PERIOD
 
+# Without a ceiling ngspice steps at most the 0.2 ns print step. The edges of the
+# logic's bridges and sources are breakpoints, so a 2 ns ceiling gave the same DOUT,
+# residue and held readings to every printed digit on two conversions of the sampler
+# bench at tt (-1.195 V and 0 V) at 0.6 of the CPU time (27.7 against 44.9 s).
+MAX_STEP = 2e-9
+
 
 def edge(cycle, reset_cycles=0):
     """Time of the rising edge that ends the given cycle of the first frame."""
@@ -45,7 +51,7 @@ def input_change(frames, reset_cycles=0):
 
 
 def conversion_deck(corner, vin, trim_p, trim_n, title="one conversion", frames=1, measures=(), stop=None,
-                    previous=None, reset_cycles=0, max_step=None):
+                    previous=None, reset_cycles=0, max_step=MAX_STEP):
     """Frames after reset with a DC differential input, reading DOUT and the residue of the last.
 
     With an earlier stop the deck ends inside the frame, runs only the given measures and
