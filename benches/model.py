@@ -48,7 +48,14 @@ def save(path, header, rows):
 def main():
     corner = Corner()
     folder = corner.folder.resolve()
-    converter, parameters = model.build(corner, folder)
+    # A mismatch sample's rows read only the static INL, so it builds the static model
+    # (no on-resistance deck, no slewing or memory frames) and runs neither the untrimmed
+    # ramp nor the sine; it says so on stderr.
+    static = corner.mismatch
+    converter, parameters = model.build(corner, folder, dynamic=not static)
+    if static:
+        print("model: mismatch sample, static model: full scale, offset, gain and SNDR are not read",
+              file=sys.stderr)
 
     # A converter the search cannot trim is still measured, at the untrimmed codes, and
     # trim_failed says so for its own row
@@ -63,40 +70,45 @@ def main():
         trim_conversions = len(search.records)
 
     # gain and full scale before trim
-    inputs, codes = quiet_ramp(converter, *UNTRIMMED)
-    before = linearity.ramp_offset_gain(inputs, codes, LSB)
-    span = linearity.full_scale(before.first_transition_v, before.last_transition_v)
+    if not static:
+        inputs, codes = quiet_ramp(converter, *UNTRIMMED)
+        before = linearity.ramp_offset_gain(inputs, codes, LSB)
+        span = linearity.full_scale(before.first_transition_v, before.last_transition_v)
 
     # static linearity after trim, noise and kT/C off
     inputs, codes = quiet_ramp(converter, trim_p, trim_n)
     brackets = linearity.bracket_transitions(inputs, codes)
     brackets = linearity.refine_transitions(lambda points: converter.convert(trim_p, trim_n, points, quiet=True),
                                             brackets, REFINE_ROUNDS)
-    static = linearity.transition_linearity(brackets)
+    linear = linearity.transition_linearity(brackets)
     save(folder / "transitions.csv", "code,transition_v,bracket_v",
-         [(code, float(static.transitions[code]), float(brackets.high[code] - brackets.low[code]))
+         [(code, float(linear.transitions[code]), float(brackets.high[code] - brackets.low[code]))
           for code in range(1, CODES)])
 
-    record = converter.sine(trim_p, trim_n, SINE_PEAK, SINE_FREQUENCY, SINE_SAMPLES)
-    sndr = spectrum.sndr_db(record, SINE_CYCLES)
-    save(folder / "sine.csv", "code", [(code,) for code in record])
+    if not static:
+        record = converter.sine(trim_p, trim_n, SINE_PEAK, SINE_FREQUENCY, SINE_SAMPLES)
+        sndr = spectrum.sndr_db(record, SINE_CYCLES)
+        save(folder / "sine.csv", "code", [(code,) for code in record])
 
     held_lsb = LSB * float(numpy.polyfit(parameters["held_inputs"], parameters["held"], 1)[0])
     figures = {"trim_p": trim_p, "trim_n": trim_n, "trim_failed": trim_failed, "trim_conversions": trim_conversions}
     if not trim_failed:
         figures["trim_error_lsb"] = trim_error
+    if not static:
+        figures.update({
+            "offset_lsb": before.offset_lsb, "gain_error_lsb": before.gain_error_lsb,
+            "full_scale_v": span.smaller_v, "full_scale_max_v": span.larger_v,
+            "full_scale_negative_v": span.negative_v, "full_scale_positive_v": span.positive_v,
+            "sndr_db": sndr,
+        })
     figures.update({
-        "offset_lsb": before.offset_lsb, "gain_error_lsb": before.gain_error_lsb,
-        "full_scale_v": span.smaller_v, "full_scale_max_v": span.larger_v,
-        "full_scale_negative_v": span.negative_v, "full_scale_positive_v": span.positive_v,
         "offset_top_mv": parameters["offset"] * 1e3, "noise_top_uv": parameters["noise"] * 1e6,
         "held_gain": held_lsb / LSB,
         "held_table_inl_lsb": linearity.inl_endpoint(parameters["held_inputs"], parameters["held"], held_lsb),
         "droop_max_uv_per_us": float(numpy.max(numpy.abs(parameters["droop"]))),
-        "inl_lsb": static.worst_inl, "inl_code": static.worst_inl_code,
-        "dnl_lsb": static.worst_dnl, "dnl_code": static.worst_dnl_code,
-        "inl_estimate_error_lsb": static.estimate_error_lsb, "dnl_estimate_error_lsb": static.estimate_error_lsb,
-        "sndr_db": sndr,
+        "inl_lsb": linear.worst_inl, "inl_code": linear.worst_inl_code,
+        "dnl_lsb": linear.worst_dnl, "dnl_code": linear.worst_dnl_code,
+        "inl_estimate_error_lsb": linear.estimate_error_lsb, "dnl_estimate_error_lsb": linear.estimate_error_lsb,
     })
     print_figures(figures)
 

@@ -71,7 +71,7 @@ def main():
         deck = converter.conversion_deck(corner, vin, trim_p, trim_n, f"sampler input {vin:+.6f} V",
                                          measures=measures(index in WAVEFORMS))
         jobs.append((run_folder, "conversion", deck))
-    runs = run_decks(jobs, workers=int(os.environ.get("EISCAP_WORKERS", "2")))
+    runs = run_decks(jobs, workers=int(os.environ.get("EISCAP_WORKERS", "4")))
 
     decoded = [converter.decode(figures, corner.vdd) for figures in runs]
     codes = numpy.array([code for code, _ in decoded])

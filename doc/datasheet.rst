@@ -56,8 +56,8 @@ Pins
        below. They must not change during a conversion.
    * - DOUT[9:0]
      - out
-     - Conversion result, rising with VINP - VINN: 0 below about -1.24 V and 1023 above
-       about +1.24 V at tt (full scale ±1.22 to ±1.26 V over the corners, below)
+     - Conversion result, rising with VINP - VINN: 0 below about -1.25 V and 1023 above
+       about +1.25 V at tt (full scale ±1.22 to ±1.26 V over the corners, below)
    * - DRDY
      - out
      - High for one clock cycle when DOUT is loaded
@@ -121,7 +121,7 @@ cycles (625 ns).
 Performance
 -----------
 
-Every figure in this section comes from ``.ci/run`` on a clean clone of commit 7b950bc
+Every figure in this section comes from ``.ci/run`` on a clean clone of commit 5a13c90
 with an empty HOME, in its ``signoff run signoff/eiscap.toml`` (the table is left in
 ``build/signoff/eiscap/spec/table.md``). The netlist column says what was simulated:
 "model" is the real-number model with parameters from block simulations of the
@@ -142,83 +142,107 @@ of it.
      - Limit
      - Netlist
    * - Offset error before trim (LSB)
-     - 0.00
      - 0.25
      - 0.38
-     - 0.00
-     - 0.00
+     - 0.38
+     - 0.13
+     - 0.13
      -
      - model
    * - Gain error before trim (LSB)
-     - +128
-     - +144
-     - +138
-     - +109
-     - +104
+     - +41
+     - +51
+     - +47
+     - +24
+     - +20
      -
      - model
+   * - Full scale before trim, smaller and larger end (V)
+     - 1.247, 1.248
+     - 1.259, 1.261
+     - 1.255, 1.257
+     - 1.228, 1.228
+     - 1.224, 1.224
+     - 1.21 to 1.27 (own row)
+     - model
    * - INL after trim, end-point (LSB)
-     - 0.78
      - 0.32
-     - 0.57
-     - 0.94
-     - 0.63
+     - 0.34
+     - 0.27
+     - 0.36
+     - 0.60
      - ±1.0
      - model
    * - DNL after trim (LSB)
-     - 0.29
-     - 0.23
-     - 0.30
-     - 0.32
-     - 0.36
+     - 0.27
+     - 0.15
+     - 0.14
+     - 0.24
+     - 0.19
      - ±0.6
      - model
    * - SNDR, -1 dBFS at 498.5 kHz (dB)
-     - 57.5
-     - **34.0**
-     - 56.0
-     - 56.7
-     - 57.5
+     - 59.9
+     - 59.8
+     - 59.9
+     - 59.5
+     - 59.4
      - at least 55
      - model
    * - Trim codes found (TRIMP, TRIMN)
      - 7, 7
      - 6, 6
      - 6, 6
-     - 7, 8
-     - 7, 8
+     - 7, 7
+     - 7, 7
      -
      - model
    * - Eight DC inputs against the end-point line (LSB)
-     - 0.62
-     - 0.81
-     - 1.06
-     - 0.39
-     - 0.39
+     - 0.43
+     - 0.73
+     - 1.02
+     - 0.24
+     - 0.28
      - 2 (tt), 3
      - schematic + extracted array
    * - Segment gain error with the model's trim (LSB)
+     - 0.03
+     - 0.05
+     - 0.05
      - 0.10
-     - 0.16
-     - 0.16
-     - 0.03
-     - 0.03
+     - 0.10
      - ±0.5
      - schematic + extracted array
    * - Model codes against transistors, DC set (LSB)
      - 1
+     - 0
      - 1
      - 1
-     - 1
-     - 1
+     - 0
      - 1
      - model and schematic + extracted array
+   * - Model against the macro, 17 inputs (LSB)
+     - 0.19
+     - 0.10
+     - 0.10
+     - 0.12
+     - 0.15
+     - 0.25 (own row)
+     - model and schematic + extracted array
+   * - Frame after a 10 us reset against an ordinary one (LSB)
+     - 0.21
+     - 0.13
+     - 0.14
+     - 0.38
+     - 0.28
+     - 0.5 (own row)
+     - schematic + extracted array
    * - Sampler tracking SNDR, static DAC (dB)
-     - 71.2
-     - **33.8**
-     - **60.0**
-     - 77.9
-     - 69.8
+     - 67.6
+     - 69.6
+     - 72.6
+     - 65.7
+     - 65.8
      - at least 68 (own row)
      - schematic + extracted array
 
@@ -230,19 +254,19 @@ of it.
      - Condition
      - Netlist
    * - Power, total
-     - 100.4 uW (limit 350 uW)
+     - 136.4 uW (limit 350 uW)
      - tt, 1 MS/s
      - analog from schematic + extracted array, logic from OpenSTA
-   * - Power, analog (VDD 69.0 uW, VREF 3.8 uW)
-     - 72.8 uW
+   * - Power, analog (VDD 71.3 uW, VREF 4.1 uW)
+     - 75.5 uW
      - tt, one frame of a 0.3 V input
      - schematic + extracted array
    * - Power, logic
-     - 27.7 uW
+     - 61.0 uW
      - tt Liberty, activity of the logic bench at 1 MS/s
-     - Yosys netlist in OpenSTA
-   * - Comparator input-referred noise (``.noise`` estimate)
-     - 257 uV rms (limit 450)
+     - routed logic with extracted parasitics and clock tree, in OpenSTA
+   * - Comparator input-referred noise (``.noise`` estimate, loads' noise added)
+     - 265 uV rms (limit 450)
      - slow_hot
      - schematic
    * - Comparator time to resolve 1 mV
@@ -250,29 +274,25 @@ of it.
      - slow_hot, 6.50 ns at slow_cold
      - schematic
    * - Comparator offset at the input, sigma
-     - 18.3 mV (largest of 40 samples 36.6 mV)
+     - 16.9 mV (largest of 40 samples 33.9 mV)
      - tt, 40 fixed-seed mismatch samples
      - schematic + extracted array
-   * - Offset before trim in the mismatch samples
-     - -13.4 to +21.1 LSB, sigma 7.2 LSB
-     - tt, 40 samples
-     - model
    * - INL after trim in the mismatch samples
-     - 0.51 to 1.11 LSB, 5 of 40 over 1.0
-     - tt, 40 samples
-     - model
-   * - DNL after trim in the mismatch samples
-     - 0.29 to 1.04 LSB
-     - tt, 40 samples
-     - model
-   * - SNDR in the mismatch samples
-     - 55.7 to 58.4 dB
+     - 0.25 to 0.66 LSB
      - tt, 40 samples
      - model
    * - Hold droop over a conversion, end points
      - 0.0008 LSB at most
      - fast_hot_low_supply
      - schematic + extracted array
+   * - Memory of the previous sample
+     - 0.41 LSB after a full-scale step, toward the previous input
+     - tt, ``tracking`` bench's step record (design notes)
+     - schematic + extracted array
+   * - Longest time SAMPLE may stay high
+     - 1 us
+     - 125 C, fast_hot (boost down by 0.15 V of 1.29 V)
+     - schematic sampler, scratch bench (``doc/sampler.rst``)
    * - Area of one CDAC array (drawn)
      - 8,435 um²
      - two are placed
@@ -282,41 +302,41 @@ of it.
      - stock flow, sky130hd
      - routed layout
    * - Logic timing, worst slack
-     - setup 4.07 ns, hold 0.24 ns, no routing violations
+     - setup 4.42 ns, hold 0.10 ns, no routing violations
      - slow and fast Liberty corners, 5% derate
      - routed layout
 
-The full scale is wider than the ±1.2 V of the input pins: the gain error of +104 to +144
-LSB means that codes 0 and 1023 lie 52 to 72 LSB outside ±1.2 V, so an input that stays
-within the pins' 0.3 to 1.5 V converts to about codes 57 to 967 at tt. The INL, DNL and
-spectrum figures above are read over every code, which the model reaches beyond the
-pins. The offset is near zero without mismatch, and with mismatch it is the comparator's
-(sigma 7.2 LSB).
+Full scale lies just outside the ±1.2 V of the input pins: before trim the ends are
+±1.224 to ±1.261 V over the corners (gain error +20 to +51 LSB), so an input within the
+pins. 0.3 to 1.5 V reaches codes within about 10 to 25 codes of 0 and 1023. The INL, DNL
+and spectrum figures above are read over every code. The offset is near zero without
+mismatch, and with mismatch it is the comparator's (sigma 16.9 mV at the input).
 
-The SNDR misses at slow_cold, and so does the sampler's own tracking. At ss, 1.62 V and
--40 C neither device of the sampler's transmission gates conducts well near the 0.9 V
-common mode (54.6 kohm), so a sine near Nyquist lags where it is steepest and the held
-values carry odd harmonics (plot below). DC inputs are not affected: the DC set and the
-segment error hold at slow_cold. Closing the gap needs a boosted or bootstrapped top
-gate, which the present sampler does not have.
+The sampler's own tracking of a Nyquist sine on a static DAC, a project row that asks for
+68 dB so that the sampler leaves room for the rest of the converter, reads 65.7 and 65.8
+dB at the fast corners and 67.6 dB at tt. The converter's SNDR is met with room at every
+corner (59.4 to 59.9 dB); the tracking miss is a bow of the held transfer that the model
+carries. A conversion that follows a full-scale step reads about 0.4 LSB toward the
+previous input.
 
 .. figure:: linearity.png
 
-   DNL and INL after trim, from a code-density ramp of 24,747 conversions (about 22 hits
-   a code) on the model at tt.
+   DNL and INL after trim on the model at tt, from located transitions with noise and
+   kT/C off, each within 0.0075 LSB (model bench of the ``.ci/run`` above).
 
 .. figure:: spectrum.png
 
-   Spectrum of a 2048-sample coherent record at -1 dBFS near Nyquist, model at tt.
+   Spectrum of a 2048-sample coherent record at -1 dBFS near Nyquist, model at tt (model
+   bench of the ``.ci/run`` above).
 
-.. figure:: spectrum_slow_cold.png
+.. figure:: spectrum_fast_hot_low_supply.png
 
-   The same record at slow_cold, where the sampler's tracking sets the SNDR.
+   The same record at fast_hot_low_supply, the lowest SNDR of the five corners.
 
 .. figure:: trim.png
 
    The production trim search on the model at tt: the segment error of every setting it
-   converted, and the pair it chose.
+   converted, and the pair it chose (model bench of the ``.ci/run`` above).
 
 .. figure:: layout.png
 

@@ -330,9 +330,10 @@ The held deck's first frame tracked on an empty bootstrap
    half-boosted switch. Its held value sat 8 mV low at tt, the model's transfer bent by
    2.6 to 4.5 LSB over the corners in its lowest hundred codes, and the model missed the
    transistors by 2 to 4 codes on the DC set (first full sign-off run with the
-   bootstrapped sampler). Fix: three frames of the first input come first and are not
-   read, as in the on-resistance deck. ``signoff sim ... model --corner tt`` then read
-   an INL of 0.19 LSB and SNDR 60.0 dB.
+   bootstrapped sampler). Fix: frames of the first input come first and are not read,
+   as in the on-resistance deck. With three, ``signoff sim ... model --corner tt`` read
+   an INL of 0.19 LSB and SNDR 60.0 dB; one turned out to be enough (the held table
+   within 3.6 uV of three at tt) and is what the deck keeps.
 
 The boost remembers the previous sample (open)
    Cause: at the start of tracking the bootstrap node shares its charge with the gate,
@@ -362,9 +363,15 @@ Sign-off ran 36 minutes
    Cause: the model's block decks (step weights, top-plate capacitance, on-resistance,
    held transfer, comparator) ran five times at each corner, once in each bench that
    needs the model (model, dc_set, midscale, sampler, tracking), one after another in
-   each. The spec stage took 30 minutes and the ``sampler`` bench ran past its 10 minutes
-   at slow_cold. Fix: a block deck keeps its figures under a hash of its text and of the
-   files it includes (``eiscap.bench.run_deck`` with ``shared=True``), so the same deck at
-   the same corner runs once in a sign-off run, and the independent decks run side by
-   side. The ``sampler`` bench has 20 minutes.
+   each, and every transistor transient stepped at most its 0.2 ns or 1 ns print step.
+   The spec stage took 30 minutes and the ``sampler`` bench ran past its 10 minutes at
+   slow_cold. A first fix keyed the shared decks on the included files whole, and
+   sign-off heads each bench's copy of the netlist with a comment naming the bench, so
+   nothing was shared and the spec stage took 38.5 minutes. Fix: a block deck keeps its
+   figures under a hash of its text and of the non-comment lines of the files it
+   includes (``eiscap.bench.run_deck`` with ``shared=True``), so the same deck at the
+   same corner runs once in a sign-off run; the independent decks run side by side; and
+   the conversion and tracking decks step at most 2 ns, which left their readings
+   unchanged to the printed digit on the decks tried (``doc/timing.rst``). The
+   ``sampler`` bench has 20 minutes.
 

@@ -4,9 +4,12 @@ Design review of the plan
 The plan was reviewed before any circuit was designed, and a second set of cases
 came later from another reading of the plan and the specification. Neither of those
 simulated anything. A third round (R9 to R15) read the first landing with its
-simulations and waveforms. Each finding was fixed in the plan or in the design, and
-the table gives the test or run that now covers it. Figures are from ``.ci/run`` on a
-clean clone of commit 7b950bc unless a row says otherwise.
+simulations and waveforms, and a fourth (R16 to R25) read the landing of the model,
+trim, flow and datasheet, and then the plan's revision to a bootstrapped sampler. Each
+finding was fixed in the plan or in the design, or stands open in ``signoff/pending``,
+and the table gives the test or run that now covers it. Figures are from the sign-off
+run of ``.ci/run`` on a clean clone of commit 5a13c90 (schematic blocks with the
+extracted CDAC array, or the model where a row says so) unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +52,8 @@ clean clone of commit 7b950bc unless a row says otherwise.
      - Part of the MSB array (Cx, 12 units) sits on VIN while tracking and joins its
        bit after the top plate is released. Cx is taken in equal parts from bits 9 and 8
        (see S1) and covers about 80 fF on TOP at cap low. On the extracted array Cx
-       stays at 12 units and the bridge is 5.22 um x 2 um (1.25 Cu), which puts full
-       scale at 1.258 to 1.326 V (``doc/layout.rst``).
+       was 12 units and the bridge is 5.22 um x 2 um (1.25 Cu), which put full scale at
+       1.32 to 1.37 V; R18 brought Cx to 4 + 4 units and full scale to 1.224 to 1.261 V.
      - The ±(full scale - 2 LSB) points of ``dc_set`` at every corner (row dc_corners).
    * - R5
      - The two channel charges of a CMOS gate both rise with VIN and do not cancel.
@@ -59,9 +62,10 @@ clean clone of commit 7b950bc unless a row says otherwise.
      - Half-size dummies on the TOP side and slow turn-off edges; in the second cut a
        T switch whose top gate is 9/0.15 um low-Vt NMOS and 10/0.15 um standard-Vt
        PMOS in place of 11/0.15 um and 15/0.35 um low-Vt, so it carries less channel
-       charge, and the preamplifier's tail off while tracking (see R10).
+       charge, and the preamplifier's tail off while tracking (see R10). The third cut
+       bootstraps the NMOS (R16) and keeps only the half-size PMOS dummy.
      - The ``sampler_inl`` row at every corner (``sampler`` bench, ``make sampler``):
-       0.06 to 0.44 LSB, met at every corner (``doc/sampler.rst``).
+       0.02 to 0.45 LSB, met at every corner (``doc/sampler.rst``).
    * - R6
      - 24 conversions at 40 s each, four corners and a planted fault would run about
        60 min against the 30 min aim.
@@ -69,10 +73,10 @@ clean clone of commit 7b950bc unless a row says otherwise.
      - The converter benches are split into ``dc_set`` (8 conversions) and
        ``midscale`` (6), each conversion in its own ngspice run, and the faults aim at
        the comparator and logic benches.
-     - One conversion took 13.2 s of CPU. The whole ``.ci/run``, now with the model
-       bench at five corners and 40 mismatch samples, the model trim in ``dc_set`` and
-       ``midscale``, the flow and three planted faults, took 22 min 9 s on 8 cores on a
-       clean clone (``doc/timing.rst``).
+     - The whole ``.ci/run`` on a clean clone, with the model at five corners and 40
+       mismatch samples, the ``sampler``, ``tracking`` and ``reset_frame`` benches, the
+       flow and three planted faults (``doc/timing.rst``). A conversion steps at most 2
+       ns, and the model's block decks run once a corner however many benches need them.
    * - R7
      - Extra coupling between TOP and LTOP moves the mid-scale width by -1.43 LSB/fF,
        and an interleaved array would couple about 6 fF.
@@ -87,8 +91,9 @@ clean clone of commit 7b950bc unless a row says otherwise.
      - A 1:1 mirror doubles the preamp current to 216 uW and the total to 381 uW.
      - minor
      - The tail is a 1:4 mirror from a poly resistor, under 60 uA in all.
-     - The power row at tt: 100.4 uW, of which 72.8 uW analog (transistors) and 27.7 uW
-       logic (OpenSTA on the logic bench's activity).
+     - The power row at tt: 136.5 uW, of which 75.5 uW analog (transistors) and 61.0 uW
+       logic (OpenSTA on the routed logic with its extracted parasitics and clock tree, at
+       the logic bench's activity).
    * - S1
      - Cx joining bit 9 alone moves TOPP by 0.087 VREF and TOPN not at all, an offset
        of about 48 LSB that clips inputs above +1.10 V.
@@ -125,17 +130,14 @@ clean clone of commit 7b950bc unless a row says otherwise.
        gate's channel charge and the preamplifier's gate charge; the junctions and the
        Cx switches add little. The second cut takes a smaller top gate with a
        standard-Vt 0.15 um PMOS, which carries less charge than the 0.35 um low-Vt one,
-       and switches the preamplifier's tail off while SAMPLE is high. Its bow is 0.06 to
-       0.44 LSB over the five corners. Tracking is met at tt, fast_hot and
-       fast_hot_low_supply and missed at slow_cold (33.8 dB) and slow_hot (60.0 dB),
-       where the standard-Vt PMOS leaves a conduction
-       gap near mid-rail; the low-Vt PMOS that closes it bows the transfer by 0.6 LSB or
-       more. Both misses stand in ``signoff/pending``, and the SNDR row of 55 dB cannot
-       be met at slow_cold with this sampler.
+       and switches the preamplifier's tail off while SAMPLE is high. Its bow was 0.06 to
+       0.44 LSB over the five corners, but its unboosted gates left a conduction gap at
+       slow_cold (R16). The bootstrapped third cut bows 0.02 to 0.45 LSB through the
+       macro.
      - The ``sampler_inl`` and ``tracking`` rows at every corner, in
        ``doc/sampler.rst``, and the model's INL and SNDR rows, which take the held
-       transfer from the held deck: INL 0.32 to 0.94 LSB after trim over the corners,
-       SNDR 56.0 to 57.5 dB and 34.0 dB at slow_cold (pending).
+       transfer from the held deck: INL 0.27 to 0.60 LSB after trim over the corners,
+       SNDR 59.4 to 59.9 dB.
    * - R11
      - None of the eight DC points lands in the bow, so ``dc_set`` passed while
        inputs between them converted up to 4.0 LSB off the end-point line.
@@ -149,10 +151,11 @@ clean clone of commit 7b950bc unless a row says otherwise.
        pull-downs, and both top plates dipped, to 0.04 V at slow_cold.
      - major
      - Bottom-plate drivers sized for matched edges on the extracted array
-       (``doc/cdac.rst``). The largest rise and fall now differ by at most 2.0 ns, and
-       at a decision a top plate moves at most 51 mV beyond its levels, inward.
-     - The ``top_margin`` row (``sampler`` bench) at every corner, and the
-       ``cdac_step`` bench, which prints each plate's edges and the rail margin.
+       (``doc/cdac.rst``), with bits 9 and 8 scaled to 28 and 12 units once Cx fell to
+       4 + 4 units.
+     - The ``top_margin`` row (``sampler`` bench) at every corner, 0.105 V at least
+       (slow_hot), and the ``cdac_step`` bench, which prints each plate's edges and the
+       rail margin.
    * - R13
      - Taking the model's held transfer from whole-macro conversions would cost about
        900 conversions a sign-off run.
@@ -161,23 +164,25 @@ clean clone of commit 7b950bc unless a row says otherwise.
        both CDAC sides and the preamp, 16 frames in one transient. The dense sweep
        stays in the ``sampler`` bench alone.
      - The held deck of ``python/eiscap/blocks.py`` (``doc/model.rst``), 16 frames of
-       0.5 us in about 30 s at tt. The model agrees with the transistors within 1 code on
-       the DC set at every corner (row model_agreement).
+       0.5 us after a warm-up frame, with two slewing and three memory frames. The model
+       agrees with the transistors within 1 code on the DC set at every corner (row
+       model_agreement) and within 0.19 LSB on the ``sampler`` bench's 17 inputs (row
+       model_sweep).
    * - R14
      - A 25 mV offset bound on each of 40 samples holds with probability 0.12 for a
        pair of 12.9 mV sigma, and protects nothing a -1 dBFS sine needs.
      - major
      - Each sample's offset at the input within 100 mV, with its sigma printed.
-     - The ``offset`` row over 40 fixed-seed samples at tt (36.6 mV at most),
-       and ``offset_sigma`` (18.3 mV of sigma), in ``doc/mismatch.rst``.
+     - The ``offset`` row over 40 fixed-seed samples at tt (33.9 mV at most),
+       and ``offset_sigma`` (16.9 mV of sigma), in ``doc/mismatch.rst``.
    * - R15
      - With Cx the top plates see about 0.83 of the input, so noise and distortion
        budgets taken at TOP were about 20% optimistic.
      - minor
      - The budgets are referred to the input. Distortion is split between tracking
        (0.30 mV) and the held-transfer bow (0.38 mV at 0.5 LSB).
-     - The ``tracking`` and ``sampler_inl`` rows, and the model's SNDR rows: 57.5 dB at
-       tt against 58.0 on paper.
+     - The ``tracking`` and ``sampler_inl`` rows, and the model's SNDR rows: 59.9 dB at
+       tt against 58.0 on paper with the second cut's budget.
    * - R16
      - At ss, 1.62 V and -40 C the unboosted transmission gates had a conduction gap near
        mid-rail (54.6 kohm at 0.95 V); a sine near Nyquist tracked at 33.8 dB and the

@@ -50,22 +50,20 @@ the trim the extracted array needs at tt without mismatch, and three readings th
 mismatch moves. ``bit9_ratio_p_ppm`` and ``bit9_ratio_n_ppm`` are how far bit 9 is from
 twice bit 8 on each side, and ``bit9_side_difference_ppm`` and
 ``bit5_side_difference_ppm`` compare the two sides. Without mismatch the ratio is
--363 ppm, set by the wire loads and Cx drivers, and the side differences are exactly 0.
+-2.8 ppm on the redrawn array with Cx at 4 + 4 units, and the side differences are within
+0.02 ppm (``signoff sim signoff/eiscap.toml weights --corner tt --samples 0`` on commit
+5a13c90).
 
 Results
 -------
 
-The figures are from ``signoff sim signoff/eiscap.toml offset --corner tt`` and
-``signoff sim signoff/eiscap.toml weights --corner tt`` on 2026-12-25, with the
-extracted ``cdac_array`` and the drivers of commit 01719ee. The offset run is on the
-files of commit 60da80c (the sampler's second cut and the preamplifier with its tail
-switch); the weights bench holds only the array and drivers, so the sampler does not
-enter it. A run without ``--samples`` takes the rows' 40 samples. The weights figures are from the deck that reads each step against the
-state with every bit low (``doc/layout.rst``), which moved them by at most 0.003 LSB
-and 5 ppm from the earlier deck at tt. The
-rows ``midscale_dnl_spread`` and ``mim_draws`` print the sigma of the mid-scale DNL
-and of the bit 9 ratio (0.186 LSB and 634 ppm). They are stretch rows, so they gate
-nothing.
+The figures are from the ``offset`` and ``weights`` benches of the sign-off run in
+``.ci/run`` on a clean clone of commit 5a13c90, 40 fixed-seed samples each at tt, with
+the extracted ``cdac_array`` (Cx at 4 + 4 units), the drivers with bits 9 and 8 at 28 and
+12 units, and for ``offset`` the bootstrapped sampler and the preamplifier with its tail
+switch. The weights bench holds only the array and drivers, so the sampler does not
+enter it. The rows ``midscale_dnl_spread`` and ``mim_draws`` print the sigma of the
+mid-scale DNL and of the bit 9 ratio. They are stretch rows, so they gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -74,41 +72,40 @@ nothing.
      - Over 40 samples
      - Limit
    * - Comparator offset at the input, largest magnitude
-     - 36.6 mV (sample 26)
+     - 33.9 mV (sample 26)
      - 100 mV
    * - Comparator offset at the input, sigma
-     - 18.3 mV
+     - 16.9 mV
      - printed
    * - Comparator offset at the input, mean
-     - -2.5 mV
+     - -2.3 mV
      -
    * - Segment error left by the best trim pair, largest
-     - 0.093 LSB (sample 26)
+     - 0.114 LSB (sample 24)
      - 0.5 LSB
    * - Best trim codes
-     - 6 to 8 on both sides
+     - 5 to 8 on both sides
      -
    * - Mid-scale DNL at trim 7, range
-     - -0.455 to 0.249 LSB
+     - -0.364 to 0.492 LSB
      -
    * - Mid-scale DNL at trim 7, sigma
-     - 0.186 LSB
+     - 0.176 LSB
      -
    * - Bit 9 over twice bit 8, P side, range and sigma
-     - -1537 to 1142 ppm, sigma 634 ppm
+     - -1369 to 907 ppm, sigma 544 ppm
      -
    * - Bit 9 between the sides, range and sigma
-     - -666 to 689 ppm, sigma 350 ppm
+     - -804 to 587 ppm, sigma 278 ppm
      -
 
 The sigma of the offset at the top plates, 15.1 mV, is close to the 12.9 mV that the
 kit's coefficient gives for the 2.4/0.15 um low-Vt input pair alone, so the latch adds
-little. With the first-cut sampler and the preamplifier without its tail switch the
-same run gave 42.5 mV at most and 16.5 mV of sigma at the input (13.7 mV at the top
-plates); the added devices change which draw each device gets, so the two sets of 40
-samples are different draws of the same spread. The spread of the bit 9 ratio, 634 ppm, matches the 670 ppm that
-the kit's MIM coefficient gives for 32 units against 16, which shows that the units
-draw their own mismatch. The worst sample still leaves the trim more than five times
+little. The added and removed devices of each sampler cut change which draw each device
+gets, so successive sets of 40 samples are different draws of the same spread (18.3 mV of
+sigma with the second cut). The spread of the bit 9 ratio, 544 ppm, is near the 670 ppm
+that the kit's MIM coefficient gives for 32 units against 16, which shows that the
+units draw their own mismatch (the ``mim_draws`` row holds it above 300 ppm). The worst sample leaves the trim more than four times
 inside its bound.
 
 Failures met

@@ -92,8 +92,8 @@ Parameters
        ``.dc`` sweep cannot see the bootstrapped gates, whose capacitors are open in DC
    * - H, H0 and S at 16 inputs over ±(full scale - 2 LSB)
      - the held deck: sampler, both ``cdac`` sides and the preamplifier, no latch or
-       logic, 16 frames of 0.5 us in one transient, after three frames of the first
-       input that charge the bootstrap capacitors and are not read. SAMPLE and the code pins get the 100
+       logic, 16 frames of 0.5 us in one transient, after a frame of the first input
+       that charges the bootstrap capacitors and is not read. SAMPLE and the code pins get the 100
        ps edges of the logic's output bridges. H0 is read 20 ns after the hold. Bench
        sources then put each input's final code on the DAC one cycle after the hold and
        read TOPP - TOPN 150 ns later, and the drift between 40 ns and 150 ns after the
@@ -146,14 +146,14 @@ beyond its outermost transition::
 An ideal ±1.2 V converter gives back ±1.2 V. The bench prints the smaller magnitude as
 ``full_scale_v`` and the larger as ``full_scale_max_v``, which the rows ``full_scale``
 (at least 1.21 V) and ``full_scale_max`` (at most 1.27 V) hold. The ramps run to ±1.5 V,
-past the widest full scale seen (±1.37 V) by more than the 100 mV bound on the
+past the widest full scale seen (±1.37 V, with 12 units of Cx) by more than the 100 mV bound on the
 comparator offset at the input, so both end codes are reached in every mismatch sample.
 
 Agreement with transistors
 --------------------------
 
-Three benches compare the model with transistors at the same corner, each running its
-own block simulations.
+Three benches compare the model with transistors at the same corner, each with the
+block decks of that corner (run once and shared, above).
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,11 @@ own block simulations.
        are read to a fraction of an LSB as the code through the DAC's step weights plus
        the final residue over the transistors' step of one code, so two conversions
        that end on neighbouring codes differ by their held values and not by that code's
-       width. A transient starts from reset with its plates on the input, so the model
-       converts each input twice and keeps the second
+       width. The model converts each input twice and keeps the second. The transistor
+       transient converts the first frame after reset, in which the plates start where
+       the operating point left them (1.5 to 1.9 V, as the ``reset_frame`` bench prints),
+       so through the sampler's memory its held value moves by an estimated 0.2 LSB at
+       tt (m times each plate's start against its input), which the model does not see
      - ``model_sweep_lsb``, the largest difference, at most 0.25 LSB
    * - ``tracking``
      - the model's front end on the bench's own -1 dBFS sine near Nyquist, with the same
@@ -185,7 +188,8 @@ The held deck and the model's tracking
 
 The model's held table used to bow 0.52 LSB at tt against 0.37 LSB for the macro read
 the same way. Each line below is one run at tt on the schematic blocks with the
-extracted array, done once and recorded here, not kept as a bench: the ``sampler``
+extracted array and the sampler's second cut (before it was bootstrapped), done once and
+recorded here, not kept as a bench: the ``sampler``
 bench (``signoff sim signoff/eiscap.toml sampler --corner tt``) gave the macro's 17
 final codes and residues, and variants of the held deck and the ``tracking`` deck were
 run against them from a script outside the repository.
@@ -228,143 +232,47 @@ run against them from a script outside the repository.
      - T1 against the model with the extra lag
      - 0.150 LSB rms
 
-The ``tracking`` bench drives SAMPLE with 1 ns edges through 50 ohm, while the macro's
-logic gives 100 ps. The model follows the macro, so the row ``tracking_agreement``
-holds only once the bench's SAMPLE has the logic's edges (T3 against T4).
+The ``tracking`` bench then drove SAMPLE with 1 ns edges through 50 ohm, while the
+macro's logic gives 100 ps. The model follows the macro, so the row
+``tracking_agreement`` could hold only once the bench's SAMPLE had the logic's edges (T3
+against T4), which it now has.
+
+With the bootstrapped sampler two more differences appeared and were mended in the held
+deck (design notes): its first frame tracked on an empty bootstrap, which bent the
+model's transfer by up to 4.5 LSB at its lowest codes, and the sampler remembers the
+previous sample, which the model now carries as m_P and m_N.
 
 Results
 -------
 
-From ``EISCAP_WORKERS=1 signoff sim signoff/eiscap.toml model --corner
-tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply --samples 0 -j 2`` on commit d0e8147,
-model on the schematic blocks with the extracted array, no mismatch. The trim codes are
-those the production search found on the model. INL and DNL are read from located
-transitions with noise off, each within 0.007 LSB, and full scale and gain error from
-the silent ramp at trim 8, 8. The held table's bow is H against its end-point line, in
-LSB at the input.
+From the ``model``, ``sampler`` and ``tracking`` benches of the sign-off run in
+``.ci/run`` on a clean clone of commit 5a13c90, model on the schematic blocks with the
+extracted array, no mismatch. The trim codes are those the production search found on
+the model. INL and DNL are read from located transitions with noise off, each within
+0.008 LSB, and full scale and gain error from the silent ramp at trim 8, 8. The held
+table's bow is H against its end-point line, in LSB at the input.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Trim
-     - Gain error (LSB)
-     - Full scale (V)
-     - Held table bow (LSB)
-     - INL (LSB)
-     - DNL (LSB)
-     - SNDR (dB)
-     - Comparator noise at TOP (uV)
-   * - tt
-     - 7, 7
-     - +127.7
-     - -1.349, +1.351
-     - 0.37
-     - 0.55
-     - 0.11
-     - 58.3
-     - 197
-   * - slow_cold
-     - 6, 6
-     - +143.5
-     - -1.368, +1.369
-     - 0.10
-     - 0.25
-     - 0.16
-     - 34.2
-     - 153
-   * - slow_hot
-     - 6, 6
-     - +138.0
-     - -1.361, +1.363
-     - 0.26
-     - 0.38
-     - 0.17
-     - 56.3
-     - 234
-   * - fast_hot
-     - 7, 8
-     - +108.0
-     - -1.327, +1.327
-     - 0.48
-     - 0.63
-     - 0.22
-     - 57.3
-     - 293
-   * - fast_hot_low_supply
-     - 7, 8
-     - +103.0
-     - -1.321, +1.321
-     - 0.24
-     - 0.39
-     - 0.21
-     - 57.9
-     - 310
+@MODEL_TABLE@
 
 The INL is an S from the held transfer with a saw of the LSB segment on it, and the DNL
 is flat but for the codes where the LSB segment carries into the MSB array, every 32
-codes (0.15 to 0.22 LSB at fast_hot). Before the held deck's repair and the located
-transitions, the same corners read 0.32 to 0.94 LSB of INL (0.78 at tt) and 0.23 to
-0.36 LSB of DNL, much of the DNL being the ramp's counting noise. Full scale is ±1.32 to
-±1.37 V, so the row ``full_scale_max`` (at most 1.27 V) fails at every corner until the
-array is redrawn with less Cx. SNDR at slow_cold follows the unboosted sampler's
-tracking there.
+codes. Full scale is within the row's ±1.21 to ±1.27 V at every corner. SNDR is 59.4 to
+59.9 dB, against 56.0 to 57.5 dB (and 34.0 dB at slow_cold) with the second cut's
+unboosted sampler.
 
-A model run takes 64 to 79 s a corner, block simulations included.
+Agreement with the transistors at each corner, from the same run: ``model_sweep_lsb``
+(``sampler`` bench, the model against the macro on 17 inputs) and
+``tracking_agreement_lsb`` (``tracking`` bench, the model's front end against the
+Nyquist record), with that record's own SNDR and the memory the held deck read.
 
-Agreement with the transistors at each corner: ``model_sweep_lsb`` from
-``EISCAP_WORKERS=1 signoff sim signoff/eiscap.toml sampler --corner
-tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply --samples 0 -j 2`` and
-``tracking_agreement_lsb`` from the same command on the ``tracking`` bench (commit
-9b084ab), both on the schematic blocks with the extracted array. The last column is a
-one-off run of the ``tracking`` deck with the logic's 100 ps SAMPLE edges against the
-same model parameters, from a script outside the repository, with that record's
-tracking SNDR.
+@AGREE_TABLE@
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - model_sweep (LSB)
-     - tracking_agreement, bench as committed (LSB rms)
-     - the same, 100 ps SAMPLE edges (LSB rms)
-     - tracking SNDR, 100 ps edges (dB)
-   * - tt
-     - 0.033
-     - 0.150
-     - 0.047
-     - 70.2
-   * - slow_cold
-     - 0.078
-     - 4.40
-     - 4.23
-     - 33.9
-   * - slow_hot
-     - 0.010
-     - 0.143
-     - 0.039
-     - 60.1
-   * - fast_hot
-     - 0.028
-     - 0.105
-     - 0.043
-     - 79.2
-   * - fast_hot_low_supply
-     - 0.019
-     - 0.303
-     - 0.047
-     - 67.8
-
-The sweep's largest difference at slow_cold sits at +0.15 V, between two inputs of the
-held table near the sampler's conduction gap, where linear interpolation of 16 points
-misses the transistors by 0.08 LSB. Over the 17 inputs the model's converter INL is 0.46,
-0.19, 0.31, 0.49 and 0.32 LSB at the five corners against 0.45, 0.22, 0.36, 0.51 and 0.33
-LSB on transistors.
-
-With the bench as committed the differences are a lag of 0.10 to 0.17 ns and a static
-part of 0.04 to 0.28 LSB rms, both from its 1 ns SAMPLE edge, and with 100 ps edges both
-go. At slow_cold the unboosted sampler's 54.6 kohm gap near mid-rail makes the tracking
-itself nonlinear, which a table of on-resistance cannot follow (the record's own SNDR
-is 33.8 dB), so the row waits for the bootstrapped sampler there. The tracking bench
-spends 31 to 43 s of its 148 to 164 s a corner on the model's block simulations, most of
-it in the held deck.
+At slow_cold, slow_hot and tt the tracking record and the model agree within 0.1 LSB
+rms. At the fast corners the transistors lag the model by about 0.2 ns more near
+Nyquist and carry about 0.1 LSB of third harmonic that neither the on-resistance table
+nor the static held transfer reproduces, the same dynamic error that keeps the record's
+own SNDR below 68 dB there (``doc/sampler.rst``); the row stands open in
+``signoff/pending``. What the model leaves out there bears on its SNDR: at 59.4 dB the
+model's noise and distortion are about 0.35 LSB rms, and 0.26 LSB more, added in power,
+would read 57.4 dB, still above the 55 dB row. That is arithmetic on the two figures,
+not a run.

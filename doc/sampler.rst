@@ -159,14 +159,21 @@ Benches
 ``tracking`` (``benches/tracking.py``) drives the sampler, both DAC sides with a static
 trial code, the preamplifier and the latch. Its first deck tracks a -1 dBFS sine of 15
 cycles in 32 samples at 1 MS/s through 100 ohm a side and reads TOPP - TOPN 20 ns after
-each sampling edge; ``tracking_sndr_db`` is the SNDR of those 32 values. Its second deck
-makes full-scale steps in the middle of each hold. Both save every sampler node, and
-``overstress_v`` is read on both, as above.
+each sampling edge; ``tracking_sndr_db`` is the SNDR of those 32 values. SAMPLE has the
+100 ps edges of the logic's output bridges, and the input's own steps take 1 ns. Its
+second deck makes full-scale steps in the middle of each hold. Both save every sampler
+node, and ``overstress_v`` and ``junction_reverse_v`` are read on both, as above. The
+bench then runs the model's front end on the same sine and sampling instants, with
+parameters from the block decks at that corner, and ``tracking_agreement_lsb`` is the rms
+difference of the held values in LSB.
 
 ``sampler`` (``benches/sampler_inl.py``) converts 17 inputs through the whole macro and
 reads the held transfer (``sampler_inl_lsb``), the droop over the hold (``droop_lsb``)
 and the distance of the top plates from the rails (``top_margin_v``). It also writes the
-on-resistance table ``ron.csv`` that the model reads.
+on-resistance table ``ron.csv`` that the model reads, and runs the model on the same 17
+inputs and trim codes; both are read to a fraction of an LSB from the final code and
+residue through the DAC's own weights, and ``model_sweep_lsb`` is the largest
+difference.
 
 The on-resistance comes from one transient of the sampler alone
 (``eiscap.sampler.on_resistance``): both inputs step through 0.3 to 1.5 V in 50 mV
@@ -180,11 +187,13 @@ it. The run takes about 12 s.
 Results
 -------
 
-Each row is one ``signoff sim signoff/eiscap.toml sampler --corner C`` and one ``signoff
-sim signoff/eiscap.toml tracking --corner C`` run on the committed sampler, on the
-schematic sampler, drivers, preamplifier and latch with the extracted ``cdac_array``,
-with the Cx switch PMOS at 40 um (attempt B5). The committed 16 um switches (B10) were
-run at two corners only, given below the table. Limits are those of the project rows.
+Each row comes from the ``sampler`` and ``tracking`` benches of the sign-off run in
+``.ci/run`` on a clean clone of commit 5a13c90, on the schematic sampler, drivers,
+preamplifier and latch with the extracted ``cdac_array``, with the committed 6/16 um Cx
+switches and the 100 ps SAMPLE edges of the logic. The on-resistance is the largest of
+either side over 0.3 to 1.5 V from the ``sampler`` bench's ``ron.csv``. Limits are
+those of the project rows; ``junction_reverse`` is the negative of the largest forward
+bias.
 
 .. list-table::
    :header-rows: 1
@@ -196,89 +205,97 @@ run at two corners only, given below the table. Limits are those of the project 
      - top_margin (V), at least 0.1
      - tracking (dB), at least 68
      - overstress_v (V), at most 0.1
-     - Largest forward junction bias (V)
+     - junction_reverse (V), at least 0
+     - tracking_agreement (LSB), at most 0.1
      - On-resistance, max (ohm)
    * - tt
-     - 0.25
-     - 0.03
+     - 0.29
+     - 0.02
      - 0.0000
-     - 0.280
-     - 68.0
-     - 0.050
-     - 0.32
+     - 0.279
+     - 67.6
+     - 0.067
+     - -0.32
+     - 0.080
      - 213
    * - slow_cold
-     - 0.21
-     - 0.18
+     - 0.22
+     - 0.19
      - 0.0008
-     - 0.113
-     - 69.1
-     - 0.071
-     - 0.32
+     - 0.109
+     - 69.6
+     - 0.097
+     - -0.32
+     - 0.047
      - 282
    * - slow_hot
-     - 0.17
+     - 0.19
      - 0.08
-     - 0.0000
-     - 0.109
-     - 73.3
-     - 0.090
-     - 0.26
+     - 0.0008
+     - 0.105
+     - 72.6
+     - 0.089
+     - -0.26
+     - 0.056
      - 359
    * - fast_hot
-     - 0.47
+     - 0.51
      - 0.03
      - 0.0008
-     - 0.269
-     - 66.1
-     - 0.092
-     - 0.41
+     - 0.266
+     - 65.7
+     - 0.091
+     - -0.41
+     - 0.26
      - 200
    * - fast_hot_low_supply
-     - 1.10
-     - 0.93
+     - 0.73
+     - 0.45
      - 0.0008
-     - 0.115
-     - 64.7
-     - 0.060
-     - 0.36
+     - 0.113
+     - 65.8
+     - 0.059
+     - -0.36
+     - 0.22
      - 320
 
-Tracking is met at slow_cold, where the second cut read 33.8 dB, and at tt and slow_hot,
-and the on-resistance of one side stays between 181 and 282 ohm over 0.3 to 1.5 V at
-slow_cold, where the second cut peaked at 54.6 kohm. ``overstress_v`` is met at every
-corner, by 0.008 V at fast_hot, where the GP inverter's first edge after the operating
-point overshoots. The runs were made while the bench still left the first frame out, and
-the ``overstress_v`` and junction figures in the table were reread from their saved
-records with the committed bench code, which reads the whole record. Two figures miss,
-both at the fast corners: tracking at fast_hot (66.1 dB) and fast_hot_low_supply (64.7
-dB), and ``sampler_inl`` at fast_hot_low_supply (0.93 LSB, held INL 1.10 LSB), where the
-second cut read 0.24 LSB.
+Tracking is met at slow_cold, where the second cut read 33.8 dB, and at slow_hot, and the
+on-resistance of one side stays between 181 and 282 ohm over 0.3 to 1.5 V at slow_cold,
+where the second cut peaked at 54.6 kohm. ``sampler_inl``, droop, top margin and
+``overstress_v`` are met at every corner, the last by 0.003 V at slow_cold. Three
+figures miss. Tracking reads 65.7 and 65.8 dB at the fast corners and 67.6 dB at tt,
+where it read 68.0 dB with 1 ns SAMPLE edges before the bench took the logic's 100 ps.
+``tracking_agreement`` misses at the fast corners (next paragraph but one). And every
+corner forward-biases a junction (Device voltages, above). The three stand in
+``signoff/pending``.
 
-At fast_hot_low_supply the tracking deck with a sine of 1 cycle in 32 samples reads 64.1
-dB, so that miss is a bow of the held transfer, not bandwidth. Two causes have been
-seen. The top gate's NMOS now releases in about 0.1 ns and leaves about half of its
-channel charge on TOP; a 4.5 um NMOS raised that slow sine to 68.8 dB but cost more at
-tt and slow_hot (B6 to B9). And the wider Cx switches: their 40 um low-Vt PMOS sits in
-the hold with its gate at VDD and its source up to 0.12 V below it, where such a device
-leaks strongly at ff, 125 C and 1.62 V, and we take that leakage from the input into X,
-which then moves TOP through Cx, to be the mechanism. With the second cut's Cx switches
-in a working copy (``signoff sim ... sampler --corner fast_hot_low_supply`` on a scratch
-configuration), the same sampler reads ``sampler_inl`` 0.21 LSB there (held INL 0.53
-LSB), so the wider switches cause most of that miss. A standard-Vt PMOS does not leak
-there but has 14 to 23 kohm at mid-rail at slow_cold (a DC sweep), which would bring the
-X lag back; a 16/0.35 um low-Vt PMOS leaks less and still has 1.7 kohm at mid-rail at
-slow_cold. At fast_hot, where VDD is 1.98 V, the same PMOS is off by 0.48 V and
-``sampler_inl`` reads 0.03 LSB.
+At fast_hot_low_supply the tracking deck with a sine of 1 cycle in 32 samples read 64.1
+dB with attempt B5, so that miss is a bow of the held transfer, not bandwidth. Two causes
+have been seen. The top gate's NMOS releases in about 0.1 ns and leaves about half of its
+channel charge on TOP; a 4.5 um NMOS raised that slow sine to 68.8 dB but cost more at tt
+and slow_hot (B6 to B9). And wider Cx switches: a 40 um low-Vt PMOS sits in the hold with
+its gate at VDD and its source up to 0.12 V below it, where such a device leaks strongly
+at ff, 125 C and 1.62 V, and we take that leakage from the input into X, which then
+moves TOP through Cx, to be the mechanism. With the second cut's Cx switches in a working
+copy (``signoff sim ... sampler --corner fast_hot_low_supply`` on a scratch
+configuration), the same sampler read ``sampler_inl`` 0.21 LSB there against 0.93 LSB
+with 40 um, so the 16 um PMOS was chosen (0.45 LSB above). A standard-Vt PMOS does not
+leak there but has 14 to 23 kohm at mid-rail at slow_cold (a DC sweep), which would bring
+the X lag back.
 
-With the committed 16 um Cx switch PMOS, ``sampler_inl`` at fast_hot_low_supply reads
-0.46 LSB (held INL 0.73 LSB, droop 0.0008 LSB, top_margin 0.110 V) and tracking at
-slow_cold 68.96 dB with ``overstress_v`` 0.071 V. Tracking at fast_hot_low_supply reads
-65.5 dB with ``overstress_v`` 0.061 V, so that miss remains and is the top gate's own
-bow. The other corners were not rerun with these switches. Their leakage only falls with
-the width, so the sampler figures there should not get worse, and at slow_cold the
-switch costs nothing measurable in tracking (next section), but that is an expectation,
-not a run.
+The sampler remembers the previous sample. On the ``tracking`` bench's step record at tt
+a held value after a full-scale step sits 0.84 mV (0.41 LSB) toward the previous sample,
+because the boost left on the top gate at the release depends on where TOP started
+(design note "The boost remembers the previous sample"). The model carries this as a
+memory of each side, read on the held deck's three last frames (``doc/model.rst``); at
+tt it is 3.2e-4 and 3.8e-4 of the step on the P and N sides. With it the model's front
+end agrees with the Nyquist record within 0.047 to 0.080 LSB rms at slow_cold, slow_hot
+and tt. At the fast corners the difference is still 0.22 to 0.26 LSB: a fit of it to the
+sine and its harmonics at fast_hot (one ``signoff sim ... tracking --corner fast_hot``
+run of commit 5a13c90's bench) leaves 0.03 LSB after a lag of the transistors of about
+0.23 ns, a gain 0.03% low and 0.12 LSB of third harmonic, which is the same dynamic
+error that keeps tracking below 68 dB there and which the model's on-resistance table
+and static held transfer do not reproduce.
 
 Decomposition at slow_cold
 --------------------------

@@ -72,3 +72,13 @@ def test_a_failed_deck_stores_nothing(tmp_path, store):
     with pytest.raises(BenchError):
         bench.run_deck(tmp_path / "one", "deck", broken, shared=True)
     assert not list(store.glob("*.json"))
+
+
+def test_a_mismatch_sample_is_read_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param mismatch_factor=1\n")
+    assert not bench.Corner(environment).mismatch
+    header.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.param mismatch_factor=1\n")
+    assert bench.Corner(environment).mismatch

@@ -323,3 +323,16 @@ def test_an_implausible_memory_fails(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="memory"):
         blocks.held_transfer(corner(tmp_path), weights(), tmp_path)
 
+
+
+def test_a_static_held_deck_has_no_slewing_or_memory_frames(tmp_path):
+    deck = blocks.held_deck(corner(tmp_path), [512] * blocks.HELD_FRAMES, dynamic=False)
+    assert f"trial_{blocks.HELD_FRAMES - 1}" in deck and f"trial_{blocks.HELD_FRAMES}" not in deck
+    assert "meas tran topp_" not in deck
+
+
+def test_a_static_held_transfer_has_no_lag_or_memory(monkeypatch, tmp_path):
+    fake_held(monkeypatch, [0.0] * blocks.HELD_FRAMES)
+    held = blocks.held_transfer(corner(tmp_path), weights(), tmp_path, dynamic=False)
+    assert held.memory == (0.0, 0.0) and held.delay is None
+    assert len(held.held) == blocks.HELD_FRAMES

@@ -4,6 +4,7 @@ import fcntl
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -33,6 +34,9 @@ DECK_STORE = ROOT / "build" / "decks"
 TRANSIENT_OPTIONS = ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear"
 
 
+MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.MULTILINE | re.IGNORECASE)
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -53,6 +57,11 @@ class Corner:
         self.vdd = float(environment["SIGNOFF_VDD"])
         self.vref = float(environment.get("SIGNOFF_VREF", "1.2"))
         self.temp = float(environment.get("SIGNOFF_TEMP", "27"))
+
+    @property
+    def mismatch(self):
+        """True in a mismatch sample, whose header switches the kit's mismatch on."""
+        return bool(MISMATCH_ON.search(self.header.read_text()))
 
     def includes(self, *extra):
         lines = [f".include {self.header}", f".include {self.netlist}"]

@@ -33,7 +33,8 @@ HELD_FRAMES = 16
 # The bootstrap capacitors start empty, so HELD_WARM_UP frames of the first input come
 # first and are not read. Without them the first frame tracked on a half-boosted switch
 # and its held value, 8 mV low at tt, bent the model's transfer by 4.5 LSB at its end.
-HELD_WARM_UP = 3
+# One such frame left the table within 3.6 uV of three at tt.
+HELD_WARM_UP = 1
 HELD_TRIM = 8
 END_POINT = FULL_SCALE / 2 - 2 * FULL_SCALE / 1024
 HELD_INPUTS = numpy.linspace(-END_POINT, END_POINT, HELD_FRAMES)
@@ -270,12 +271,14 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def held_deck(corner, codes, max_step=HELD_MAX_STEP):
-    """16 frames of tracking and hold, each with its input's final code put on the DAC, then the slewing frames."""
+def held_deck(corner, codes, max_step=HELD_MAX_STEP, dynamic=True):
+    """16 frames of tracking and hold, each with its input's final code put on the DAC, then the slewing
+    and memory frames, which a static deck leaves out."""
     vdd = corner.vdd
     warm = HELD_WARM_UP
-    frames = warm + HELD_FRAMES + len(SLEW_SLOPES) + len(MEMORY_INPUTS)
-    codes = [TRIAL_CODE] * warm + list(codes) + [TRIAL_CODE] * (len(SLEW_SLOPES) + len(MEMORY_INPUTS))
+    tail = len(SLEW_SLOPES) + len(MEMORY_INPUTS) if dynamic else 0
+    frames = warm + HELD_FRAMES + tail
+    codes = [TRIAL_CODE] * warm + list(codes) + [TRIAL_CODE] * tail
     lines = ["eiscap model block: held transfer and droop", corner.includes("spice/cdac.spice"), TRANSIENT_OPTIONS]
     lines += [f"Vdd vdd_source 0 {vdd}", "Rdd vdd_source vdd 1",
               f"Vref vref_source 0 {corner.vref}", "Rref vref_source vref 20", "Vrail rail vref 0"]
@@ -336,7 +339,7 @@ def held_deck(corner, codes, max_step=HELD_MAX_STEP):
             lines += [f"meas tran {name}_{frame} find held at={hold + after:.6e}",
                       f"echo \"figure {name}_{frame} = $&{name}_{frame}\""]
     reads = (("first", holds[warm]), ("last", holds[warm + HELD_FRAMES - 1]),
-             ("after_high", holds[-2]), ("after_low", holds[-1]))
+             ("after_high", holds[-2]), ("after_low", holds[-1])) if dynamic else ()
     for name, hold in reads:
         for side in ("p", "n"):
             lines += [f"meas tran top{side}_{name} find v(top{side}) at={hold + TRIAL_READ_AFTER:.6e}",
@@ -354,17 +357,18 @@ class HeldTransfer(NamedTuple):
     memory: tuple = (0.0, 0.0)
 
 
-def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP):
+def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP, dynamic=True):
     """Held difference referred to the trial state, its drift, and the trial-state reading, for the 16 inputs.
 
     The deck reads TOPP - TOPN with the final code on the DAC. Taking off what the DAC
     moved (from the step weights at the deck's trim code) leaves the value the comparator
-    would see in the trial state, which the model adds its own DAC to.
+    would see in the trial state, which the model adds its own DAC to. A static deck
+    reads neither the lag nor the memory, and both are then 0.
     """
     weights_p, weights_n = weights.weights_p[HELD_TRIM], weights.weights_n[HELD_TRIM]
     gain = held_gain(weights.cx_share_p, weights.cx_share_n)
     codes = [final_code(vin, weights_p, weights_n, corner.vref, gain) for vin in HELD_INPUTS]
-    figures = run_deck(folder, "held", held_deck(corner, codes, max_step), timeout=3000, shared=True)
+    figures = run_deck(folder, "held", held_deck(corner, codes, max_step, dynamic), timeout=3000, shared=True)
     per_code = volts_per_code(weights_p, weights_n, corner.vref)
     held, slope, trial = [], [], []
     for frame, code in enumerate(codes):
@@ -375,6 +379,8 @@ def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP):
         held.append(residue - dac_difference(code, weights_p, weights_n, corner.vref))
         slope.append((residue - figures[f"early_{frame}"]) / (READ_AFTER - DROOP_FROM))
         trial.append(figures[f"trial_{frame}"])
+    if not dynamic:
+        return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes, None, (0.0, 0.0))
     return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes, sampling_delay(figures, trial),
                         memory(figures))
 
@@ -514,12 +520,21 @@ def comparator(corner, folder):
 # All of them, written for the model
 BLOCK_WORKERS = 3
 
+# A static model, for the mismatch samples, whose rows read only the static INL: a ramp
+# of a quarter LSB a step settles through any on-resistance of the sampler and moves too
+# little from one frame to the next for the lag or the memory to show. Its held deck
+# leaves out the slewing and memory frames (extra lag and memory 0), the on-resistance
+# deck is not run and STATIC_RON_OHM stands in for every input, and the bench runs no
+# sine. 250 ohm lies within the 160 to 360 ohm the table spans over the corners.
+STATIC_RON_OHM = 250.0
 
-def parameters(corner, folder, trims=range(TRIM_CODES), with_comparator=True):
+
+def parameters(corner, folder, trims=range(TRIM_CODES), with_comparator=True, dynamic=True):
     """Run the block simulations at the corner and return the model's parameters.
 
     A record with a static DAC in its trial state needs the weights of one trim code and
-    no comparator, which saves most of the time; offset and noise are then zero.
+    no comparator, which saves most of the time; offset and noise are then zero. With
+    dynamic=False the parameters are those of the static model (STATIC_RON_OHM).
     """
     folder = Path(folder)
     # the sweep's deck holds the sampler alone, the first cell of the order
@@ -529,14 +544,16 @@ def parameters(corner, folder, trims=range(TRIM_CODES), with_comparator=True):
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
         weights_run = pool.submit(step_weights, corner, folder / "weights", trims)
         capacitance_run = pool.submit(top_capacitance, corner, folder / "capacitance")
-        ron_run = pool.submit(sampler_measure.on_resistance, corner, folder / "ron")
+        ron_run = pool.submit(sampler_measure.on_resistance, corner, folder / "ron") if dynamic else None
         comparator_run = pool.submit(comparator, corner, folder / "comparator") if with_comparator else None
         weights = weights_run.result()
-        held = held_transfer(corner, weights, folder / "held")
+        held = held_transfer(corner, weights, folder / "held", dynamic=dynamic)
         cap_p, cap_n = capacitance_run.result()
-        ron = ron_run.result()
+        ron = ron_run.result() if dynamic else numpy.array([[0.3, STATIC_RON_OHM, STATIC_RON_OHM],
+                                                             [1.5, STATIC_RON_OHM, STATIC_RON_OHM]])
         offset, noise = comparator_run.result() if with_comparator else (0.0, 0.0)
-    return {"extra_lag_s": extra_lag(held.delay, ron, cap_p, cap_n),
+    lag = extra_lag(held.delay, ron, cap_p, cap_n) if dynamic else 0.0
+    return {"extra_lag_s": lag,
             "vref": corner.vref, "kelvin": corner.temp + 273.15,
             "weights_p": numpy.array(weights.weights_p), "weights_n": numpy.array(weights.weights_n),
             "cap_p": cap_p, "cap_n": cap_n, "ron": ron,

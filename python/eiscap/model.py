@@ -140,12 +140,15 @@ def _check_trim(trim_p, trim_n):
             raise BenchError(f"trim code {code} is outside 0..{TRIM_CODES - 1}")
 
 
-def build(corner, folder, quiet=False):
-    """Block simulations at the corner and sample, then the model on their parameters."""
+def build(corner, folder, quiet=False, dynamic=True):
+    """Block simulations at the corner and sample, then the model on their parameters.
+
+    dynamic=False builds the static model (blocks.STATIC_RON_OHM), for mismatch samples.
+    """
     from . import blocks
 
     folder = Path(folder)
-    parameters = blocks.parameters(corner, folder / "blocks")
+    parameters = blocks.parameters(corner, folder / "blocks", dynamic=dynamic)
     blocks.write_parameters(parameters, folder / "model.params")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     return Model(folder / "model.params", folder / "model", seed=seed, quiet=quiet), parameters
