@@ -48,13 +48,12 @@ falling and the rising plate of one side at one decision.
 Results
 -------
 
-Figures from ``EISCAP_WORKERS=1 signoff sim signoff/eiscap.toml cdac_step --corner
-tt,slow_cold,slow_hot,fast_hot,fast_hot_low_supply -j 2 --samples 0`` on this commit,
-with the sampler's second cut, the schematic drivers and preamp, and ``cdac_array``
-extracted from its layout (Cx at 4 + 4 units with one fixed unit on TOP). Delays are in
-ns from the code edge to half swing, for the first decision (bit 9 dropped, bit 8
-tried), each taken on the side where the plate moves that way. ``excursion_v`` includes
-the restore cycle.
+Figures from the ``cdac_step`` bench of the sign-off run in ``.ci/run`` on a clean clone
+of commit c272453, with the bootstrapped sampler, the schematic drivers (bits 9 and 8 at
+28 and 12 units) and preamp, and ``cdac_array`` extracted from its layout (Cx at 4 + 4
+units with one fixed unit on TOP). Delays are in ns from the code edge to half swing, for
+the first decision (bit 9 dropped, bit 8 tried), each taken on the side where the plate
+moves that way. ``excursion_v`` includes the restore cycle.
 
 .. list-table::
    :header-rows: 1
@@ -71,88 +70,88 @@ the restore cycle.
      - rail_margin_v
      - settle_lsb
    * - tt
-     - 2.21
-     - 1.19
-     - 1.60
-     - 2.42
+     - 2.10
+     - 1.16
+     - 1.30
+     - 1.92
      - 1.86
      - 2.46
-     - 1.23
-     - 0.068
-     - 0.269
-     - 0.0006
+     - 1.12
+     - 0.075
+     - 0.251
+     - 0.0004
    * - slow_cold
-     - 2.84
-     - 1.73
-     - 2.61
-     - 3.45
-     - 3.27
-     - 3.45
-     - 1.72
-     - 0.083
-     - 0.124
-     - 0.0006
+     - 2.75
+     - 1.70
+     - 2.03
+     - 2.65
+     - 3.69
+     - 3.39
+     - 1.01
+     - 0.088
+     - 0.104
+     - 0.0004
    * - slow_hot
-     - 3.25
-     - 1.42
-     - 1.96
-     - 3.58
+     - 3.08
+     - 1.41
+     - 1.61
+     - 2.85
      - 2.35
      - 3.66
-     - 2.16
-     - 0.076
-     - 0.122
-     - 0.0006
+     - 2.04
+     - 0.067
+     - 0.100
+     - 0.0004
    * - fast_hot
-     - 1.68
-     - 0.97
-     - 1.18
-     - 1.67
+     - 1.61
+     - 0.93
+     - 0.98
+     - 1.39
      - 1.41
-     - 1.90
-     - 1.02
-     - 0.064
-     - 0.274
-     - 0.0008
+     - 2.08
+     - 1.10
+     - 0.069
+     - 0.249
+     - 0.0007
    * - fast_hot_low_supply
-     - 1.67
-     - 0.97
-     - 1.19
-     - 1.67
+     - 1.60
+     - 0.94
+     - 0.99
+     - 1.39
      - 1.42
-     - 1.92
-     - 1.04
-     - 0.063
-     - 0.120
-     - 0.0029
+     - 2.16
+     - 1.16
+     - 0.067
+     - 0.110
+     - 0.0030
 
-The skew at slow_cold and slow_hot is larger than with 12 units of Cx (1.16 ns at
-slow_cold with the same sampler, attempt 7 below, and 1.99 ns at slow_hot in the first
-cut). It is set on the N side at the first decision, where B8
-falls about 2 ns after B9 rises. Bits 9 and 8 now have 28 and 12 units of their own
-instead of 26 and 10, and their output devices were sized for the old counts. In a
-trial copy with those devices scaled to the new counts (bit 9 pull-up 2.8 um and
-pull-down 0.81 um, bit 8 pull-up 1.8 um and pull-down 0.66 um), the skew fell to 1.01 ns
-at slow_cold and 1.87 ns at slow_hot, while ``excursion_v`` rose from 0.083 to 0.096 V
-at slow_cold and stayed at 0.075 V at slow_hot. That change is not in the drivers yet. The excursions and rail margins are no worse
-than before, and no row reads the skew.
+With Cx at 4 + 4 units bits 9 and 8 keep 28 and 12 units of their own instead of 26 and
+10, and their output devices are now scaled to those counts (bit 9 pull-up 2.8 um and
+pull-down 0.81 um, bit 8 pull-up 1.8 um and pull-down 0.66 um). With the drivers sized
+for the old counts the skew had been 1.72 ns at slow_cold and 2.16 ns at slow_hot (the
+second-cut sampler); it is now 1.01 and 2.04 ns. No row reads the skew. The rail margin
+at the two low-supply slow corners, 0.100 and 0.104 V, is set by the highest sampled
+input (VINP = 1.498 V for +1.195 V), as the next paragraph but one explains.
 
 The first cut of this table (commit c2d5844, first-cut sampler, 12 units of Cx) gave
 a skew of 0.91, 1.14, 1.99, 1.00 and 1.00 ns and ``excursion_v`` of 0.075, 0.097, 0.068,
 0.065 and 0.099 V at the five corners in the order above.
 
 At the low supply the highest top plate is the sampled input itself (VINP = 1.498 V for
-+1.195 V), so ``rail_margin_v`` cannot exceed about 0.12 V at 1.62 V, and the 0.120 to
-0.124 V of the three low-supply corners is that limit. With the first-cut sampler it
++1.195 V), so ``rail_margin_v`` cannot exceed about 0.12 V at 1.62 V, and the 0.100 to
+0.110 V of the three low-supply corners is that limit less the 12 to 22 mV by which the
+highest plate rose above the input during the conversion (``top_highest_v`` 1.510 to
+1.520 V). With the first-cut sampler it
 failed at fast_hot_low_supply, because TOPP climbed by about 0.43 mV/ns through the hold
 as the off PMOS switch leaked (R9) and the top plates stood up to 1.70 V after the
 restore cycle. The sampler's second cut (``doc/sampler.rst``) removed the leak.
 
 The largest excursion is not at a decision but in the restore cycle after the kept end
 point, where every plate but B9 falls at once on the P side and drags B9 and TOPP down
-for a few ns. At the decisions alone (read from the same runs' waveforms) TOP moves by
-at most 44, 54, 50, 39 and 30 mV beyond its levels at the five corners, always inward,
-against 40 to 51 mV with 12 units of Cx. ``dc_set`` with the first-cut drivers is given
+for a few ns. At the decisions alone (read from the waveforms of an earlier run, with the
+second-cut sampler and the drivers before their rescale) TOP moved by at most 44, 54, 50,
+39 and 30 mV beyond its levels at the five corners, always inward, against 40 to 51 mV
+with 12 units of Cx; that reading was not repeated on the present design. ``dc_set`` with the first-cut drivers is given
 in the attempts below.
 
 Attempts

@@ -49,9 +49,10 @@ time.
 Results
 -------
 
-Figures from one ``make crossings`` run on 2026-12-25, on the files of commit 60da80c
-(the sampler's second cut, with ``cdac_array`` extracted), all from the schematic
-blocks with the extracted array.
+Figures from one ``make crossings`` run on 2026-12-25, on the files of commit c272453
+(the bootstrapped sampler, Cx at 4 + 4 units, ``cdac_array`` extracted), all from the
+schematic blocks with the extracted array. The target ends with an error because two
+rows miss, both of which stand in ``signoff/pending`` at the locked corners too.
 
 .. list-table::
    :header-rows: 1
@@ -70,61 +71,77 @@ blocks with the extracted array.
      - 5.87
    * - ``comparator_noise.noise_uv``
      - at most 450
-     - 173
-     - 308
-     - 192
-     - 285
+     - 178
+     - 316
+     - 198
+     - 292
    * - ``weights.trim_residual_lsb``
      - at most 0.5 in each mismatch sample; nominal devices here, not judged
-     - 0.105
-     - 0.118
-     - 0.031
-     - 0.114
+     - 0.028
+     - 0.016
+     - 0.098
+     - 0.069
    * - trim codes (P, N)
      -
      - 7, 7
      - 7, 7
-     - 8, 7
      - 7, 7
+     - 6, 6
    * - ``cdac_step.rail_margin_v``
-     - at least 0.1
-     - 0.124
-     - 0.122
-     - 0.125
-     - 0.122
+     -
+     - 0.106
+     - 0.107
+     - 0.108
+     - 0.104
    * - ``cdac_step.skew_ns``
      -
-     - 1.00
-     - 1.06
-     - 0.90
-     - 1.13
+     - 0.89
+     - 1.25
+     - 0.85
+     - 1.34
    * - ``cdac_step.settle_lsb``
      - at most 0.25
-     - 0.0006
-     - 0.0027
-     - 0.0008
+     - 0.0004
      - 0.0025
+     - 0.0005
+     - 0.0023
    * - ``tracking.tracking_sndr_db``
      - at least 68
-     - 34.7 (missed)
-     - 69.4
-     - 35.8 (missed)
-     - 68.8
+     - 68.7
+     - 68.2
+     - 68.0
+     - 70.9
+   * - ``tracking.overstress_v``
+     - at most 0.1
+     - 0.097
+     - 0.060
+     - 0.097
+     - 0.060
+   * - ``tracking.junction_reverse_v``
+     - at least 0
+     - -0.34 (missed)
+     - -0.34 (missed)
+     - -0.35 (missed)
+     - -0.31 (missed)
+   * - ``tracking.tracking_agreement_lsb``
+     - at most 0.1
+     - 0.055
+     - 0.162 (missed)
+     - 0.060
+     - 0.114 (missed)
 
 The comparator, the drivers, the trim range and the DAC's settling hold at every
-crossing. The top plates now keep 0.12 V from the rails at the two fast, hot crossings,
-where the first cut's leaking PMOS had taken them to 1.67 and 1.65 V: the T switch
-holds the off top gate's higher terminal at VREF.
+crossing, and the top plates keep 0.10 V or more from the rails. The comparator noise is
+3 to 4% above the previous run's, because the noise deck now counts the preamplifier's
+poly loads. With the bootstrapped sampler tracking now holds 68
+dB at all four crossings, where the second cut read 34.7 and 35.8 dB at the two slow,
+cold ones; ss_cold_passives_low is the closest, 0.03 dB above the line. The device
+voltages stay within VDD + 0.1 V. The two misses are those of the locked corners: the
+bootstrap charger's junction is forward biased by 0.31 to 0.35 V for a few hundred
+picoseconds twice a frame, and the model's front end misses the Nyquist record by 0.16
+and 0.11 LSB rms at the two fast, hot crossings, as at fast_hot and fast_hot_low_supply.
 
-The tracking SNDR misses at both slow, cold crossings, as at slow_cold, and for the
-same cause: at ss, 1.62 V and -40 C neither device of the standard-Vt top gate
-conducts well near mid-rail (``doc/sampler.rst``). The first cut's low-Vt gate gave
-55.9 and 54.7 dB there (previous run of this table, commit c2d5844), so at these
-crossings the second cut is about 20 dB worse, traded for the droop and the bow. The
-miss stands in ``signoff/pending`` under ``eiscap:spec:tracking``. A run of the same
-target on the files of commit 13015b3 (the 11/12 um top gate, attempt A4) gave the
-same picture: 35.0, 69.6, 36.1 and 68.9 dB.
-
-The previous run, with the first-cut sampler, missed ``rail_margin_v`` at the two
-fast, hot crossings (-0.052 and -0.031 V) and ``tracking_sndr_db`` at all four (55.9,
-59.3, 54.7 and 61.1 dB).
+The previous run (commit 60da80c, the second cut) missed ``tracking_sndr_db`` at both
+slow, cold crossings (34.7 and 35.8 dB); the one before it (first-cut sampler) missed
+``rail_margin_v`` at the two fast, hot crossings (-0.052 and -0.031 V) and
+``tracking_sndr_db`` at all four (55.9, 59.3, 54.7 and 61.1 dB).

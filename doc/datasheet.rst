@@ -121,7 +121,7 @@ cycles (625 ns).
 Performance
 -----------
 
-Every figure in this section comes from ``.ci/run`` on a clean clone of commit 5a13c90
+Every figure in this section comes from ``.ci/run`` on a clean clone of commit c272453
 with an empty HOME, in its ``signoff run signoff/eiscap.toml`` (the table is left in
 ``build/signoff/eiscap/spec/table.md``). The netlist column says what was simulated:
 "model" is the real-number model with parameters from block simulations of the
@@ -174,15 +174,15 @@ of it.
      - ±1.0
      - model
    * - DNL after trim (LSB)
-     - 0.27
+     - 0.26
      - 0.15
      - 0.14
      - 0.24
-     - 0.19
+     - 0.18
      - ±0.6
      - model
    * - SNDR, -1 dBFS at 498.5 kHz (dB)
-     - 59.9
+     - 60.0
      - 59.8
      - 59.9
      - 59.5
@@ -240,7 +240,7 @@ of it.
    * - Sampler tracking SNDR, static DAC (dB)
      - 67.6
      - 69.6
-     - 72.6
+     - 72.5
      - 65.7
      - 65.8
      - at least 68 (own row)
@@ -278,15 +278,16 @@ of it.
      - tt, 40 fixed-seed mismatch samples
      - schematic + extracted array
    * - INL after trim in the mismatch samples
-     - 0.25 to 0.66 LSB
+     - 0.15 to 0.51 LSB
      - tt, 40 samples
-     - model
+     - static model (``doc/model.rst``)
    * - Hold droop over a conversion, end points
      - 0.0008 LSB at most
-     - fast_hot_low_supply
+     - fast_hot
      - schematic + extracted array
    * - Memory of the previous sample
-     - 0.41 LSB after a full-scale step, toward the previous input
+     - about 0.4 LSB (0.84 mV at the top plates) after a full-scale step, toward the
+       previous input
      - tt, ``tracking`` bench's step record (design notes)
      - schematic + extracted array
    * - Longest time SAMPLE may stay high
@@ -315,7 +316,7 @@ mismatch, and with mismatch it is the comparator's (sigma 16.9 mV at the input).
 The sampler's own tracking of a Nyquist sine on a static DAC, a project row that asks for
 68 dB so that the sampler leaves room for the rest of the converter, reads 65.7 and 65.8
 dB at the fast corners and 67.6 dB at tt. The converter's SNDR is met with room at every
-corner (59.4 to 59.9 dB); the tracking miss is a bow of the held transfer that the model
+corner (59.4 to 60.0 dB); the tracking miss is a bow of the held transfer that the model
 carries. A conversion that follows a full-scale step reads about 0.4 LSB toward the
 previous input.
 

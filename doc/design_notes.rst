@@ -335,21 +335,22 @@ The held deck's first frame tracked on an empty bootstrap
    an INL of 0.19 LSB and SNDR 60.0 dB; one turned out to be enough (the held table
    within 3.6 uV of three at tt) and is what the deck keeps.
 
-The boost remembers the previous sample (open)
-   Cause: at the start of tracking the bootstrap node shares its charge with the gate,
-   the well selector node W and their junctions, and W floats between the two pairs'
-   thresholds, so where it ends depends on where TOP started. On the ``tracking`` bench's
-   step record at tt the top gate's boosted gate stood at 1.598 V at the release when
-   the previous sample was the same input (0.3 V on TOPP) and at 1.561 V when it was the
-   other end of the range; W stood at 1.759 and 1.727 V. The channel charge left on TOP
-   differs with it, and the held difference moved 0.84 mV (0.41 LSB) toward the previous
-   sample. On the Nyquist sine, where successive samples alternate in sign, the same
-   memory reads as a gain 0.075% low and a lag of about 0.1 ns against the model, which
-   has no memory: ``tracking_agreement_lsb`` read 0.25 LSB rms at tt against 0.1 (a fit
-   of the difference to the sine and its slope leaves 0.008 LSB). Not fixed; it is
-   linear in the previous sample, so it costs no SNDR, and the reset frame bench, whose
-   frame follows a reset with both plates near VDD, read at most 0.39 LSB. Listed in
-   ``signoff/pending``.
+The boost remembers the previous sample
+   Cause: the boosted gate's voltage at the release depends on where TOP started the
+   frame. On the ``tracking`` bench's step record at tt (``.ci/run`` of commit c272453)
+   the top gate's boosted gate stood at 1.598 V just before the release when the
+   previous sample was the same input (0.3 V on TOPP) and at 1.561 V when it was the
+   other end of the range, and the held difference moved 0.84 mV (about 0.4 LSB) toward
+   the previous sample. The well selector node W stood at 1.759 and 1.727 V; we take the
+   charge that the bootstrap node shares with the gate, W and their junctions at the
+   start of tracking to be the path, which no run has isolated. On the Nyquist sine,
+   where successive samples alternate in sign, the same memory read as a gain 0.075% low
+   and a lag of about 0.1 ns against a model without memory: ``tracking_agreement_lsb``
+   read 0.25 LSB rms at tt against 0.1. Fix: the circuit keeps it, since it is nearly
+   linear in the previous sample and costs no SNDR; the held deck reads each side's
+   memory and the model carries it (``doc/model.rst``), after which the agreement at tt
+   is 0.080 LSB rms. The datasheet states it, and the ``reset_frame`` bench, whose frame
+   follows a reset with both plates near VDD, reads at most 0.38 LSB.
 
 Full scale widened with the bootstrapped sampler
    Cause: Cx at 4 + 4 units with one fixed unit from TOP to VSS was set on the second
@@ -359,7 +360,7 @@ Full scale widened with the bootstrapped sampler
    ``cdac`` side, about 4.5 fF, which lowers full scale by about 9 mV. It is outside the
    drawn array.
 
-Sign-off ran 36 minutes
+Sign-off ran 36 minutes (open)
    Cause: the model's block decks (step weights, top-plate capacitance, on-resistance,
    held transfer, comparator) ran five times at each corner, once in each bench that
    needs the model (model, dc_set, midscale, sampler, tracking), one after another in
@@ -373,5 +374,13 @@ Sign-off ran 36 minutes
    same corner runs once in a sign-off run; the independent decks run side by side; and
    the conversion and tracking decks step at most 2 ns, which left their readings
    unchanged to the printed digit on the decks tried (``doc/timing.rst``). The
-   ``sampler`` bench has 20 minutes.
+   ``sampler`` bench has 20 minutes. With these, ``.ci/run`` on a clean clone still took
+   39 min 12 s (commit 5a13c90), most of it in the model's 40 mismatch samples, and the
+   ``sampler`` and ``tracking`` benches were queued last. Further fix: a mismatch sample
+   builds a static model (``doc/model.rst``), the held deck keeps one warm-up frame, the
+   project's rows name ``tracking`` and ``sampler`` before the shorter benches so that
+   sign-off queues them first, and the ``sampler`` bench runs four conversions at a
+   time. ``.ci/run`` then took 34 min 2 s (commit c272453), still over the 30 minutes
+   aimed at; the machine was busy throughout, so only less simulation will bring it under
+   (``doc/timing.rst``).
 

@@ -8,7 +8,7 @@ simulations and waveforms, and a fourth (R16 to R25) read the landing of the mod
 trim, flow and datasheet, and then the plan's revision to a bootstrapped sampler. Each
 finding was fixed in the plan or in the design, or stands open in ``signoff/pending``,
 and the table gives the test or run that now covers it. Figures are from the sign-off
-run of ``.ci/run`` on a clean clone of commit 5a13c90 (schematic blocks with the
+run of ``.ci/run`` on a clean clone of commit c272453 (schematic blocks with the
 extracted CDAC array, or the model where a row says so) unless a row says otherwise.
 
 .. list-table::
@@ -75,8 +75,10 @@ extracted CDAC array, or the model where a row says so) unless a row says otherw
        the comparator and logic benches.
      - The whole ``.ci/run`` on a clean clone, with the model at five corners and 40
        mismatch samples, the ``sampler``, ``tracking`` and ``reset_frame`` benches, the
-       flow and three planted faults (``doc/timing.rst``). A conversion steps at most 2
-       ns, and the model's block decks run once a corner however many benches need them.
+       flow and three planted faults, took 34 min 2 s on commit c272453, over the
+       30-minute aim (``doc/timing.rst``; open). A conversion steps at most 2 ns, the
+       model's block decks run once a corner however many benches need them, and the
+       mismatch samples use a static model.
    * - R7
      - Extra coupling between TOP and LTOP moves the mid-scale width by -1.43 LSB/fF,
        and an interleaved array would couple about 6 fF.
@@ -93,7 +95,7 @@ extracted CDAC array, or the model where a row says so) unless a row says otherw
      - The tail is a 1:4 mirror from a poly resistor, under 60 uA in all.
      - The power row at tt: 136.5 uW, of which 75.5 uW analog (transistors) and 61.0 uW
        logic (OpenSTA on the routed logic with its extracted parasitics and clock tree, at
-       the logic bench's activity).
+       the logic bench's activity; ``.ci/run`` of commit c272453).
    * - S1
      - Cx joining bit 9 alone moves TOPP by 0.087 VREF and TOPN not at all, an offset
        of about 48 LSB that clips inputs above +1.10 V.
@@ -137,7 +139,7 @@ extracted CDAC array, or the model where a row says so) unless a row says otherw
      - The ``sampler_inl`` and ``tracking`` rows at every corner, in
        ``doc/sampler.rst``, and the model's INL and SNDR rows, which take the held
        transfer from the held deck: INL 0.27 to 0.60 LSB after trim over the corners,
-       SNDR 59.4 to 59.9 dB.
+       SNDR 59.4 to 60.0 dB.
    * - R11
      - None of the eight DC points lands in the bow, so ``dc_set`` passed while
        inputs between them converted up to 4.0 LSB off the end-point line.
@@ -192,8 +194,8 @@ extracted CDAC array, or the model where a row says so) unless a row says otherw
        tracking; the PMOS keeps its drive, the T switch and its clamp stay
        (``doc/sampler.rst``, attempts B1 to B10 in ``doc/attempts``). The on-resistance of
        a side stays between 181 and 282 ohm over 0.3 to 1.5 V at slow_cold.
-     - The locked ``sndr`` row: 59.4 to 59.9 dB over the five corners, 59.8 dB at
-       slow_cold (model). The ``tracking`` row: 69.6 dB at slow_cold and 72.6 dB at
+     - The locked ``sndr`` row: 59.4 to 60.0 dB over the five corners, 59.8 dB at
+       slow_cold (model). The ``tracking`` row: 69.6 dB at slow_cold and 72.5 dB at
        slow_hot, met; 67.6 dB at tt and below 68 dB at the fast corners, open in
        ``signoff/pending``.
    * - R17
@@ -222,7 +224,7 @@ extracted CDAC array, or the model where a row says so) unless a row says otherw
      - minor
      - Static INL and DNL come from located transitions on a silent model; every
        transition is bracketed to under 0.01 LSB, and SNDR keeps noise and kT/C on.
-     - The locked ``inl`` and ``dnl`` rows (INL 0.27 to 0.60 LSB, DNL 0.14 to 0.27 LSB
+     - The locked ``inl`` and ``dnl`` rows (INL 0.27 to 0.60 LSB, DNL 0.14 to 0.26 LSB
        over the corners, model), with ``inl_estimate_error_lsb`` printed (0.0075 LSB) and
        the ``linearity_estimate`` row at most 0.05 LSB.
    * - R20
@@ -253,7 +255,9 @@ extracted CDAC array, or the model where a row says so) unless a row says otherw
        then tracks it (``eiscap.sampler.on_resistance``), and the ``tracking`` bench runs
        the model's front end on its own record.
      - ``tracking_agreement_lsb``, the rms difference of the held values, at most 0.1 LSB:
-       0.047 LSB at slow_cold and 0.080 LSB at tt.
+       0.046 LSB at slow_cold and 0.080 LSB at tt, met there and at slow_hot; 0.22 and
+       0.26 LSB at the fast corners, open in ``signoff/pending`` after three recorded
+       attempts on the model (``doc/attempts/model_tracking_c1.rst`` to ``c3``).
    * - R23
      - The Cx switches, unboosted and small, kept the mid-rail gap, so X lagged VIN by
        nanoseconds at slow_cold.
@@ -272,7 +276,7 @@ extracted CDAC array, or the model where a row says so) unless a row says otherw
        bottom plate rises through a 1 um long device, so the gate rises over about 1 ns
        while TOP follows first.
      - ``overstress_v`` on the Nyquist record and on full-scale steps, at most 0.1 V over
-       VDD: 0.067 to 0.097 V over the corners.
+       VDD: 0.059 to 0.097 V over the corners.
    * - R25
      - Counting gate to body for an NMOS whose gate sits at VIN + VDD cannot be met, and a
        junction can forward-bias in the hold.
@@ -280,6 +284,6 @@ extracted CDAC array, or the model where a row says so) unless a row says otherw
      - The bound counts gate to source, gate to drain and drain to source at all times,
        and gate to body only while no channel is formed. Every sampler device meets it.
        The junctions do not: the charger PMOS's source junction is forward biased by
-       0.25 to 0.33 V for a few hundred picoseconds twice a frame, when BT falls below VDD.
+       0.26 to 0.41 V for a few hundred picoseconds twice a frame, when BT falls below VDD.
      - ``overstress_v`` at every corner, met. ``junction_forward_v``, the largest forward
        bias of any sampler junction, at most 0, missed and open in ``signoff/pending``.

@@ -58,7 +58,7 @@ Results
 -------
 
 The figures are from the ``offset`` and ``weights`` benches of the sign-off run in
-``.ci/run`` on a clean clone of commit 5a13c90, 40 fixed-seed samples each at tt, with
+``.ci/run`` on a clean clone of commit c272453, 40 fixed-seed samples each at tt, with
 the extracted ``cdac_array`` (Cx at 4 + 4 units), the drivers with bits 9 and 8 at 28 and
 12 units, and for ``offset`` the bootstrapped sampler and the preamplifier with its tail
 switch. The weights bench holds only the array and drivers, so the sampler does not

@@ -18,7 +18,20 @@ tracking), so a block deck keeps its figures under a hash of its text and of eve
 it includes (``eiscap.bench.run_deck`` with ``shared=True``, in ``build/decks``): the
 same deck with the same header, extracted array and seed runs once, and a bench that
 finds it takes its figures and writes a log line naming the run that made them. A
-changed netlist, corner or seed is another deck and runs again.
+changed netlist, corner or seed is another deck and runs again, and so is one whose kit
+model files (those the header includes) have changed size or time.
+
+In a mismatch sample the bench builds a static model. The only row it serves there is
+the INL after trim, which comes from a silent ramp of a quarter LSB a step and its
+bisections: every input settles through any on-resistance of the sampler within the
+four tracking cycles, and no input moves far enough from the one before for the lag or
+the memory to show. So the held deck leaves out its slewing and memory frames (t_x and
+m are 0), the on-resistance deck is not run and a flat 250 ohm stands in
+(``blocks.STATIC_RON_OHM``), and neither the untrimmed ramp nor the sine is run; the
+bench says so on stderr and prints no full scale, gain, offset or SNDR for the sample.
+On mismatch sample 1 the static model read an INL of 0.325 LSB and a DNL of 0.210 LSB
+against 0.335 and 0.210 LSB from the whole model (one run of each on commit 5a13c90's
+netlists; the static run also had one warm-up frame in its held deck, not three).
 
 Equations
 ---------
@@ -246,18 +259,19 @@ Results
 -------
 
 From the ``model``, ``sampler`` and ``tracking`` benches of the sign-off run in
-``.ci/run`` on a clean clone of commit 5a13c90, model on the schematic blocks with the
+``.ci/run`` on a clean clone of commit c272453, model on the schematic blocks with the
 extracted array, no mismatch. The trim codes are those the production search found on
 the model. INL and DNL are read from located transitions with noise off, each within
 0.008 LSB, and full scale and gain error from the silent ramp at trim 8, 8. The held
 table's bow is H against its end-point line, in LSB at the input.
 
-@MODEL_TABLE@
+.. list-table::
+   :header-rows: 1
 
 The INL is an S from the held transfer with a saw of the LSB segment on it, and the DNL
 is flat but for the codes where the LSB segment carries into the MSB array, every 32
 codes. Full scale is within the row's ±1.21 to ±1.27 V at every corner. SNDR is 59.4 to
-59.9 dB, against 56.0 to 57.5 dB (and 34.0 dB at slow_cold) with the second cut's
+60.0 dB, against 56.0 to 57.5 dB (and 34.0 dB at slow_cold) with the second cut's
 unboosted sampler.
 
 Agreement with the transistors at each corner, from the same run: ``model_sweep_lsb``
@@ -265,7 +279,60 @@ Agreement with the transistors at each corner, from the same run: ``model_sweep_
 ``tracking_agreement_lsb`` (``tracking`` bench, the model's front end against the
 Nyquist record), with that record's own SNDR and the memory the held deck read.
 
-@AGREE_TABLE@
+   * - Corner
+     - Trim
+     - Gain error (LSB)
+     - Full scale (V)
+     - Held table bow (LSB)
+     - INL (LSB)
+     - DNL (LSB)
+     - SNDR (dB)
+     - Comparator noise at TOP (uV)
+   * - tt
+     - 7, 7
+     - +40.7
+     - -1.247, +1.248
+     - 0.04
+     - 0.32
+     - 0.26
+     - 60.0
+     - 203
+   * - slow_cold
+     - 6, 6
+     - +51.0
+     - -1.259, +1.261
+     - 0.20
+     - 0.34
+     - 0.15
+     - 59.8
+     - 157
+   * - slow_hot
+     - 6, 6
+     - +47.5
+     - -1.255, +1.257
+     - 0.12
+     - 0.27
+     - 0.14
+     - 59.9
+     - 243
+   * - fast_hot
+     - 7, 7
+     - +24.0
+     - -1.228, +1.228
+     - 0.13
+     - 0.36
+     - 0.24
+     - 59.5
+     - 301
+   * - fast_hot_low_supply
+     - 7, 7
+     - +20.5
+     - -1.224, +1.224
+     - 0.44
+     - 0.60
+     - 0.18
+     - 59.4
+     - 320
 
 At slow_cold, slow_hot and tt the tracking record and the model agree within 0.1 LSB
 rms. At the fast corners the transistors lag the model by about 0.2 ns more near

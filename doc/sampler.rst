@@ -188,7 +188,7 @@ Results
 -------
 
 Each row comes from the ``sampler`` and ``tracking`` benches of the sign-off run in
-``.ci/run`` on a clean clone of commit 5a13c90, on the schematic sampler, drivers,
+``.ci/run`` on a clean clone of commit c272453, on the schematic sampler, drivers,
 preamplifier and latch with the extracted ``cdac_array``, with the committed 6/16 um Cx
 switches and the 100 ps SAMPLE edges of the logic. The on-resistance is the largest of
 either side over 0.3 to 1.5 V from the ``sampler`` bench's ``ron.csv``. Limits are
@@ -214,29 +214,29 @@ bias.
      - 0.0000
      - 0.279
      - 67.6
-     - 0.067
+     - 0.066
      - -0.32
      - 0.080
      - 213
    * - slow_cold
      - 0.22
      - 0.19
-     - 0.0008
+     - 0.0000
      - 0.109
      - 69.6
      - 0.097
      - -0.32
-     - 0.047
+     - 0.046
      - 282
    * - slow_hot
      - 0.19
      - 0.08
      - 0.0008
      - 0.105
-     - 72.6
+     - 72.5
      - 0.089
      - -0.26
-     - 0.056
+     - 0.059
      - 359
    * - fast_hot
      - 0.51
@@ -251,7 +251,7 @@ bias.
    * - fast_hot_low_supply
      - 0.73
      - 0.45
-     - 0.0008
+     - 0.0000
      - 0.113
      - 65.8
      - 0.059
@@ -284,12 +284,12 @@ leak there but has 14 to 23 kohm at mid-rail at slow_cold (a DC sweep), which wo
 the X lag back.
 
 The sampler remembers the previous sample. On the ``tracking`` bench's step record at tt
-a held value after a full-scale step sits 0.84 mV (0.41 LSB) toward the previous sample,
+a held value after a full-scale step sits 0.84 mV (about 0.4 LSB) toward the previous sample,
 because the boost left on the top gate at the release depends on where TOP started
 (design note "The boost remembers the previous sample"). The model carries this as a
 memory of each side, read on the held deck's three last frames (``doc/model.rst``); at
-tt it is 3.2e-4 and 3.8e-4 of the step on the P and N sides. With it the model's front
-end agrees with the Nyquist record within 0.047 to 0.080 LSB rms at slow_cold, slow_hot
+tt it is 3.4e-4 and 3.3e-4 of the step on the P and N sides. With it the model's front
+end agrees with the Nyquist record within 0.046 to 0.080 LSB rms at slow_cold, slow_hot
 and tt. At the fast corners the difference is still 0.22 to 0.26 LSB: a fit of it to the
 sine and its harmonics at fast_hot (one ``signoff sim ... tracking --corner fast_hot``
 run of commit 5a13c90's bench) leaves 0.03 LSB after a lag of the transistors of about
@@ -388,7 +388,9 @@ CPU time
 One conversion deck of the ``sampler`` run at slow_cold (input 0 V), rerun alone under
 ``/usr/bin/time``, took 29.9 s of CPU (29.4 s user), below the 40 s line of the budget
 and the 55 s the second cut took there. The 17 conversions of that run took 26 to 37 s
-each by their file times, two running at a time.
+each by their file times, two running at a time. Those runs stepped at most 0.2 ns; the
+conversion decks now step at most 2 ns (``doc/timing.rst``), and one tt conversion of the
+``sampler`` bench took 14.5 s of CPU alone on the machine.
 
 Attempts
 --------

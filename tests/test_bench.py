@@ -82,3 +82,13 @@ def test_a_mismatch_sample_is_read_from_the_header(tmp_path):
     assert not bench.Corner(environment).mismatch
     header.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.param mismatch_factor=1\n")
     assert bench.Corner(environment).mismatch
+
+
+def test_a_changed_model_file_under_the_header_changes_the_key(tmp_path):
+    models = tmp_path / "models.spice"
+    models.write_text("* models\n")
+    header = write_include(tmp_path / "header.spice", f"* tt\n.include {models}\n")
+    before = bench.deck_key(DECK.format(include=header, ohm=1000))
+    models.write_text("* models, another release of the kit\n.param x=1\n")
+    assert bench.deck_key(DECK.format(include=header, ohm=1000)) != before
+

@@ -81,7 +81,9 @@ def deck_key(text):
     """Hash of a deck with each file it includes by path replaced by that file's content.
 
     Comment lines of an included file are left out: sign-off heads each bench's copy of
-    the netlist with a comment that names the bench.
+    the netlist with a comment that names the bench. The files that an included file
+    includes in turn (the kit's models, from the header) count by their size and time
+    of change, so a changed kit runs the deck again.
     """
     digest = hashlib.sha256()
     for line in text.splitlines():
@@ -92,8 +94,15 @@ def deck_key(text):
                 raise BenchError(f"the deck includes {path}, which does not exist")
             digest.update(b".include\n")
             for included in path.read_text().splitlines():
-                if not included.lstrip().startswith("*"):
-                    digest.update(included.encode() + b"\n")
+                if included.lstrip().startswith("*"):
+                    continue
+                digest.update(included.encode() + b"\n")
+                inner = included.split()
+                if len(inner) >= 2 and inner[0].lower() in (".include", ".lib"):
+                    nested = Path(inner[1].strip("'\""))
+                    if nested.is_file():
+                        status = nested.stat()
+                        digest.update(f"{status.st_size} {status.st_mtime_ns}\n".encode())
         else:
             digest.update(line.encode() + b"\n")
     digest.update(SPICEINIT.encode())

@@ -31,7 +31,7 @@ on sky130hd. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 5a13c90 with an empty
+Every figure below is from `.ci/run` on a clean clone of commit c272453 with an empty
 HOME (`signoff run signoff/eiscap.toml`, whose table is left in
 `build/signoff/eiscap/spec/table.md`). "Model" is the real-number model with
 parameters from block simulations of the schematic blocks with the extracted array,
@@ -48,10 +48,10 @@ an extracted layout of the whole macro, which is not drawn yet.
 | Comparator input-referred noise (`.noise` estimate, poly loads' noise added) | at most 450 uV | 265 uV | slow_hot | schematic |
 | Comparator resolving 1 mV | at most 12 ns | 7.47 ns | slow_hot | schematic |
 | INL after trim, end-point | at most 1.0 LSB | 0.60 LSB | fast_hot_low_supply | model |
-| DNL after trim | at most 0.6 LSB | 0.27 LSB | tt | model |
-| SNDR, -1 dBFS near Nyquist, after trim | at least 55 dB | 59.4 dB (59.4 to 59.9) | fast_hot_low_supply | model |
+| DNL after trim | at most 0.6 LSB | 0.26 LSB | tt | model |
+| SNDR, -1 dBFS near Nyquist, after trim | at least 55 dB | 59.4 dB (59.4 to 60.0) | fast_hot_low_supply | model |
 | SNDR, stretch | at least 58 dB | 59.4 dB | fast_hot_low_supply | model |
-| INL after trim in 40 mismatch samples, stretch | at most 1.0 LSB | 0.66 LSB | tt | model |
+| INL after trim in 40 mismatch samples, stretch | at most 1.0 LSB | 0.51 LSB | tt | static model |
 | Power at 1 MS/s | at most 350 uW | 136.4 uW (analog 75.5, logic 61.0) | tt | schematic + extracted array, routed logic in OpenSTA |
 | Logic bench failures around the model (Icarus) | 0 | 0 | | RTL |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | RTL |
@@ -63,10 +63,10 @@ an extracted layout of the whole macro, which is not drawn yet.
 | Frame right after a 10 us reset against an ordinary one (project row) | at most 0.5 LSB | 0.38 LSB | fast_hot | schematic + extracted array |
 | Sampler bow through the macro, 17 inputs (project row) | at most 0.5 LSB | 0.45 LSB | fast_hot_low_supply | schematic + extracted array |
 | Model against the macro on those 17 inputs (project row) | at most 0.25 LSB | 0.19 LSB | tt | model and schematic + extracted array |
-| Hold droop at the end points (project row) | at most 0.1 LSB | 0.0008 LSB | fast_hot_low_supply | schematic + extracted array |
+| Hold droop at the end points (project row) | at most 0.1 LSB | 0.0008 LSB | fast_hot | schematic + extracted array |
 | Top plates' distance from the rails (project row) | at least 0.1 V | 0.105 V | slow_hot | schematic + extracted array |
 | Tracking SNDR near Nyquist, static DAC (project row) | at least 68 dB | **65.7 dB, missed** (69.6 at slow_cold, 72.6 at slow_hot) | fast_hot | schematic + extracted array |
-| Model's front end against that record (project row) | at most 0.1 LSB rms | **0.26 LSB, missed** (0.047 to 0.080 at the other corners) | fast_hot | model and schematic + extracted array |
+| Model's front end against that record (project row) | at most 0.1 LSB rms | **0.26 LSB, missed** (0.046 to 0.080 at slow_cold, slow_hot and tt) | fast_hot | model and schematic + extracted array |
 | Sampler device voltages over VDD (project row) | at most 0.1 V | 0.097 V | slow_cold | schematic + extracted array |
 | Sampler junctions reverse biased (project row) | at least 0 V | **-0.41 V, missed** (forward bias) | fast_hot | schematic + extracted array |
 | Full scale before trim, smaller and larger end (project rows) | ±1.21 to ±1.27 V | 1.224 to 1.261 V | fast_hot_low_supply, slow_cold | model |
@@ -84,7 +84,7 @@ unit of the array drawn as a dummy, and a DRDY that reset does not clear) and en
 SIGNOFF OPEN. `signoff/pending` lists the three rows that stay open with their reasons.
 
 All fifteen rows of the specification are met at every corner, SNDR included (59.4 to
-59.9 dB, model), since the sampler's NMOS gates are bootstrapped. Three of the project's
+60.0 dB, model), since the sampler's NMOS gates are bootstrapped. Three of the project's
 own rows on the sampler stay open: its tracking of a Nyquist sine on a static DAC reads
 65.7 to 67.6 dB at the fast corners and tt against 68 dB, the model's front end misses
 that record by 0.22 to 0.26 LSB rms at the fast corners, and the bootstrap charger's
@@ -121,7 +121,7 @@ make test      # unit tests, the logic's reset test and a logic-only co-simulati
 Both commands install the Python packages they need and build the logic first.
 The benches keep the figures of the model's block decks in `build/decks`, keyed by each
 deck and the netlists it includes, so that the several benches that need them at one
-corner run them once; a changed netlist, corner or seed runs them again.
+corner run them once; a changed netlist, corner, seed or kit model file runs them again.
 `make layout` draws the array under `build/layout`, `make flow` takes the logic through
 the OpenROAD flow under `build/flow`, `make sampler` runs the sampler bench at the five
 corners in one call, and `make crossings` runs each block's shortest bench at four
@@ -133,7 +133,8 @@ The production trim procedure is in the package (`eiscap.trim.trim_search`), and
 set-up installs `eiscap-trim`, which picks TRIMP and TRIMN from a tester's CSV table of
 conversions (`eiscap-trim --help`, and the datasheet's trim section).
 CI runs `.ci/run`, which builds everything, runs `make test` and then the whole
-sign-off, and prints `signoff/pending`.
+sign-off, and prints `signoff/pending`. On a clean clone of commit c272453 it took 34 min
+2 s on this 8-core machine, over the 30 minutes the project aims at (`doc/timing.rst`).
 
 ## Layout of the repository
 
