@@ -295,7 +295,7 @@ of it.
      - 125 C, fast_hot (boost down by 0.15 V of 1.29 V)
      - schematic sampler, scratch bench (``doc/sampler.rst``)
    * - Area of one CDAC array (drawn)
-     - 8,435 um²
+     - 8,405 um²
      - two are placed
      - extracted layout
    * - Area of the logic (placed and routed)
@@ -341,7 +341,7 @@ previous input.
 
 .. figure:: layout.png
 
-   The drawn CDAC array of one side (``scripts/layout/cdac_array.tcl``), 8,435 um².
+   The drawn CDAC array of one side (``scripts/layout/cdac_array.tcl``), 8,405 um².
 
 Trim procedure
 --------------

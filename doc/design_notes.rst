@@ -380,7 +380,7 @@ Sign-off ran 36 minutes (open)
    builds a static model (``doc/model.rst``), the held deck keeps one warm-up frame, the
    project's rows name ``tracking`` and ``sampler`` before the shorter benches so that
    sign-off queues them first, and the ``sampler`` bench runs four conversions at a
-   time. ``.ci/run`` then took 34 min 2 s (commit c272453), still over the 30 minutes
-   aimed at; the machine was busy throughout, so only less simulation will bring it under
+   time. ``.ci/run`` then took 34 min 2 s (commit c272453) and 38 min 50 s on the same
+   simulations (commit fb8f681), still over the 30 minutes aimed at; the machine was busy throughout, so only less simulation will bring it under
    (``doc/timing.rst``).
 

@@ -75,8 +75,8 @@ extracted CDAC array, or the model where a row says so) unless a row says otherw
        the comparator and logic benches.
      - The whole ``.ci/run`` on a clean clone, with the model at five corners and 40
        mismatch samples, the ``sampler``, ``tracking`` and ``reset_frame`` benches, the
-       flow and three planted faults, took 34 min 2 s on commit c272453, over the
-       30-minute aim (``doc/timing.rst``; open). A conversion steps at most 2 ns, the
+       flow and three planted faults, took 34 min 2 s on commit c272453 and 38 min 50 s
+       on commit fb8f681, over the 30-minute aim (``doc/timing.rst``; open). A conversion steps at most 2 ns, the
        model's block decks run once a corner however many benches need them, and the
        mismatch samples use a static model.
    * - R7

@@ -67,14 +67,22 @@ whose ``time`` and log give the figures.
      - 230 min
      - 1712 s
      - 286 s
+   * - fb8f681
+     - as c272453, documents, and deck keys that follow the kit's model files
+     - 38 min 50 s
+     - 263 min
+     - 1947 s
+     - 330 s
 
-The last run is over the 30 minutes the project aims at. The machine was busy all
-through it (230 minutes of CPU in 34 minutes of wall time), so it is the amount of
-simulation that sets the time, not the order. In that run the model at five corners and
+The last two runs simulate the same decks and gave the same figures to the printed
+digit, yet took 34 and 39 minutes: the machine's throughput varies by that much from run
+to run. Both are over the 30 minutes the project aims at. The machine was busy all
+through them (230 and 263 minutes of CPU), so it is the amount of simulation that sets
+the time, not the order. In that run the model at five corners and
 40 mismatch samples, with ``dc_set`` and ``midscale`` whose block decks it shares, took
 the first 17.5 minutes of the ``spec`` check; the ``tracking``, ``sampler``,
 ``reset_frame``, ``power`` and ``cdac_step`` benches the next 9 minutes; and the 40
-samples each of ``offset`` and ``weights`` the last 2 minutes. The ``faults`` check runs
+samples each of ``offset`` and ``weights`` the last 2 minutes (run of c272453). The ``faults`` check runs
 after it, and its longest part is the model at five corners with the bit-9 fault,
 which shares nothing with the main run because the array differs. With the bootstrapped
 sampler a conversion costs more than with the second cut, the held deck has more frames,

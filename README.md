@@ -133,8 +133,9 @@ The production trim procedure is in the package (`eiscap.trim.trim_search`), and
 set-up installs `eiscap-trim`, which picks TRIMP and TRIMN from a tester's CSV table of
 conversions (`eiscap-trim --help`, and the datasheet's trim section).
 CI runs `.ci/run`, which builds everything, runs `make test` and then the whole
-sign-off, and prints `signoff/pending`. On a clean clone of commit c272453 it took 34 min
-2 s on this 8-core machine, over the 30 minutes the project aims at (`doc/timing.rst`).
+sign-off, and prints `signoff/pending`. On a clean clone it took 34 min 2 s (commit
+c272453) and 38 min 50 s (commit fb8f681, the same simulations) on this 8-core machine,
+over the 30 minutes the project aims at (`doc/timing.rst`).
 
 ## Layout of the repository
 
