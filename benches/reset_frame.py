@@ -24,11 +24,11 @@ PREVIOUS = -(FULL_SCALE / 2 - 2 * FULL_SCALE / CODES)
 # 10 us of reset, ten frames, held with SAMPLE low
 LONG_RESET_CYCLES = 160
 
-# Both decks share the trim code and the step ceiling, so that they differ only in what
-# comes before the frame. Nothing moves during reset, and the 2 ns ceiling keeps the long
-# reset from costing 50,000 steps of 0.2 ns.
+# Both decks share the trim code and the conversion decks' 2 ns step ceiling
+# (converter.MAX_STEP), so that they differ only in what comes before the frame. Nothing
+# moves during reset, and the ceiling keeps the long reset from costing 50,000 steps of
+# 0.2 ns.
 TRIM = 8
-MAX_STEP = 2e-9
 
 
 def reads(frames, reset_cycles):
@@ -56,10 +56,9 @@ def main():
 
     cases = {
         "ordinary": converter.conversion_deck(corner, INPUT, TRIM, TRIM, "second of two frames", frames=2,
-                                              previous=PREVIOUS, measures=reads(2, 0), max_step=MAX_STEP),
+                                              previous=PREVIOUS, measures=reads(2, 0)),
         "after_reset": converter.conversion_deck(corner, INPUT, TRIM, TRIM, "first frame after a long reset",
-                                                 reset_cycles=LONG_RESET_CYCLES, measures=reads(1, LONG_RESET_CYCLES) + drift,
-                                                 max_step=MAX_STEP),
+                                                 reset_cycles=LONG_RESET_CYCLES, measures=reads(1, LONG_RESET_CYCLES) + drift),
     }
     jobs = []
     for name, deck in cases.items():

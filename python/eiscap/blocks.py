@@ -379,10 +379,8 @@ def held_transfer(corner, weights, folder, max_step=HELD_MAX_STEP, dynamic=True)
         held.append(residue - dac_difference(code, weights_p, weights_n, corner.vref))
         slope.append((residue - figures[f"early_{frame}"]) / (READ_AFTER - DROOP_FROM))
         trial.append(figures[f"trial_{frame}"])
-    if not dynamic:
-        return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes, None, (0.0, 0.0))
-    return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes, sampling_delay(figures, trial),
-                        memory(figures))
+    delay, remembered = (sampling_delay(figures, trial), memory(figures)) if dynamic else (None, (0.0, 0.0))
+    return HeldTransfer(numpy.array(held), numpy.array(slope), numpy.array(trial), codes, delay, remembered)
 
 
 def memory(figures):
